@@ -1,0 +1,94 @@
+# Build, test and sign off the pinch row cells.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SIGNOFF := signoff/pinch_cells.toml
+
+LCLAYOUT_CELLS := pinch_tiehi_1 pinch_tielo_1
+DRAWN_CELLS := pinch_tap_1 pinch_fill_1 pinch_fill_2 pinch_fill_4 pinch_fill_8
+CELLS := $(DRAWN_CELLS) $(LCLAYOUT_CELLS)
+
+LEF_CLASS_pinch_tap_1 := CORE WELLTAP
+LEF_CLASS_pinch_fill_1 := CORE SPACER
+LEF_CLASS_pinch_fill_2 := CORE SPACER
+LEF_CLASS_pinch_fill_4 := CORE SPACER
+LEF_CLASS_pinch_fill_8 := CORE SPACER
+LEF_CLASS_pinch_tiehi_1 := CORE TIEHIGH
+LEF_CLASS_pinch_tielo_1 := CORE TIELOW
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all venv cells lef views extract pytest signoff test clean
+all: cells lef
+
+# ENVIRONMENT
+venv: $(VENV)/installed
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# LAYOUT
+# lclayout reads a copy of the schematic with its model names mapped, and the
+# committed placement, so that every machine draws the same cell.
+cells: $(GDS)
+
+build/lclayout/%/layout.gds: cells/$$*/$$*.spice cells/$$*/placement.json tech/sg13g2_rows.py cells/lclayout_input.py | $(VENV)/installed
+	rm -rf $(@D) && mkdir -p $(@D)
+	$(PY) cells/lclayout_input.py $< $(@D)/input.spice
+	cp cells/$*/placement.json $(@D)/placement.json
+	cd $(@D) && PYTHONHASHSEED=0 ../../../$(VENV)/bin/lclayout --cell $* --netlist input.spice \
+	  --tech ../../../tech/sg13g2_rows.py --output-dir . --placement-file placement.json --log lclayout.log
+	cmp -s $(@D)/placement.json cells/$*/placement.json
+	mv $(@D)/$*.gds $@
+
+$(LCLAYOUT_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/lclayout/%/layout.gds cells/finish.py
+	$(PY) cells/finish.py $< $@
+
+$(DRAWN_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/draw.py tech/sg13g2_rows.py | $(VENV)/installed
+	mkdir -p $(@D)
+	$(PY) cells/draw.py $* $@
+
+# A new cell gets its placement from lclayout once; the file is then committed.
+placement-%: cells/%/%.spice | $(VENV)/installed
+	rm -rf build/placement/$* && mkdir -p build/placement/$*
+	$(PY) cells/lclayout_input.py $< build/placement/$*/input.spice
+	cd build/placement/$* && PYTHONHASHSEED=0 ../../../$(VENV)/bin/lclayout --cell $* --netlist input.spice \
+	  --tech ../../../tech/sg13g2_rows.py --output-dir . --placement-file placement.json --log lclayout.log
+	cp build/placement/$*/placement.json cells/$*/placement.json
+
+# VIEWS
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds lef/write_lef.tcl lef/write_lef.sh
+	mkdir -p $(@D)
+	lef/write_lef.sh $* $< $@ "$(LEF_CLASS_$*)"
+
+views: $(LEF)
+	cp $(LEF) lef/
+
+extract: $(GDS)
+	signoff extract $(SIGNOFF)
+
+# TESTS AND SIGN-OFF
+pytest: all | $(VENV)/installed
+	$(PY) -m pytest -q
+
+signoff: all
+	signoff run $(SIGNOFF)
+
+test: pytest
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+// Filler of 2 sites; no logic.
+`celldefine
+module pinch_fill_2 ();
+endmodule
+`endcelldefine

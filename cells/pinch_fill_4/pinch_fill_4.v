@@ -1,0 +1,5 @@
+// Filler of 4 sites; no logic.
+`celldefine
+module pinch_fill_4 ();
+endmodule
+`endcelldefine
