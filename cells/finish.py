@@ -1,10 +1,3 @@
-"""Finish an lclayout cell for 3.78 um rows that abut sg13g2_stdcell.
-
-Pads the cell to a multiple of the site width, redraws NWell and pSD to the
-kit's extent, draws the boundary and full-width rails, removes the net names
-that lclayout writes on drawing layers and grows each signal pin along its
-column so that the router has room to reach it.
-"""
 import sys
 from pathlib import Path
 

@@ -1,13 +1,9 @@
-"""Write the copy of a schematic that lclayout reads.
-
-lclayout takes any model name that starts with "n" as NMOS, so sg13_lv_nmos
-would be read as PMOS. The copy writes each kit transistor as an M element of
-model nmos or pmos and keeps its terminals, width and length.
-"""
 import re
 import sys
 from pathlib import Path
 
+# lclayout takes any model name that starts with "n" as NMOS, so sg13_lv_nmos
+# would be read as PMOS. Its copy of the schematic names the models plainly.
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 DEVICE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.IGNORECASE)
 
@@ -17,6 +13,8 @@ def convert(text, source):
     for number, line in enumerate(text.splitlines(), start=1):
         match = DEVICE.match(line.strip())
         if match is None:
+            if line.strip()[:1].upper() == "X":
+                raise SystemExit(f"{source}:{number}: cannot read device line")
             lines.append(line)
             continue
         name, drain, gate, source_net, bulk, model, parameters = match.groups()

@@ -1,4 +1,3 @@
-"""Row constants of our cells, and the same figures read from the kit."""
 import importlib.util
 import os
 import re
