@@ -84,7 +84,7 @@ plan. The fixes are all in the plan, so no finding is left without one.
        an old verdict.
      - serious
      - The report runs after ``signoff run``, and a report.json older than
-       its GDS is taken as not run. S3 widens this age rule.
+       its GDS is taken as not run. Case S3 below widens this age rule.
      - Pending row ``pinch:report``. Its tests are a missing and a stale
        report.json.
    * - R6
@@ -94,7 +94,8 @@ plan. The fixes are all in the plan, so no finding is left without one.
      - serious
      - Recognition follows the drawn layers, as the kit's LVS derives them.
      - Pending rows ``pinch:audit:bjt`` for the legal PCell cases with their
-       we and le, and ``pinch:fault:npn_le`` for the five le faults.
+       we and le, and the five ``pinch:fault:npn13G2*_le_*`` rows for the le
+       faults.
    * - R7
      - Plain distance counts a tie of one NWell for the P+ of a neighbouring
        row with its own NWell. In three rows with no tap in the third, the
@@ -155,13 +156,14 @@ plan. The fixes are all in the plan, so no finding is left without one.
      - The test row has a tap pitch of 30 um.
      - Pending row ``pinch:fault:removed_tap``.
 
-Cases of issue 4
-----------------
+Cases from the second review of the plan
+----------------------------------------
 
-Issue 4 is a second review of the plan. Cases S1 to S3 concern parts that are
-not built, so nothing was simulated for them. Each held for the plan as
-written. The rule goes into the description of the part concerned, and a
-pending row holds it until that part and its test exist.
+A second reading of the plan gave four more cases. Cases S1 to S3 concern
+parts that are not built, so nothing was simulated for them. Each held for
+the plan as written. The rule is written into the part's description in the
+rule notes (``doc/rules.rst``), and a pending row holds it until that part and
+its test exist.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,12 @@
 import tomllib
 from pathlib import Path
 
+import subprocess
+
 import klayout.db as db
 import pytest
+
+from pinch_check.rows import load_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = tomllib.loads((ROOT / "signoff/pinch_cells.toml").read_text())["library"]["cells"]
@@ -19,10 +23,11 @@ CLASSES = {
 SUPPLY_USES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT"}
 
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-PR_BOUNDARY = (189, 4)
+ROWS = load_rows()
+METAL1 = ROWS.METAL1
+METAL1_PIN = ROWS.METAL1_PIN
+METAL1_TEXT = ROWS.METAL1_TEXT
+PR_BOUNDARY = ROWS.PR_BOUNDARY
 
 
 def read_lef(path):
@@ -151,3 +156,11 @@ def test_obstruction(cell):
     rects = macro["obs"] + [rect for pin in macro["pins"].values() for rect in pin["rects"]]
     difference = rect_region(rects, "Metal1", dbu) ^ metal1
     assert difference.is_empty(), f"{cell}: LEF Metal1 differs from the GDS"
+
+
+def test_missing_gds_fails_naming_it(tmp_path):
+    missing = tmp_path / "pinch_missing_1.gds"
+    run = subprocess.run([str(ROOT / "lef" / "write_lef.sh"), "pinch_missing_1", str(missing),
+                          str(tmp_path / "pinch_missing_1.lef"), "CORE"], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert str(missing) in run.stderr

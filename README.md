@@ -65,23 +65,29 @@ In the run of this landing, lock, drc, abutment, lvs, pex, lef, original and reb
 
 ## Stage times
 
-Measured on this machine (8 cores) in the run of this landing, as wall-clock seconds. The 2-core figures are the same clean clone run under `taskset -c 0,1`.
+We measured two runs of `bash .ci/run` on clean clones of this landing with HOME empty, on this machine: run A on its 8 cores, run B under `taskset -c 0,1`. The per-stage figures were timed one stage at a time in the same clones right after each run. All figures are wall-clock seconds.
 
-| stage | 8 cores | 2 cores |
+| stage | run A, 8 cores | run B, 2 cores |
 | --- | --- | --- |
-| lclayout and finishing, per tie cell | 1.8 | STAGE_2_LCLAYOUT |
-| drawing, per tap or fill cell | 0.6 | STAGE_2_DRAW |
-| LEF by Magic, per cell | 0.5 | STAGE_2_LEF |
-| extraction of all seven cells (`signoff extract`) | 1.8 | STAGE_2_EXTRACT |
-| signoff lock, lef, original, rebuilt, goals | under 0.5 each | SO2_SMALL |
-| signoff lvs | 1.1 | SO2_LVS |
-| signoff pex | 1.1 | SO2_PEX |
-| signoff spec (rails benches) | 1.5 | SO2_SPEC |
-| signoff drc | 11.2 | SO2_DRC |
-| signoff abutment | 15.7 | SO2_ABUT |
-| whole CI on a clean clone, apt and venv included | 78 | CI2_TOTAL |
+| Debian packages (update and install) | 4 | 4 |
+| venv with klayout, lclayout and pytest from PyPI | 60 | 62 |
+| lclayout with its input copy, per tie cell | 1.3 | 1.7 to 2.1 |
+| finishing, per tie cell | 0.4 | 0.5 to 0.7 |
+| drawing, per tap or fill cell | 0.5 to 0.6 | 0.5 to 0.7 |
+| LEF by Magic, per cell | 0.5 | 0.6 |
+| extraction of the seven cells (`signoff extract`) | 1.8 | 4.4 |
+| pytest | 5.5 | 6.1 |
+| signoff run, whole | 19 | 43 |
+| signoff drc | 11.2 | 25.9 |
+| signoff abutment | 15.7 | 36.9 |
+| signoff lvs | 1.1 | 5.1 |
+| signoff pex | 1.1 | 5.1 |
+| signoff spec (rails benches) | 1.5 | 26.8 |
+| signoff logic (bench items only) | 1.9 | 26.9 |
+| signoff lock, lef, original, rebuilt, liberty, arcs, goals | under 0.5 each | under 0.5 each |
+| whole CI | 78 | 118 |
 
-These replace the plan's estimates for these stages, which allowed 5 minutes for lclayout and 10 for sign-off on 8 cores.
+`signoff` runs its checks side by side, so their times overlap and do not add up to the whole run. These figures replace the plan's estimates for these stages (5 and 10 minutes for lclayout, 10 and 20 for sign-off, on 8 and 2 cores).
 
 ## Budget of the finished library
 
@@ -89,16 +95,16 @@ The finished library adds the decap, diode and spare gate, the characteriser, th
 
 | stage | basis | 2 cores |
 | --- | --- | --- |
-| install, layout, LEF, extraction | measured above, with twelve more cells at the same rate | about 2 min |
-| characterisation of the gates at tt and ss (about 144 processes) | 1.3 to 1.9 s per ngspice process of seven loads on a kit inverter at tt, measured | about 2.5 min |
-| spare flip-flop at tt, ss and ff (about 200 processes) | taken at five times a gate's process for the larger netlist and the searches, not measured | about 15 min |
-| ff corner of the other cells (60 processes) | same rate as the gates | about 1 min |
+| install, layout, LEF, extraction, pytest | run B, with the venv dominant and twelve more cells at the measured rates | 2 min |
+| characterisation of the gates at tt and ss (about 144 processes) | 1.3 to 1.9 s per ngspice process that steps seven loads on a kit inverter at tt, measured on this machine | 2.5 min |
+| spare flip-flop at tt, ss and ff (about 200 processes) | five times a gate's process for the larger netlist and the searches, an estimate | 15 min |
+| ff corner of the other cells (60 processes) | the gates' rate | 1 min |
 | routed block, beside the characterisation | the plan's estimate | 10 min, overlapped |
-| decks and pytest | the plan's estimate | 4 min |
-| signoff run, with arcs re-simulated for every cell and the flip-flop | drc and abutment grow with cells and pairs; arcs about as many processes as the characterisation | about 25 min |
+| decks | the plan's estimate | 4 min |
+| signoff run, with arcs simulated again for every cell and the flip-flop | run B's 43 s for seven cells, drc and abutment growing with cells and pairs, arcs about as many processes as the characterisation | 25 min |
 | total | | about 50 min |
 
-The flip-flop and sign-off's growth are estimates, not measurements. The row `pinch:budget:finished_library` in `signoff/pending` holds this budget until the flip-flop and the ff corner exist and their stages are measured. If the flip-flop's processes run slower than counted here, stepping all slews and loads of an arc in one ngspice process is the next saving.
+The flip-flop and sign-off's growth are estimates. The row `pinch:budget:finished_library` in `signoff/pending` holds this budget until the flip-flop and the ff corner exist and their stages are measured. If the flip-flop runs slower than counted, stepping all slews and loads of an arc in one ngspice process is the next saving.
 
 ## Layout of the repository
 
