@@ -43,12 +43,15 @@ $(VENV)/installed: pyproject.toml
 # committed placement, so that every machine draws the same cell.
 cells: $(GDS)
 
+# Run lclayout in folder $(1) on cell $(2), with a fixed hash seed.
+lclayout = cd $(1) && PYTHONHASHSEED=0 $(CURDIR)/$(VENV)/bin/lclayout --cell $(2) --netlist input.spice \
+	--tech $(CURDIR)/tech/sg13g2_rows.py --output-dir . --placement-file placement.json --log lclayout.log
+
 build/lclayout/%/layout.gds: cells/$$*/$$*.spice cells/$$*/placement.json tech/sg13g2_rows.py cells/lclayout_input.py | $(VENV)/installed
 	rm -rf $(@D) && mkdir -p $(@D)
 	$(PY) cells/lclayout_input.py $< $(@D)/input.spice
 	cp cells/$*/placement.json $(@D)/placement.json
-	cd $(@D) && PYTHONHASHSEED=0 ../../../$(VENV)/bin/lclayout --cell $* --netlist input.spice \
-	  --tech ../../../tech/sg13g2_rows.py --output-dir . --placement-file placement.json --log lclayout.log
+	$(call lclayout,$(@D),$*)
 	cmp -s $(@D)/placement.json cells/$*/placement.json
 	mv $(@D)/$*.gds $@
 
@@ -60,11 +63,10 @@ $(DRAWN_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/draw.py tech/sg13g2_row
 	$(PY) cells/draw.py $* $@
 
 # A new cell gets its placement from lclayout once; the file is then committed.
-placement-%: cells/%/%.spice | $(VENV)/installed
+placement-%: cells/$$*/$$*.spice | $(VENV)/installed
 	rm -rf build/placement/$* && mkdir -p build/placement/$*
 	$(PY) cells/lclayout_input.py $< build/placement/$*/input.spice
-	cd build/placement/$* && PYTHONHASHSEED=0 ../../../$(VENV)/bin/lclayout --cell $* --netlist input.spice \
-	  --tech ../../../tech/sg13g2_rows.py --output-dir . --placement-file placement.json --log lclayout.log
+	$(call lclayout,build/placement/$*,$*)
 	cp build/placement/$*/placement.json cells/$*/placement.json
 
 # VIEWS
