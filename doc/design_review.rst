@@ -18,8 +18,8 @@ These parts exist in the first landing:
 - LEF written by Magic under ``build/lef`` and copied to ``lef/`` by
   ``make views``
 - ``signoff run signoff/pinch_cells.toml`` with the checks drc, abutment,
-  lvs, pex, lef, original, rebuilt (on ``lef/`` only), lock and the spec rows
-  tap_leakage and fill_leakage
+  lvs, pex, lef, original, rebuilt (on ``lef/`` only), lock, the fault
+  stale_lef and the spec rows tap_leakage and fill_leakage
 
 Every other part is not built yet. Each is held by a row of
 ``signoff/pending`` under one of our own keys, so a test is named below only
@@ -74,10 +74,10 @@ plan. The fixes are all in the plan, so no finding is left without one.
      - Views are built under ``build/``, copied by ``make views``, and
        ``[[rebuilt]]`` entries hold each committed view equal to the built
        one.
-     - signoff's rebuilt check on ``lef/``. The Liberty and Verilog views
-       come with the characteriser (pending row ``pinch:characterise``).
-       The fault that commits a stale view is held by pending row
-       ``pinch:fault:stale_view``.
+     - signoff's rebuilt check on ``lef/``, and the fault stale_lef, a
+       committed LEF of pinch_tiehi_1 with a shorter L_HI pin, which the
+       rebuilt check catches. The Liberty and Verilog views come with the
+       characteriser (pending row ``pinch:characterise``).
    * - R5
      - In a fresh clone the readiness report reads report.json before
        ``signoff run`` has written it, so the signoff rows show not run or
