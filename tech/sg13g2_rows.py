@@ -6,7 +6,6 @@ db_unit = 1e-9
 
 # ROW
 # Read from the sg13g2_stdcell LEF and GDS, so that our cells abut the kit's.
-SITE_NAME = "CoreSite"
 SITE_WIDTH = 480
 ROW_HEIGHT = 3780
 RAIL_WIDTH = 440
@@ -64,8 +63,9 @@ routing_grid_pitch_y = 380
 grid_offset_x = unit_cell_width // 2
 grid_offset_y = 0
 
-# Horizontal tracks, rails included. The middle track carries the gate contacts,
-# which must stay 0.14 um from Activ (Cnt.e).
+# Horizontal tracks, rails included. lclayout adds a track at each Activ edge's
+# contact row, and puts each gate contact on a track between the NFET and PFET
+# rows that keeps 0.14 um from Activ (Cnt.e).
 grid_ys = [0, 500, 880, 1260, 1760, 2260, 2640, 3020, ROW_HEIGHT]
 
 output_map = {

@@ -44,7 +44,7 @@ The row constants are written once, in `tech/sg13g2_rows.py`, which is also lcla
 
 - Gate pitch 0.64 um. A gate with a contact on each side needs 0.51 um, so the 0.48 um site cannot be the gate pitch.
 - Activ starts 0.48 um from each rail, so that every PFET gate lies 0.3 um inside pSD and every NFET gate 0.3 um from it (pSD.i and pSD.j).
-- Horizontal Metal1 tracks at 0.5, 0.88, 1.26, 1.76, 2.26, 2.64 and 3.02 um. The gate contacts sit on the track at 1.76 um, 0.14 um clear of Activ (Cnt.e).
+- Horizontal Metal1 tracks at 0.5, 0.88, 1.26, 1.76, 2.26, 2.64 and 3.02 um, and lclayout adds one on each row of diffusion contacts. Each gate contact lands on a track between the NFET and PFET rows, 0.14 um clear of Activ (Cnt.e): at 1.26 um in pinch_tiehi_1 and at 2.26 um in pinch_tielo_1.
 - `cells/finish.py` pads each lclayout cell to a multiple of 0.48 um (1.28 um becomes 1.44 um, centred), redraws NWell and pSD to the kit's extent, draws the boundary and full-width rails, and removes the net names that lclayout writes on drawing layers.
 - It also grows each signal pin along its column, up to 1 um each way and 0.18 um clear of other Metal1, so that the pin meets M1.d and the router has room to reach it. lclayout's own minimum-area step ends unsatisfiable on both tie cells, and its log says so. The kit's DRC in `signoff` judges the finished cell.
 - Every cell carries a pSD strip on the VSS rail, as the kit's cells do. Without it a kit cell's strip between two of our cells stands alone at 0.22 um2, under pSD.k, which `signoff`'s abutment check found.
