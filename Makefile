@@ -10,7 +10,6 @@ export PDK_ROOT
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF := signoff/pinch_cells.toml
 
 LCLAYOUT_CELLS := pinch_tiehi_1 pinch_tielo_1

@@ -6,8 +6,9 @@ import klayout.db as db
 from pinch_check.rows import load_rows
 
 SUPPLIES = ("VDD", "VSS")
-# Signal pins grow along their column to this height where spacing allows.
-PIN_HEIGHT = 1000
+# Signal pins grow up to this far each way along their column, where Metal1
+# spacing allows.
+PIN_REACH = 1000
 PIN_WIDTH = 260
 METAL1_SPACE = 180
 
@@ -26,7 +27,7 @@ def finish(source, target, rows):
         layout.read(str(source))
     except RuntimeError as error:
         raise FinishError(f"{source}: cannot read layout ({error})")
-    if layout.top_cells() == [] or len(layout.top_cells()) != 1:
+    if len(layout.top_cells()) != 1:
         raise FinishError(f"{source}: needs exactly one top cell")
     cell = layout.top_cell()
 
@@ -94,7 +95,7 @@ def finish(source, target, rows):
             raise FinishError(f"{source}: label {label.string} is not on Metal1")
         others = metal1 - own
         pad = own.bbox()
-        bottom, top = label.y - PIN_HEIGHT, label.y + PIN_HEIGHT
+        bottom, top = label.y - PIN_REACH, label.y + PIN_REACH
         column = db.Box(label.x - PIN_WIDTH // 2, bottom, label.x + PIN_WIDTH // 2, top)
         for blocker in (others.sized(METAL1_SPACE) & db.Region(column)).each():
             if blocker.bbox().bottom >= pad.top:

@@ -1,4 +1,3 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -6,13 +5,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from pinch_check.rows import load_rows
+
 ROOT = Path(__file__).parents[1]
 SCRIPT = ROOT / "cells" / "draw.py"
 SITES = {"pinch_tap_1": 2, "pinch_fill_1": 1, "pinch_fill_2": 2, "pinch_fill_4": 4, "pinch_fill_8": 8}
 
-spec = importlib.util.spec_from_file_location("sg13g2_rows", ROOT / "tech" / "sg13g2_rows.py")
-rows = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(rows)
+rows = load_rows()
 
 
 @pytest.fixture(scope="module", params=sorted(SITES))
