@@ -161,9 +161,8 @@ Cases from the second review of the plan
 
 A second reading of the plan gave four more cases. Cases S1 to S3 concern
 parts that are not built, so nothing was simulated for them. Each held for
-the plan as written. The rule is written into the part's description in the
-rule notes (``doc/rules.rst``), and a pending row holds it until that part and
-its test exist.
+the plan as written. The rule is written into the part's description in our
+rule notes, and a pending row holds it until that part and its test exist.
 
 .. list-table::
    :header-rows: 1
