@@ -65,9 +65,9 @@ In the run of this landing, lock, drc, abutment, lvs, pex, lef, original and reb
 
 ## Stage times
 
-We measured two runs of `bash .ci/run` on clean clones of this landing with HOME empty, on this machine: run A on its 8 cores, run B under `taskset -c 0,1`. The per-stage figures were timed one stage at a time in the same clones right after each run. All figures are wall-clock seconds.
+We timed `bash .ci/run` on clean clones with HOME empty, on this machine's 8 cores and under `taskset -c 0,1` for 2 cores. The whole-CI and `signoff` figures come from the runs of the landed commit. The build stages were timed one at a time in clones of an earlier commit with the same build steps, right after its CI runs. All figures are wall-clock seconds.
 
-| stage | run A, 8 cores | run B, 2 cores |
+| stage | 8 cores | 2 cores |
 | --- | --- | --- |
 | Debian packages (update and install) | 4 | 4 |
 | venv with klayout, lclayout and pytest from PyPI | 60 | 62 |
@@ -77,15 +77,16 @@ We measured two runs of `bash .ci/run` on clean clones of this landing with HOME
 | LEF by Magic, per cell | 0.5 | 0.6 |
 | extraction of the seven cells (`signoff extract`) | 1.8 | 4.4 |
 | pytest | 5.5 | 6.1 |
-| signoff run, whole | 19 | 43 |
-| signoff drc | 11.2 | 25.9 |
-| signoff abutment | 15.7 | 36.9 |
-| signoff lvs | 1.1 | 5.1 |
-| signoff pex | 1.1 | 5.1 |
-| signoff spec (rails benches) | 1.5 | 26.8 |
-| signoff logic (bench items only) | 1.9 | 26.9 |
+| signoff run, whole | 17 | 38 |
+| signoff drc | 11.2 | 27.6 |
+| signoff abutment | 14.1 | 35.5 |
+| signoff lvs | 0.9 | 4.0 |
+| signoff pex | 0.9 | 4.0 |
+| signoff spec (rails benches) | 1.5 | 27.7 |
+| signoff logic (bench items only) | 1.6 | 27.9 |
+| signoff faults (stale_lef) | 1.6 | 1.6 |
 | signoff lock, lef, original, rebuilt, liberty, arcs, goals | under 0.5 each | under 0.5 each |
-| whole CI | 78 | 118 |
+| whole CI | 76 | 106 |
 
 `signoff` runs its checks side by side, so their times overlap and do not add up to the whole run. These figures replace the plan's estimates for these stages (5 and 10 minutes for lclayout, 10 and 20 for sign-off, on 8 and 2 cores).
 
@@ -95,13 +96,13 @@ The finished library adds the decap, diode and spare gate, the characteriser, th
 
 | stage | basis | 2 cores |
 | --- | --- | --- |
-| install, layout, LEF, extraction, pytest | run B, with the venv dominant and twelve more cells at the measured rates | 2 min |
+| install, layout, LEF, extraction, pytest | the 2-core figures above, with the venv dominant and twelve more cells at the measured rates | 2 min |
 | characterisation of the gates at tt and ss (about 144 processes) | 1.3 to 1.9 s per ngspice process that steps seven loads on a kit inverter at tt, measured on this machine | 2.5 min |
 | spare flip-flop at tt, ss and ff (about 200 processes) | five times a gate's process for the larger netlist and the searches, an estimate | 15 min |
 | ff corner of the other cells (60 processes) | the gates' rate | 1 min |
 | routed block, beside the characterisation | the plan's estimate | 10 min, overlapped |
 | decks | the plan's estimate | 4 min |
-| signoff run, with arcs simulated again for every cell and the flip-flop | run B's 43 s for seven cells, drc and abutment growing with cells and pairs, arcs about as many processes as the characterisation | 25 min |
+| signoff run, with arcs simulated again for every cell and the flip-flop | 38 s for seven cells on 2 cores, drc and abutment growing with cells and pairs, arcs about as many processes as the characterisation | 25 min |
 | total | | about 50 min |
 
 The flip-flop and sign-off's growth are estimates. The row `pinch:budget:finished_library` in `signoff/pending` holds this budget until the flip-flop and the ff corner exist and their stages are measured. If the flip-flop runs slower than counted, stepping all slews and loads of an arc in one ngspice process is the next saving.
