@@ -65,7 +65,7 @@ In the run of this landing, lock, drc, abutment, lvs, pex, lef, original and reb
 
 ## Stage times
 
-We timed `bash .ci/run` on clean clones with HOME empty, on this machine's 8 cores and under `taskset -c 0,1` for 2 cores. The whole-CI and `signoff` figures come from the runs of the landed commit. The build stages were timed one at a time in clones of an earlier commit with the same build steps, right after its CI runs. All figures are wall-clock seconds.
+We timed `bash .ci/run` on clean clones with HOME empty, on this machine's 8 cores and under `taskset -c 0,1` for 2 cores. The whole-CI and `signoff` figures come from runs of this landing's code, before the README took these figures. The build stages were timed one at a time in clones of an earlier commit with the same build steps, right after its CI runs. All figures are wall-clock seconds.
 
 | stage | 8 cores | 2 cores |
 | --- | --- | --- |
