@@ -58,7 +58,7 @@ Magic writes the LEF (`lef/write_lef.tcl`). Each pin is its Metal1.pin shape, an
 
 `signoff/pinch_cells.toml` configures `signoff` for the library, and includes `signoff/pinch_cells.limits.toml`, copied unchanged from the project's lock. The benches `benches/tap.sp` and `benches/fill.sp` give the spec rows tap_leakage and fill_leakage, and fill2_leakage, fill4_leakage and fill8_leakage hold the wider fillers to the same limit.
 
-In the run of this landing, lock, drc, abutment, lvs, pex, lef, original and rebuilt pass for all seven cells, and so do the spec rows tap_leakage, fill_leakage and the three wider filler rows. The fault stale_lef (`tests/faults/stale_lef.patch`, a committed LEF whose L_HI pin is shorter than the built one) is caught by rebuilt. The area goals of both tie cells are met. The verdict is SIGNOFF OPEN: logic, liberty and arcs wait for the characteriser, routed waits for the block, and the decap, diode and spare-gate rows wait for their cells. Each is a row of `signoff/pending`, which also lists every cell, rule and fault that the project asks for and that is not built yet.
+In the runs of this landing, drc, abutment, lvs, pex, lef and rebuilt pass for all seven cells, and so do the spec rows tap_leakage, fill_leakage and the three wider filler rows. original passes for the two tie cells; `signoff` compares only cells with a device with the kit's, so it does not judge the tap and fill cells. lock passes. The fault stale_lef (`tests/faults/stale_lef.patch`, a committed LEF whose L_HI pin is shorter than the built one) is caught by rebuilt. The area goals of both tie cells are met. The verdict is SIGNOFF OPEN: logic, liberty and arcs wait for the characteriser, routed waits for the block, and the decap, diode and spare-gate rows wait for their cells. Each is a row of `signoff/pending`, which also lists every cell, rule and fault that the project asks for and that is not built yet.
 
 - The tap and fill leakage is 0 pA because the extracted netlists of these cells hold no device. The NWell to substrate junction is not a device in the extraction, so the figure says nothing about the junction's leakage.
 - The Verilog models of the tie, tap and fill cells are written by hand in `cells/`. Models with specify delays from the typical Liberty come with the characteriser.
