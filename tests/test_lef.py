@@ -1,7 +1,6 @@
+import subprocess
 import tomllib
 from pathlib import Path
-
-import subprocess
 
 import klayout.db as db
 import pytest
@@ -24,10 +23,7 @@ SUPPLY_USES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT"}
 
 ROWS = load_rows()
-METAL1 = ROWS.METAL1
-METAL1_PIN = ROWS.METAL1_PIN
-METAL1_TEXT = ROWS.METAL1_TEXT
-PR_BOUNDARY = ROWS.PR_BOUNDARY
+METAL1, METAL1_PIN, METAL1_TEXT, PR_BOUNDARY = ROWS.METAL1, ROWS.METAL1_PIN, ROWS.METAL1_TEXT, ROWS.PR_BOUNDARY
 
 
 def read_lef(path):
