@@ -26,9 +26,12 @@ LEF_CLASS_pinch_tielo_1 := CORE TIELOW
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/pinch_cells.limits.toml', 'rb'))['corner']))")
+LIB := $(CORNERS:%=build/lib/pinch_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv cells lef views extract pytest signoff test clean
-all: cells lef
+.PHONY: all venv cells lef lib verilog views extract pytest signoff test clean
+all: cells lef lib verilog
 
 # ENVIRONMENT
 venv: $(VENV)/installed
@@ -75,11 +78,28 @@ build/lef/%.lef: build/gds/%.gds lef/write_lef.tcl lef/write_lef.sh
 	mkdir -p $(@D)
 	lef/write_lef.sh $* $< $@ "$(LEF_CLASS_$*)"
 
-views: $(LEF)
-	cp $(LEF) lef/
+# The netlists that signoff simulates; the characteriser uses the same.
+extract: build/extracted/done
+build/extracted/done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(SIGNOFF)
+	signoff extract $(SIGNOFF) > build/extract.log
+	touch $@
 
-extract: $(GDS)
-	signoff extract $(SIGNOFF)
+# CHARACTERISATION
+# One run gives every corner of the locked limits.
+lib: $(LIB)
+$(LIB) &: build/extracted/done $(LEF) characterise/*.py characterise/cells.toml signoff/pinch_cells.limits.toml | $(VENV)/installed
+	rm -rf build/characterise
+	$(PY) -m characterise.run --netlists build/extracted --lef build/lef --out build/lib --runs build/characterise
+
+verilog: $(VERILOG)
+$(VERILOG) &: build/lib/pinch_tt.lib verilog/write_verilog.py characterise/cells.toml | $(VENV)/installed
+	$(PY) verilog/write_verilog.py $< build/verilog
+
+views: $(LEF) $(LIB) $(VERILOG)
+	cp $(LEF) lef/
+	mkdir -p lib
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
 # TESTS AND SIGN-OFF
 pytest: all | $(VENV)/installed

@@ -1,0 +1,186 @@
+import argparse
+import itertools
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from characterise import liberty
+from characterise.cells import CellError, load_cells, sense, side_states
+from characterise.corners import CornerError, load_corners, pdk_root
+from characterise.measure import MeasureError, measure_edge, read_wrdata
+from characterise.spice import SpiceError, edge_deck, leakage_deck, printed, run
+from characterise.tables import kit_index, slowest
+
+WAVE_NAMES = ["v_in", "v_out", "i_in", "i_vdd"]
+NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def workers():
+    """One ngspice process for each core this process may use."""
+    return len(os.sched_getaffinity(0))
+
+
+def lef_area(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no LEF")
+    match = re.search(rf"MACRO\s+{name}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text(), re.S)
+    if match is None:
+        raise CharacteriseError(f"{path}: no SIZE for {name}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def state_name(state):
+    return "&".join(f"{pin}" if level else f"!{pin}" for pin, level in sorted(state.items()))
+
+
+@dataclass
+class Job:
+    cell: object
+    pin: str
+    state: dict
+    slew_index: int
+    slew: float
+    loads: list
+    folder: Path
+    stem: str
+    runs: list = field(default_factory=list)
+
+
+def edge_jobs(cell, corner, netlist, slews, loads, folder, root):
+    """One job for each input, side state and input slew; each steps the loads."""
+    jobs = []
+    for pin in cell.inputs:
+        states = side_states(cell, pin) if cell.logic else [{}]
+        for number, state in enumerate(states):
+            for index, slew in enumerate(slews):
+                stem = f"{pin}{number}s{index}"
+                job = Job(cell, pin, state, index, slew, loads, Path(folder) / stem, stem)
+                job.deck, job.runs = edge_deck(cell, corner, netlist, pin, state, slew / NS,
+                                               [load / PF for load in loads] if cell.logic else [0.0],
+                                               cell.output if cell.logic else "", stem, root)
+                jobs.append(job)
+    return jobs
+
+
+def run_job(job, root):
+    run(job.deck, job.folder, job.stem, root)
+    return job
+
+
+def measure_job(job, corner):
+    """Measured figures of every transient of a job, keyed by (input rising, load)."""
+    results = {}
+    for name, rising, load in job.runs:
+        wave = read_wrdata(job.folder / name, WAVE_NAMES)
+        if job.cell.logic:
+            before = job.cell.value({**job.state, job.pin: 0 if rising else 1})
+            after = job.cell.value({**job.state, job.pin: 1 if rising else 0})
+            results[(rising, load)] = measure_edge(wave, corner.vdd, rising, after > before, load)
+        else:
+            charge = -sum(0.5 * (a + b) * (t1 - t0) for a, b, t0, t1 in zip(
+                wave["i_in"], wave["i_in"][1:], wave["time"], wave["time"][1:]))
+            results[(rising, load)] = charge
+    return results
+
+
+def characterise_corner(corner, cells, netlists, lefs, out, folder, root, pool):
+    slews, loads = kit_index(root, corner)
+    library = liberty.Library(name=Path(out).stem, corner=corner, slews=slews, loads=loads)
+    jobs, leakage_decks = [], []
+    for cell in cells:
+        netlist = Path(netlists) / f"{cell.name}.spice"
+        cell_folder = Path(folder) / corner.name / cell.name
+        jobs += edge_jobs(cell, corner, netlist, slews, loads, cell_folder, root)
+        states = [dict(zip(cell.inputs, levels))
+                  for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+        leakage_decks.append((cell, states, leakage_deck(cell, corner, netlist, states, root), cell_folder))
+    leakage_runs = [pool.submit(run, deck, cell_folder / "leakage", "leakage", root)
+                    for cell, states, deck, cell_folder in leakage_decks]
+    edge_runs = [pool.submit(run_job, job, root) for job in jobs]
+    leakages = {}
+    for (cell, states, deck, cell_folder), future in zip(leakage_decks, leakage_runs):
+        values = printed(future.result(), cell_folder / "leakage" / "leakage.sp")
+        powers = []
+        for index, state in enumerate(states):
+            key = f"power{index}"
+            if key not in values:
+                raise CharacteriseError(f"{cell_folder / 'leakage' / 'leakage.log'}: no {key}")
+            powers.append((state, values[key] * PW))
+        leakages[cell.name] = powers
+    measured = {}
+    for future in edge_runs:
+        job = future.result()
+        measured[(job.cell.name, job.pin, state_name(job.state), job.slew_index)] = (job, measure_job(job, corner))
+
+    for cell in cells:
+        entry = liberty.CellData(name=cell.name, area=lef_area(Path(lefs) / f"{cell.name}.lef", cell.name),
+                                 role=cell.role, leakage=leakages[cell.name])
+        for pin in cell.inputs:
+            charges = {True: [], False: []}
+            for key, (job, results) in measured.items():
+                if key[0] != cell.name or key[1] != pin:
+                    continue
+                for (rising, load), value in results.items():
+                    charges[rising].append(abs(value.charge if cell.logic else value) / corner.vdd * PF)
+            entry.inputs.append(liberty.InputPin(pin, rise=charges[True], fall=charges[False]))
+        if cell.output:
+            output = liberty.OutputPin(cell.output, cell.function)
+            for pin in cell.inputs:
+                states = side_states(cell, pin)
+                arcs = {}
+                for state in states:
+                    tables = liberty.ArcTables.empty(len(slews), len(loads))
+                    for index in range(len(slews)):
+                        job, results = measured[(cell.name, pin, state_name(state), index)]
+                        for column, load in enumerate(loads):
+                            for rising in (True, False):
+                                edge = results[(rising, load / PF)]
+                                after = cell.value({**state, pin: 1 if rising else 0})
+                                before = cell.value({**state, pin: 0 if rising else 1})
+                                tables.put(after > before, index, column, edge.delay * NS, edge.slew * NS,
+                                           edge.energy * PJ)
+                    arcs[state_name(state)] = tables
+                output.arcs.append(liberty.Arc(pin, sense(cell, pin), arcs))
+            entry.output = output
+        library.cells.append(entry)
+    return library
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the row cells at each corner.")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
+    parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef")
+    parser.add_argument("--out", default="build/lib", help="folder for pinch_CORNER.lib")
+    parser.add_argument("--runs", default="build/characterise", help="folder for the ngspice runs")
+    parser.add_argument("--corner", action="append", help="only these corners")
+    parser.add_argument("--cell", action="append", help="only these cells")
+    arguments = parser.parse_args(argv)
+    try:
+        root = pdk_root()
+        corners = [c for c in load_corners() if not arguments.corner or c.name in arguments.corner]
+        if not corners:
+            raise CharacteriseError(f"no corner named {', '.join(arguments.corner)}")
+        cells = load_cells(arguments.netlists, only=arguments.cell)
+        Path(arguments.out).mkdir(parents=True, exist_ok=True)
+        with ThreadPoolExecutor(max_workers=workers()) as pool:
+            for corner in corners:
+                out = Path(arguments.out) / f"pinch_{corner.name}.lib"
+                library = characterise_corner(corner, cells, arguments.netlists, arguments.lef, out,
+                                              arguments.runs, root, pool)
+                out.write_text(liberty.write(library))
+    except (CharacteriseError, CellError, CornerError, MeasureError, SpiceError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
