@@ -13,7 +13,7 @@ PY := $(VENV)/bin/python
 SIGNOFF := signoff/pinch_cells.toml
 
 LCLAYOUT_CELLS := pinch_tiehi_1 pinch_tielo_1
-DRAWN_CELLS := pinch_tap_1 pinch_fill_1 pinch_fill_2 pinch_fill_4 pinch_fill_8
+DRAWN_CELLS := pinch_tap_1 pinch_fill_1 pinch_fill_2 pinch_fill_4 pinch_fill_8 pinch_diode_1
 CELLS := $(DRAWN_CELLS) $(LCLAYOUT_CELLS)
 
 LEF_CLASS_pinch_tap_1 := CORE WELLTAP
@@ -21,6 +21,7 @@ LEF_CLASS_pinch_fill_1 := CORE SPACER
 LEF_CLASS_pinch_fill_2 := CORE SPACER
 LEF_CLASS_pinch_fill_4 := CORE SPACER
 LEF_CLASS_pinch_fill_8 := CORE SPACER
+LEF_CLASS_pinch_diode_1 := CORE ANTENNACELL
 LEF_CLASS_pinch_tiehi_1 := CORE TIEHIGH
 LEF_CLASS_pinch_tielo_1 := CORE TIELOW
 
@@ -82,7 +83,7 @@ extract: $(GDS)
 	signoff extract $(SIGNOFF)
 
 # TESTS AND SIGN-OFF
-pytest: all | $(VENV)/installed
+pytest: all extract | $(VENV)/installed
 	$(PY) -m pytest -q
 
 signoff: all

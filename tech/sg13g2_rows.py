@@ -35,6 +35,12 @@ METAL2_TEXT = (10, 25)
 NWELL = (31, 0)
 PSD = (14, 0)
 PR_BOUNDARY = (189, 4)
+RECOG_DIODE = (99, 31)
+
+# ANTENNA DIODE
+# Least area of a protection diode, in nm2 (SG13G2 Layout Rules, section 7.1,
+# Ant.g). The kit's antenna deck counts a diode only above it.
+ANTENNA_DIODE_MIN_AREA = 160000
 
 # Layers lclayout draws that the finishing step replaces.
 SCRATCH_WELL = (255, 1)

@@ -9,9 +9,11 @@ from pinch_check.rows import load_rows
 
 ROOT = Path(__file__).parents[1]
 SCRIPT = ROOT / "cells" / "draw.py"
-SITES = {"pinch_tap_1": 2, "pinch_fill_1": 1, "pinch_fill_2": 2, "pinch_fill_4": 4, "pinch_fill_8": 8}
-
+SITES = {"pinch_tap_1": 2, "pinch_fill_1": 1, "pinch_fill_2": 2, "pinch_fill_4": 4, "pinch_fill_8": 8,
+         "pinch_diode_1": 2}
 rows = load_rows()
+TIES = {"pinch_tap_1": (0, rows.ROW_HEIGHT), "pinch_diode_1": (0,)}
+SIGNALS = {"pinch_diode_1": {"A"}}
 
 
 @pytest.fixture(scope="module", params=sorted(SITES))
@@ -51,12 +53,18 @@ def test_boundary_is_cell_box(drawn):
 
 def test_rails_and_labels(drawn):
     name, layout, width = drawn
-    rails = [rail(width, y, rows.RAIL_WIDTH) for y in (0, rows.ROW_HEIGHT)]
-    assert same(region(layout, rows.METAL1), *rails)
-    assert same(region(layout, rows.METAL1_PIN), *rails)
+    rails = db.Region()
+    for y in (0, rows.ROW_HEIGHT):
+        rails.insert(rail(width, y, rows.RAIL_WIDTH))
+    metal1, pins = region(layout, rows.METAL1), region(layout, rows.METAL1_PIN)
+    assert ((metal1 & rails) ^ rails).is_empty()
+    assert ((pins & rails) ^ rails).is_empty()
+    assert (pins - metal1).is_empty()
+    assert (metal1 - rails).is_empty() == (name not in SIGNALS)
     texts = layout.top_cell().shapes(layout.layer(*rows.METAL1_TEXT))
-    assert {(shape.text_string, shape.text_pos.y) for shape in texts.each()} == {
-        ("VSS", 0), ("VDD", rows.ROW_HEIGHT)}
+    labels = {(shape.text_string, shape.text_pos.y) for shape in texts.each()}
+    assert {label for label in labels if label[0] in ("VSS", "VDD")} == {("VSS", 0), ("VDD", rows.ROW_HEIGHT)}
+    assert {text for text, _ in labels} - {"VSS", "VDD"} == SIGNALS.get(name, set())
 
 
 def test_well_and_implant(drawn):
@@ -74,12 +82,63 @@ def test_devices(drawn):
     activ = region(layout, rows.ACTIV)
     contacts = region(layout, rows.CONT)
     assert region(layout, rows.GATPOLY).is_empty()
-    if name == "pinch_tap_1":
-        assert same(activ, *(rail(width, y, rows.TIE_WIDTH) for y in (0, rows.ROW_HEIGHT)))
-        assert contacts.count() == 2 * SITES[name]
-        assert (contacts - activ).is_empty() and (contacts - region(layout, rows.METAL1)).is_empty()
-    else:
-        assert activ.is_empty() and contacts.is_empty()
+    ties = [rail(width, y, rows.TIE_WIDTH) for y in TIES.get(name, ())]
+    diode = region(layout, rows.RECOG_DIODE)
+    assert same(activ - diode, *ties)
+    assert (contacts - activ).is_empty() and (contacts - region(layout, rows.METAL1)).is_empty()
+    assert contacts.not_interacting(diode).count() == len(ties) * SITES[name]
+    assert diode.is_empty() == (name != "pinch_diode_1")
+
+
+# ANTENNA DIODE
+def dantenna(layout):
+    """N+ Activ under Recog.diode outside pSD and NWell, as the kit's LVS deck derives a dantenna."""
+    marker = region(layout, rows.RECOG_DIODE)
+    return (marker & region(layout, rows.ACTIV)) - region(layout, rows.PSD) - region(layout, rows.NWELL)
+
+
+@pytest.fixture(scope="module")
+def diode_cell(tmp_path_factory):
+    path = tmp_path_factory.mktemp("diode") / "pinch_diode_1.gds"
+    subprocess.run([sys.executable, str(SCRIPT), "pinch_diode_1", str(path)], check=True)
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def test_diode_meets_ant_g(diode_cell):
+    diode = dantenna(diode_cell)
+    assert diode.count() == 1
+    assert diode.area() > rows.ANTENNA_DIODE_MIN_AREA
+    assert diode.area() == region(diode_cell, rows.RECOG_DIODE).area()
+
+
+def test_ant_g_refuses_0_16_um2_and_pSD():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("pinch_case_1")
+    box = db.Box(160, 700, 560, 1100)
+    for layer in (rows.ACTIV, rows.RECOG_DIODE):
+        cell.shapes(layout.layer(*layer)).insert(box)
+    assert dantenna(layout).area() == rows.ANTENNA_DIODE_MIN_AREA
+    assert not dantenna(layout).area() > rows.ANTENNA_DIODE_MIN_AREA
+    cell.shapes(layout.layer(*rows.PSD)).insert(box)
+    assert dantenna(layout).is_empty()
+
+
+def test_diode_contacts_and_pin(diode_cell):
+    diode = dantenna(diode_cell)
+    contacts = region(diode_cell, rows.CONT) & diode
+    assert contacts.count() == 4
+    metal1 = region(diode_cell, rows.METAL1)
+    pin = region(diode_cell, rows.METAL1_PIN).interacting(metal1.interacting(contacts))
+    assert pin.count() == 1
+    box = pin.bbox()
+    assert box.width() >= 260 and box.height() >= 1000
+    assert (contacts.sized(50) - metal1).is_empty()
+    texts = diode_cell.top_cell().shapes(diode_cell.layer(*rows.METAL1_TEXT))
+    label = [shape.text_pos for shape in texts.each() if shape.text_string == "A"]
+    assert len(label) == 1 and box.contains(label[0])
 
 
 def test_unknown_cell_is_named(tmp_path):

@@ -18,7 +18,10 @@ CLASSES = {
     "pinch_fill_8": "CORE SPACER",
     "pinch_tiehi_1": "CORE TIEHIGH",
     "pinch_tielo_1": "CORE TIELOW",
+    "pinch_diode_1": "CORE ANTENNACELL",
 }
+# Antenna cells and the pin that their diode protects.
+ANTENNA_PINS = {"pinch_diode_1": "A"}
 SUPPLY_USES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT"}
 
@@ -152,6 +155,24 @@ def test_obstruction(cell):
     rects = macro["obs"] + [rect for pin in macro["pins"].values() for rect in pin["rects"]]
     difference = rect_region(rects, "Metal1", dbu) ^ metal1
     assert difference.is_empty(), f"{cell}: LEF Metal1 differs from the GDS"
+
+
+@pytest.mark.parametrize("cell", sorted(ANTENNA_PINS))
+def test_antenna_diffusion_area(cell):
+    macro, _ = views(cell)
+    pin = macro["pins"][ANTENNA_PINS[cell]]
+    assert "ANTENNADIFFAREA" in pin, f"{cell}: no ANTENNADIFFAREA on pin {ANTENNA_PINS[cell]}"
+    layout = db.Layout()
+    layout.read(str(ROOT / "build/gds" / f"{cell}.gds"))
+
+    def region(layer):
+        return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer)))
+
+    # N+ Activ under the diode marker, as the kit's LVS deck derives a dantenna.
+    diode = (region(ROWS.RECOG_DIODE) & region(ROWS.ACTIV)) - region(ROWS.PSD) - region(ROWS.NWELL)
+    drawn = diode.area() * layout.dbu ** 2
+    assert drawn > 0, f"{cell}: no diode drawn"
+    assert float(pin["ANTENNADIFFAREA"].split()[0]) == pytest.approx(drawn, abs=1e-6)
 
 
 def test_missing_gds_fails_naming_it(tmp_path):
