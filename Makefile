@@ -12,8 +12,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff/pinch_cells.toml
 
-LCLAYOUT_CELLS := pinch_tiehi_1 pinch_tielo_1 pinch_decap_4 pinch_decap_8
-DRAWN_CELLS := pinch_tap_1 pinch_fill_1 pinch_fill_2 pinch_fill_4 pinch_fill_8
+LCLAYOUT_CELLS := pinch_tiehi_1 pinch_tielo_1
+DRAWN_CELLS := pinch_tap_1 pinch_fill_1 pinch_fill_2 pinch_fill_4 pinch_fill_8 pinch_decap_4 pinch_decap_8
 CELLS := $(DRAWN_CELLS) $(LCLAYOUT_CELLS)
 
 LEF_CLASS_pinch_tap_1 := CORE WELLTAP
@@ -21,15 +21,10 @@ LEF_CLASS_pinch_fill_1 := CORE SPACER
 LEF_CLASS_pinch_fill_2 := CORE SPACER
 LEF_CLASS_pinch_fill_4 := CORE SPACER
 LEF_CLASS_pinch_fill_8 := CORE SPACER
-LEF_CLASS_pinch_tiehi_1 := CORE TIEHIGH
-LEF_CLASS_pinch_tielo_1 := CORE TIELOW
 LEF_CLASS_pinch_decap_4 := CORE SPACER
 LEF_CLASS_pinch_decap_8 := CORE SPACER
-
-# lclayout technology of each cell; the decaps take 0.26 um gates.
-TECH_pinch_decap_4 := tech/sg13g2_rows_decap.py
-TECH_pinch_decap_8 := tech/sg13g2_rows_decap.py
-tech = $(or $(TECH_$(1)),tech/sg13g2_rows.py)
+LEF_CLASS_pinch_tiehi_1 := CORE TIEHIGH
+LEF_CLASS_pinch_tielo_1 := CORE TIELOW
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -51,10 +46,9 @@ cells: $(GDS)
 
 # Run lclayout in folder $(1) on cell $(2), with a fixed hash seed.
 lclayout = cd $(1) && PYTHONHASHSEED=0 $(CURDIR)/$(VENV)/bin/lclayout --cell $(2) --netlist input.spice \
-	--tech $(CURDIR)/$(call tech,$(2)) --output-dir . --placement-file placement.json --log lclayout.log
+	--tech $(CURDIR)/tech/sg13g2_rows.py --output-dir . --placement-file placement.json --log lclayout.log
 
-build/lclayout/%/layout.gds: cells/$$*/$$*.spice cells/$$*/placement.json tech/sg13g2_rows.py $$(call tech,$$*) \
-		cells/lclayout_input.py | $(VENV)/installed
+build/lclayout/%/layout.gds: cells/$$*/$$*.spice cells/$$*/placement.json tech/sg13g2_rows.py cells/lclayout_input.py | $(VENV)/installed
 	rm -rf $(@D) && mkdir -p $(@D)
 	$(PY) cells/lclayout_input.py $< $(@D)/input.spice
 	cp cells/$*/placement.json $(@D)/placement.json

@@ -12,8 +12,8 @@ print leak_pa decap8_leak_pa
 * Im(Y) / 2 pi f at 1 MHz, far below the corner that the channels and gate
 * oxide make, and a decade either side to show the figure is flat there.
 ac dec 1 100k 10meg
-let farad4 = imag(-i(vdd4)) / (2 * pi * frequency)
-let farad8 = imag(-i(vdd8)) / (2 * pi * frequency)
+let farad4 = imag(-i(vdd4)) / (2 * pi * real(frequency))
+let farad8 = imag(-i(vdd8)) / (2 * pi * real(frequency))
 let cap_ff = farad4[1] * 1e15
 let decap8_cap_ff = farad8[1] * 1e15
 let cap_100k_ff = farad4[0] * 1e15

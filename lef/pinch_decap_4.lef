@@ -28,40 +28,12 @@ MACRO pinch_decap_4
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.880 3.280 1.040 3.560 ;
-        RECT 0.830 3.020 1.090 3.280 ;
-        RECT 0.495 2.770 0.785 2.785 ;
-        RECT 0.190 2.720 0.785 2.770 ;
-        RECT 1.470 2.720 1.730 2.770 ;
-        RECT 0.190 2.560 1.730 2.720 ;
-        RECT 0.190 2.510 0.785 2.560 ;
-        RECT 1.470 2.510 1.730 2.560 ;
-        RECT 0.495 2.495 0.785 2.510 ;
-        RECT 0.510 1.920 0.770 1.970 ;
-        RECT 1.135 1.920 1.425 1.985 ;
-        RECT 0.510 1.760 1.425 1.920 ;
-        RECT 0.510 1.710 0.770 1.760 ;
-        RECT 1.135 1.695 1.425 1.760 ;
-        RECT 0.495 1.440 0.785 1.505 ;
-        RECT 1.150 1.440 1.410 1.490 ;
-        RECT 0.495 1.280 1.410 1.440 ;
-        RECT 0.495 1.215 0.785 1.280 ;
-        RECT 1.150 1.230 1.410 1.280 ;
-        RECT 0.175 0.485 0.465 0.775 ;
-        RECT 0.830 0.500 1.090 0.760 ;
-        RECT 0.880 0.220 1.040 0.500 ;
-        RECT 1.455 0.485 1.745 0.775 ;
-      LAYER Metal2 ;
-        RECT 0.495 2.495 0.785 2.785 ;
-        RECT 0.540 1.505 0.740 2.495 ;
-        RECT 1.135 1.695 1.425 1.985 ;
-        RECT 0.495 1.215 0.785 1.505 ;
-        RECT 1.180 0.775 1.380 1.695 ;
-        RECT 0.175 0.730 0.465 0.775 ;
-        RECT 1.180 0.730 1.745 0.775 ;
-        RECT 0.175 0.530 1.745 0.730 ;
-        RECT 0.175 0.485 0.465 0.530 ;
-        RECT 1.455 0.485 1.745 0.530 ;
+        RECT 0.140 1.680 0.400 3.150 ;
+        RECT 1.520 2.240 1.780 3.560 ;
+        RECT 1.180 1.710 1.780 1.970 ;
+        RECT 0.140 1.420 0.740 1.680 ;
+        RECT 0.140 0.220 0.400 1.170 ;
+        RECT 1.520 0.600 1.780 1.710 ;
   END
 END pinch_decap_4
 END LIBRARY
