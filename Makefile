@@ -84,7 +84,7 @@ extract: $(GDS)
 	signoff extract $(SIGNOFF)
 
 # TESTS AND SIGN-OFF
-pytest: all | $(VENV)/installed
+pytest: all extract | $(VENV)/installed
 	$(PY) -m pytest -q
 
 signoff: all

@@ -85,6 +85,7 @@ def draw_decap(cell, layout, width, sections):
     Contact columns alternate between type A (pb on the PFET row, VSS on
     the NFET row) and type B (VDD on the PFET row, nb on the NFET row), so
     that pb runs down the A columns and nb up the B columns without crossing.
+    Two gates that meet at a B column share nb; each A column is a pb of its own.
     """
     def shapes(layer):
         return cell.shapes(layout.layer(*layer))
@@ -128,16 +129,14 @@ def draw_decap(cell, layout, width, sections):
     pfet_wire = pfet_contact + CONTACT_SIZE + METAL1_ENDCAP
     for number, x in enumerate(columns):
         if number % 2 == 0:
-            bottom, top = contact_run(contact, x, pfet_bottom + ACTIV_ENCLOSURE, pfet_top - ACTIV_ENCLOSURE)
+            _, top = contact_run(contact, x, pfet_bottom + ACTIV_ENCLOSURE, pfet_top - ACTIV_ENCLOSURE)
             box(metal1, x - half_strip, nfet_wire, x + half_strip, top + METAL1_ENDCAP)
-            bottom, top = contact_run(contact, x, nfet_bottom + ACTIV_ENCLOSURE,
-                                      nfet_wire - METAL1_SPACE - METAL1_ENDCAP)
+            _, top = contact_run(contact, x, nfet_bottom + ACTIV_ENCLOSURE, nfet_wire - METAL1_SPACE - METAL1_ENDCAP)
             box(metal1, x - half_strip, 0, x + half_strip, top + METAL1_ENDCAP)
         else:
-            bottom, top = contact_run(contact, x, nfet_bottom + ACTIV_ENCLOSURE, nfet_top - ACTIV_ENCLOSURE)
+            bottom, _ = contact_run(contact, x, nfet_bottom + ACTIV_ENCLOSURE, nfet_top - ACTIV_ENCLOSURE)
             box(metal1, x - half_strip, bottom - METAL1_ENDCAP, x + half_strip, pfet_wire)
-            bottom, top = contact_run(contact, x, pfet_wire + METAL1_SPACE + METAL1_ENDCAP,
-                                      pfet_top - ACTIV_ENCLOSURE)
+            bottom, _ = contact_run(contact, x, pfet_wire + METAL1_SPACE + METAL1_ENDCAP, pfet_top - ACTIV_ENCLOSURE)
             box(metal1, x - half_strip, bottom - METAL1_ENDCAP, x + half_strip, rows.ROW_HEIGHT)
 
 

@@ -18,6 +18,8 @@ CLASSES = {
     "pinch_fill_8": "CORE SPACER",
     "pinch_tiehi_1": "CORE TIEHIGH",
     "pinch_tielo_1": "CORE TIELOW",
+    "pinch_decap_4": "CORE SPACER",
+    "pinch_decap_8": "CORE SPACER",
 }
 SUPPLY_USES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT"}
