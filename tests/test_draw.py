@@ -1,5 +1,7 @@
+import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -10,7 +12,8 @@ from pinch_check.rows import load_rows
 ROOT = Path(__file__).parents[1]
 SCRIPT = ROOT / "cells" / "draw.py"
 SITES = {"pinch_tap_1": 2, "pinch_fill_1": 1, "pinch_fill_2": 2, "pinch_fill_4": 4, "pinch_fill_8": 8,
-         "pinch_diode_1": 2}
+         "pinch_decap_4": 4, "pinch_decap_8": 8, "pinch_diode_1": 2}
+DECAP_GATES = {"pinch_decap_4": 1, "pinch_decap_8": 2}
 rows = load_rows()
 TIES = {"pinch_tap_1": (0, rows.ROW_HEIGHT), "pinch_diode_1": (0,)}
 SIGNALS = {"pinch_diode_1": {"A"}}
@@ -60,7 +63,7 @@ def test_rails_and_labels(drawn):
     assert ((metal1 & rails) ^ rails).is_empty()
     assert ((pins & rails) ^ rails).is_empty()
     assert (pins - metal1).is_empty()
-    assert (metal1 - rails).is_empty() == (name not in SIGNALS)
+    assert (metal1 - rails).is_empty() == (name not in SIGNALS and name not in DECAP_GATES)
     texts = layout.top_cell().shapes(layout.layer(*rows.METAL1_TEXT))
     labels = {(shape.text_string, shape.text_pos.y) for shape in texts.each()}
     assert {label for label in labels if label[0] in ("VSS", "VDD")} == {("VSS", 0), ("VDD", rows.ROW_HEIGHT)}
@@ -81,6 +84,16 @@ def test_devices(drawn):
     name, layout, width = drawn
     activ = region(layout, rows.ACTIV)
     contacts = region(layout, rows.CONT)
+    if name in DECAP_GATES:
+        assert activ.count() == 2
+        assert activ.bbox().bottom == rows.transistor_offset_y
+        assert activ.bbox().top == rows.ROW_HEIGHT - rows.transistor_offset_y
+        # One NFET and one PFET gate for each gate column, each with its contact.
+        poly = region(layout, rows.GATPOLY).merged()
+        assert poly.count() == 2 * DECAP_GATES[name]
+        assert (contacts & poly).count() == 2 * DECAP_GATES[name]
+        assert (contacts - activ - poly).is_empty() and (contacts - region(layout, rows.METAL1)).is_empty()
+        return
     assert region(layout, rows.GATPOLY).is_empty()
     ties = [rail(width, y, rows.TIE_WIDTH) for y in TIES.get(name, ())]
     diode = region(layout, rows.RECOG_DIODE)
@@ -139,6 +152,35 @@ def test_diode_contacts_and_pin(diode_cell):
     texts = diode_cell.top_cell().shapes(diode_cell.layer(*rows.METAL1_TEXT))
     label = [shape.text_pos for shape in texts.each() if shape.text_string == "A"]
     assert len(label) == 1 and box.contains(label[0])
+
+
+def test_unknown_cell_is_named(tmp_path):
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "pinch_nothing_1", str(tmp_path / "out.gds")],
+        capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pinch_nothing_1" in result.stderr
+
+
+# DECAPS
+def schematic_sizes(name):
+    """(w, l) in nm of every device in the cell's schematic."""
+    text = (ROOT / "cells" / name / f"{name}.spice").read_text()
+    sizes = Counter()
+    for w, l in re.findall(r"^X\S+(?:\s+\S+){5}\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.M):
+        sizes[round(float(w) * 1000), round(float(l) * 1000)] += 1
+    return sizes
+
+
+@pytest.mark.parametrize("name", sorted(DECAP_GATES))
+def test_decap_gates_match_schematic(name, tmp_path):
+    path = tmp_path / f"{name}.gds"
+    subprocess.run([sys.executable, str(SCRIPT), name, str(path)], check=True)
+    layout = db.Layout()
+    layout.read(str(path))
+    gates = (region(layout, rows.ACTIV) & region(layout, rows.GATPOLY)).merged()
+    drawn = Counter((gate.bbox().height(), gate.bbox().width()) for gate in gates.each())
+    assert drawn == schematic_sizes(name)
 
 
 def test_unknown_cell_is_named(tmp_path):

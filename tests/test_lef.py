@@ -19,6 +19,8 @@ CLASSES = {
     "pinch_tiehi_1": "CORE TIEHIGH",
     "pinch_tielo_1": "CORE TIELOW",
     "pinch_diode_1": "CORE ANTENNACELL",
+    "pinch_decap_4": "CORE SPACER",
+    "pinch_decap_8": "CORE SPACER",
 }
 # Antenna cells and the pin that their diode protects.
 ANTENNA_PINS = {"pinch_diode_1": "A"}
