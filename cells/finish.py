@@ -11,6 +11,11 @@ SUPPLIES = ("VDD", "VSS")
 PIN_REACH = 1000
 PIN_WIDTH = 260
 METAL1_SPACE = 180
+# Metal1 that grows for area keeps half the Metal1 space from the cell's sides,
+# so that it keeps the full space from a neighbour that does the same.
+SIDE_MARGIN = METAL1_SPACE // 2
+# Grow in 5 nm steps, the kit's grid.
+GRID = 5
 
 
 class FinishError(Exception):
@@ -19,6 +24,36 @@ class FinishError(Exception):
 
 def padded_width(width, site):
     return -(-width // site) * site
+
+
+def close_notches(shape, others):
+    """Fill notches narrower than the Metal1 space, where no other net comes too close."""
+    half = METAL1_SPACE // 2
+    filled = shape.sized(half).sized(-half) - shape - others.sized(METAL1_SPACE)
+    return (shape + filled).merged()
+
+
+def grow_to_area(piece, others, width, minimum):
+    """Extend a piece of Metal1 from one side of its bounding box until it meets the minimum area.
+
+    Return the grown piece, or None where every side is blocked."""
+    box = piece.bbox()
+    need = minimum - piece.area()
+
+    def steps(length):
+        return -(-need // (length * GRID)) * GRID
+
+    extra_height, extra_width = steps(box.width()), steps(box.height())
+    keepout = others.sized(METAL1_SPACE)
+    inside = db.Box(SIDE_MARGIN, box.bottom - extra_height, width - SIDE_MARGIN, box.top + extra_height)
+    for extension in (db.Box(box.left, box.top, box.right, box.top + extra_height),
+                      db.Box(box.left, box.bottom - extra_height, box.right, box.bottom),
+                      db.Box(box.right, box.bottom, box.right + extra_width, box.top),
+                      db.Box(box.left - extra_width, box.bottom, box.left, box.top)):
+        if inside.contains(extension.p1) and inside.contains(extension.p2) \
+                and db.Region(extension).overlapping(keepout).is_empty():
+            return close_notches(piece + db.Region(extension), others)
+    return None
 
 
 def finish(source, target, rows):
@@ -104,14 +139,32 @@ def finish(source, target, rows):
                 bottom = max(bottom, blocker.bbox().top)
             else:
                 top, bottom = pad.top, pad.bottom
-        grown = own + db.Region(db.Box(column.left, min(bottom, pad.bottom), column.right, max(top, pad.top)))
-        grown.merge()
+        # Keep each pin to one rectangle: Magic makes a label a port only
+        # inside a Metal1.pin rectangle, so a pin drawn as a polygon (a gate
+        # pad with its strap) would leave the LEF without that pin.
+        pin = db.Box(column.left, min(bottom, pad.bottom), column.right, max(top, pad.top))
+        grown = close_notches(own + db.Region(pin), others)
         metal1 = others + grown
         metal1.merge()
-        pins += grown
+        pins.insert(pin)
     for box in rails.values():
         pins.insert(box)
     pins.merge()
+
+    # MINIMUM AREA
+    # lclayout's own minimum-area step ends unsatisfiable on these cells, and
+    # leaves via pads and gate pads under M1.d.
+    minimum = rows.min_area[rows.l_metal1]
+    for polygon in list(metal1.each()):
+        piece = db.Region(polygon)
+        if piece.area() >= minimum:
+            continue
+        others = metal1 - piece
+        grown = grow_to_area(piece, others, width, minimum)
+        if grown is None:
+            raise FinishError(f"{source}: Metal1 at {polygon.bbox()} is under the minimum area "
+                              f"and blocked on every side")
+        metal1 = (others + grown).merged()
 
     cell.shapes(layer(rows.METAL1)).clear()
     cell.shapes(layer(rows.METAL1)).insert(metal1)

@@ -14,8 +14,10 @@ from finish import FinishError, finish  # noqa: E402
 ROWS = load_rows()
 
 
-def lclayout_like(path, width, skip=()):
-    """A cell as lclayout leaves it: one gate column, rails, a pin pad, net names."""
+def lclayout_like(path, width, skip=(), extra=(), labels=()):
+    """A cell as lclayout leaves it: one gate column, rails, a pin pad, net names.
+
+    extra adds (layer, box) pairs and labels adds (name, x, y) Metal1 labels."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("pinch_case_1")
@@ -33,11 +35,15 @@ def lclayout_like(path, width, skip=()):
     draw(ROWS.METAL1, db.Box(830, 700, 1090, 960))
     draw(ROWS.METAL1_PIN, db.Box(830, 700, 1090, 960))
     draw(ROWS.SCRATCH_WELL, db.Box(0, 1990, width, 3780))
+    for pair, box in extra:
+        draw(pair, box)
     if ROWS.METAL1_TEXT not in skip:
         texts = cell.shapes(layout.layer(*ROWS.METAL1_TEXT))
         texts.insert(db.Text("A", db.Trans(960, 830)))
         texts.insert(db.Text("VSS", db.Trans(width // 2, 0)))
         texts.insert(db.Text("VDD", db.Trans(width // 2, ROWS.ROW_HEIGHT)))
+        for name, x, y in labels:
+            texts.insert(db.Text(name, db.Trans(x, y)))
     cell.shapes(layout.layer(*ROWS.ACTIV)).insert(db.Text("VSS", db.Trans(300, 600)))
     layout.write(str(path))
     return path
@@ -124,3 +130,86 @@ def test_command_line_exits_non_zero_on_refusal(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "nolabels.gds" in run.stderr
+
+
+def metal1_piece(path, x, y):
+    return region(path, ROWS.METAL1).interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+
+
+def test_pin_is_one_rectangle_in_its_column(tmp_path):
+    # Two gate pads joined by a strap, labelled on the left pad.
+    strap = [(ROWS.METAL1, db.Box(1150, 1630, 1410, 1890)), (ROWS.METAL1, db.Box(1410, 1680, 1790, 1840)),
+             (ROWS.METAL1, db.Box(1790, 1630, 2050, 1890))]
+    target = tmp_path / "out.gds"
+    finish(lclayout_like(tmp_path / "in.gds", 2880, extra=strap, labels=[("B", 1280, 1760)]), target, ROWS)
+    pin = region(target, ROWS.METAL1_PIN).interacting(db.Region(db.Box(1279, 1759, 1281, 1761)))
+    assert pin.count() == 1 and pin.is_box()
+    assert (pin.bbox().left, pin.bbox().right) == (1150, 1410)
+
+
+def test_fills_notch_that_pin_growth_leaves(tmp_path):
+    # A contact pad joined to a taller via pad 45 nm right of the pin column;
+    # the grown column leaves a 45 nm notch above and below the joint.
+    pads = [(ROWS.METAL1, db.Box(1250, 2100, 1555, 2360)), (ROWS.METAL1, db.Box(1555, 2085, 1845, 2375))]
+    target = tmp_path / "out.gds"
+    finish(lclayout_like(tmp_path / "in.gds", 2880, extra=pads, labels=[("Y", 1380, 2230)]), target, ROWS)
+    piece = metal1_piece(target, 1380, 2230)
+    assert piece.notch_check(180).is_empty()
+    assert piece.bbox().top > 2375
+
+
+def test_grows_pad_under_minimum_area(tmp_path):
+    # A 0.29 um via pad of 0.0841 um2, not a pin.
+    target = tmp_path / "out.gds"
+    finish(lclayout_like(tmp_path / "in.gds", 2880, extra=[(ROWS.METAL1, db.Box(1615, 1615, 1905, 1905))]),
+           target, ROWS)
+    piece = metal1_piece(target, 1760, 1760)
+    assert piece.area() >= 90000
+    assert piece.area() < 90000 + 290 * 5
+    others = region(target, ROWS.METAL1) - piece
+    assert piece.space_check(180).is_empty()
+    assert (piece.sized(179) & others).is_empty()
+
+
+@pytest.mark.parametrize("gap, grows_up", [(180, True), (175, False)])
+def test_grows_pad_up_only_where_metal1_space_allows(tmp_path, gap, grows_up):
+    # The pad needs 25 nm more height; another net lies gap above that.
+    above = db.Box(1300, 1930 + gap, 2220, 2190 + gap)
+    target = tmp_path / "out.gds"
+    finish(lclayout_like(tmp_path / "in.gds", 2880, extra=[(ROWS.METAL1, db.Box(1615, 1615, 1905, 1905)),
+                                                           (ROWS.METAL1, above)]), target, ROWS)
+    piece = metal1_piece(target, 1760, 1760)
+    assert piece.area() >= 90000
+    assert (piece.bbox().top > 1905) == grows_up
+    assert (piece.bbox().bottom < 1615) != grows_up
+
+
+def test_leaves_pad_at_minimum_area_alone(tmp_path):
+    pad = db.Box(1600, 1600, 1900, 1900)
+    target = tmp_path / "out.gds"
+    finish(lclayout_like(tmp_path / "in.gds", 2880, extra=[(ROWS.METAL1, pad)]), target, ROWS)
+    assert metal1_piece(target, 1760, 1760).bbox() == pad
+
+
+def test_refuses_small_pad_blocked_on_every_side(tmp_path):
+    # A via pad with other nets 0.18 um away on all four sides.
+    boxes = [db.Box(1615, 1615, 1905, 1905), db.Box(1300, 2085, 2220, 2345), db.Box(1300, 1175, 2220, 1435),
+             db.Box(1175, 1615, 1435, 1905), db.Box(2085, 1615, 2345, 1905)]
+    source = lclayout_like(tmp_path / "boxedin.gds", 2880, extra=[(ROWS.METAL1, box) for box in boxes])
+    with pytest.raises(FinishError, match="boxedin.gds.*minimum area"):
+        finish(source, tmp_path / "out.gds", ROWS)
+
+
+def test_keeps_metal2_route_and_drops_its_net_names(tmp_path):
+    route = [(ROWS.METAL2, db.Box(1615, 1615, 1905, 2600)), (ROWS.VIA1, db.Box(1665, 1665, 1855, 1855)),
+             (ROWS.METAL1, db.Box(1615, 1615, 1905, 1925))]
+    source = lclayout_like(tmp_path / "in.gds", 2880, extra=route)
+    layout = db.Layout()
+    layout.read(str(source))
+    layout.top_cell().shapes(layout.layer(*ROWS.METAL2)).insert(db.Text("Y", db.Trans(1760, 2000)))
+    layout.write(str(source))
+    target = tmp_path / "out.gds"
+    finish(source, target, ROWS)
+    assert (region(target, ROWS.METAL2) ^ db.Region(db.Box(1615, 1615, 1905, 2600))).is_empty()
+    assert (region(target, ROWS.VIA1) ^ db.Region(db.Box(1665, 1665, 1855, 1855))).is_empty()
+    assert texts(target, ROWS.METAL2) == []
