@@ -12,7 +12,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff/pinch_cells.toml
 
-LCLAYOUT_CELLS := pinch_tiehi_1 pinch_tielo_1
+LCLAYOUT_CELLS := pinch_tiehi_1 pinch_tielo_1 pinch_spare_1
 DRAWN_CELLS := pinch_tap_1 pinch_fill_1 pinch_fill_2 pinch_fill_4 pinch_fill_8
 CELLS := $(DRAWN_CELLS) $(LCLAYOUT_CELLS)
 
@@ -23,6 +23,7 @@ LEF_CLASS_pinch_fill_4 := CORE SPACER
 LEF_CLASS_pinch_fill_8 := CORE SPACER
 LEF_CLASS_pinch_tiehi_1 := CORE TIEHIGH
 LEF_CLASS_pinch_tielo_1 := CORE TIELOW
+LEF_CLASS_pinch_spare_1 := CORE
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)

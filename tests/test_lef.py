@@ -18,6 +18,7 @@ CLASSES = {
     "pinch_fill_8": "CORE SPACER",
     "pinch_tiehi_1": "CORE TIEHIGH",
     "pinch_tielo_1": "CORE TIELOW",
+    "pinch_spare_1": "CORE",
 }
 SUPPLY_USES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT"}
