@@ -21,6 +21,7 @@ CLASSES = {
     "pinch_diode_1": "CORE ANTENNACELL",
     "pinch_decap_4": "CORE SPACER",
     "pinch_decap_8": "CORE SPACER",
+    "pinch_spare_1": "CORE",
 }
 # Antenna cells and the pin that their diode protects.
 ANTENNA_PINS = {"pinch_diode_1": "A"}
