@@ -11,10 +11,12 @@ from characterise import liberty
 from characterise.cells import CellError, load_cells, sense, side_states
 from characterise.corners import CornerError, load_corners, pdk_root
 from characterise.measure import MeasureError, measure_edge, read_wrdata
-from characterise.spice import SpiceError, edge_deck, leakage_deck, printed, run
+from characterise.spice import SpiceError, capacitance_deck, edge_deck, leakage_deck, printed, run
 from characterise.tables import kit_index, slowest
 
 WAVE_NAMES = ["v_in", "v_out", "i_in", "i_vdd"]
+# Bias points from 0 V to vdd for the capacitance of a pin without an arc.
+CAPACITANCE_POINTS = 13
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
 
@@ -58,16 +60,25 @@ def edge_jobs(cell, corner, netlist, slews, loads, folder, root):
     """One job for each input, side state and input slew; each steps the loads."""
     jobs = []
     for pin in cell.inputs:
-        states = side_states(cell, pin) if cell.logic else [{}]
-        for number, state in enumerate(states):
+        for number, state in enumerate(side_states(cell, pin)):
             for index, slew in enumerate(slews):
                 stem = f"{pin}{number}s{index}"
                 job = Job(cell, pin, state, index, slew, loads, Path(folder) / stem, stem)
                 job.deck, job.runs = edge_deck(cell, corner, netlist, pin, state, slew / NS,
-                                               [load / PF for load in loads] if cell.logic else [0.0],
-                                               cell.output if cell.logic else "", stem, root)
+                                               [load / PF for load in loads], cell.output, stem, root)
                 jobs.append(job)
     return jobs
+
+
+def load_capacitance(values, vdd, source):
+    """Charge over the swing, from the capacitance at evenly spaced biases."""
+    try:
+        capacitances = [values[f"capacitance{index}"] for index in range(CAPACITANCE_POINTS)]
+    except KeyError as error:
+        raise CharacteriseError(f"{source}: no {error.args[0]}")
+    step = vdd / (CAPACITANCE_POINTS - 1)
+    charge = sum(0.5 * (a + b) * step for a, b in zip(capacitances, capacitances[1:]))
+    return charge / vdd
 
 
 def run_job(job, root):
@@ -80,14 +91,9 @@ def measure_job(job, corner):
     results = {}
     for name, rising, load in job.runs:
         wave = read_wrdata(job.folder / name, WAVE_NAMES)
-        if job.cell.logic:
-            before = job.cell.value({**job.state, job.pin: 0 if rising else 1})
-            after = job.cell.value({**job.state, job.pin: 1 if rising else 0})
-            results[(rising, load)] = measure_edge(wave, corner.vdd, rising, after > before, load)
-        else:
-            charge = -sum(0.5 * (a + b) * (t1 - t0) for a, b, t0, t1 in zip(
-                wave["i_in"], wave["i_in"][1:], wave["time"], wave["time"][1:]))
-            results[(rising, load)] = charge
+        before = job.cell.value({**job.state, job.pin: 0 if rising else 1})
+        after = job.cell.value({**job.state, job.pin: 1 if rising else 0})
+        results[(rising, load)] = measure_edge(wave, corner.vdd, rising, after > before, load)
     return results
 
 
@@ -98,12 +104,22 @@ def characterise_corner(corner, cells, netlists, lefs, out, folder, root, pool):
     for cell in cells:
         netlist = Path(netlists) / f"{cell.name}.spice"
         cell_folder = Path(folder) / corner.name / cell.name
-        jobs += edge_jobs(cell, corner, netlist, slews, loads, cell_folder, root)
+        if cell.logic:
+            jobs += edge_jobs(cell, corner, netlist, slews, loads, cell_folder, root)
         states = [dict(zip(cell.inputs, levels))
                   for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
         leakage_decks.append((cell, states, leakage_deck(cell, corner, netlist, states, root), cell_folder))
     leakage_runs = [pool.submit(run, deck, cell_folder / "leakage", "leakage", root)
                     for cell, states, deck, cell_folder in leakage_decks]
+    capacitance_runs = {}
+    for cell in cells:
+        if cell.logic:
+            continue
+        netlist = Path(netlists) / f"{cell.name}.spice"
+        for pin in cell.inputs:
+            deck = capacitance_deck(cell, corner, netlist, pin, CAPACITANCE_POINTS, root)
+            folder_pin = Path(folder) / corner.name / cell.name / f"{pin}capacitance"
+            capacitance_runs[(cell.name, pin)] = (folder_pin, pool.submit(run, deck, folder_pin, "capacitance", root))
     edge_runs = [pool.submit(run_job, job, root) for job in jobs]
     leakages = {}
     for (cell, states, deck, cell_folder), future in zip(leakage_decks, leakage_runs):
@@ -124,12 +140,18 @@ def characterise_corner(corner, cells, netlists, lefs, out, folder, root, pool):
         entry = liberty.CellData(name=cell.name, area=lef_area(Path(lefs) / f"{cell.name}.lef", cell.name),
                                  role=cell.role, leakage=leakages[cell.name])
         for pin in cell.inputs:
+            if not cell.logic:
+                folder_pin, future = capacitance_runs[(cell.name, pin)]
+                source = folder_pin / "capacitance.sp"
+                value = load_capacitance(printed(future.result(), source), corner.vdd, source) * PF
+                entry.inputs.append(liberty.InputPin(pin, rise=[value], fall=[value]))
+                continue
             charges = {True: [], False: []}
             for key, (job, results) in measured.items():
                 if key[0] != cell.name or key[1] != pin:
                     continue
-                for (rising, load), value in results.items():
-                    charges[rising].append(abs(value.charge if cell.logic else value) / corner.vdd * PF)
+                for (rising, load), edge in results.items():
+                    charges[rising].append(abs(edge.charge) / corner.vdd * PF)
             entry.inputs.append(liberty.InputPin(pin, rise=charges[True], fall=charges[False]))
         if cell.output:
             output = liberty.OutputPin(cell.output, cell.function)

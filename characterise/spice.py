@@ -13,7 +13,8 @@ START = 50e-12
 SETTLE_FIXED = 1.5e-9
 SETTLE_PER_FARAD = 60e-9 / 1e-12
 SETTLE_PER_RAMP = 2.0
-TIMEOUT = 900
+TIMEOUT = 300
+CAPACITANCE_HZ = 1e6
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|no such", re.IGNORECASE)
 
 
@@ -59,11 +60,9 @@ def edge_deck(cell, corner, netlist, pin, state, slew, loads, output, stem, root
     lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl_text(pwl(True, slew, vdd))})")
     for name, level in sorted(state.items()):
         lines.append(f"v{name.lower()} {name.lower()} 0 {vdd * level:g}")
-    if output:
-        lines.append(f"cload {output.lower()} 0 {loads[0]:g}")
+    lines.append(f"cload {output.lower()} 0 {loads[0]:g}")
     lines += [OPTIONS, ".control", "set wr_singlescale"]
-    probes = [f"v({pin.lower()})", f"v({output.lower()})" if output else f"v({pin.lower()})",
-              f"i(v{pin.lower()})", "i(vvdd)"]
+    probes = [f"v({pin.lower()})", f"v({output.lower()})", f"i(v{pin.lower()})", "i(vvdd)"]
     lines.append("save " + " ".join(dict.fromkeys(probes)))
     runs = []
     for load in loads:
@@ -72,14 +71,33 @@ def edge_deck(cell, corner, netlist, pin, state, slew, loads, output, stem, root
             step = 10e-12 + 0.01 * ramp(slew)
             name = f"{stem}.{len(runs)}.txt"
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {pwl_text(pwl(rising, slew, vdd))} ]")
-            if output:
-                lines.append(f"alter cload = {load:g}")
+            lines.append(f"alter cload = {load:g}")
             lines.append(f"tran {step:.6g} {stop:.6g} 0 {10 * step:.6g}")
             lines.append(f"wrdata {name} {' '.join(probes)}")
             lines.append("destroy all")
             runs.append((name, rising, load))
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", runs
+
+
+def capacitance_deck(cell, corner, netlist, pin, points, root=None):
+    """Small-signal capacitance of a pin that only loads its net, at points from 0 V to vdd.
+
+    A transient ramp on the kit's dantenna model takes ngspice minutes of
+    sub-picosecond steps, so the charge over the swing is the integral of
+    these capacitances over the bias instead.
+    """
+    vdd = corner.vdd
+    lines = header(f"{cell.name} {pin} capacitance at {corner.name}", corner, netlist, root)
+    lines += [instance(cell), f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
+              f"v{pin.lower()} {pin.lower()} 0 dc 0 ac 1", ".control"]
+    for index in range(points):
+        bias = vdd * index / (points - 1)
+        lines += [f"alter @v{pin.lower()}[dc] = {bias:.6g}", f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+                  f"let capacitance{index} = -imag(i(v{pin.lower()})) / (2 * pi * {CAPACITANCE_HZ:g})",
+                  f"print capacitance{index}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def leakage_deck(cell, corner, netlist, states, root=None):

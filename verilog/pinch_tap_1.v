@@ -1,0 +1,7 @@
+// NWell tie to VDD and substrate tie to VSS; no logic.
+// Written by verilog/write_verilog.py from pinch_tt.lib; do not edit.
+`timescale 1ns/1ps
+`celldefine
+module pinch_tap_1 ();
+endmodule
+`endcelldefine
