@@ -3,6 +3,7 @@ import itertools
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -194,10 +195,14 @@ def main(argv=None):
         Path(arguments.out).mkdir(parents=True, exist_ok=True)
         with ThreadPoolExecutor(max_workers=workers()) as pool:
             for corner in corners:
+                start = time.monotonic()
                 out = Path(arguments.out) / f"pinch_{corner.name}.lib"
                 library = characterise_corner(corner, cells, arguments.netlists, arguments.lef, out,
                                               arguments.runs, root, pool)
                 out.write_text(liberty.write(library))
+                runs = len(list(Path(arguments.runs, corner.name).glob("*/*/*.sp")))
+                print(f"characterise: {corner.name}: {runs} ngspice processes on {workers()} cores,"
+                      f" {time.monotonic() - start:.1f} s")
     except (CharacteriseError, CellError, CornerError, MeasureError, SpiceError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
