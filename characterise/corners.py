@@ -1,7 +1,8 @@
-import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from pinch_check.rows import pdk_root
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "pinch_cells.limits.toml"
 MODELS = Path("ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -43,13 +44,6 @@ def load_corners(path=LIMITS):
     if not corners:
         raise CornerError(f"{path}: no [[corner]]")
     return corners
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CornerError("PDK_ROOT is not set")
-    return Path(root)
 
 
 def model_lines(corner, root=None):

@@ -4,7 +4,6 @@ from statistics import mean
 from characterise.tables import TEMPLATE, slowest
 
 POWER_TEMPLATE = "POWER_7x7ds1"
-MAX_TRANSITION_ROW = -1
 
 
 def number(value):
@@ -135,9 +134,9 @@ def write_cell(lines, library, cell):
         capacitances = pin.rise + pin.fall
         lines.append(f"    pin ({pin.name}) {{")
         lines.append('      direction : "input";')
-        lines.append(f"      related_power_pin : VDD;")
-        lines.append(f"      related_ground_pin : VSS;")
-        lines.append(f"      max_transition : {number(library.slews[MAX_TRANSITION_ROW])};")
+        lines.append("      related_power_pin : VDD;")
+        lines.append("      related_ground_pin : VSS;")
+        lines.append(f"      max_transition : {number(library.slews[-1])};")
         lines.append(f"      capacitance : {number(mean(capacitances))};")
         lines.append(f"      rise_capacitance : {number(mean(pin.rise))};")
         lines.append(f"      rise_capacitance_range ({number(min(pin.rise))}, {number(max(pin.rise))});")
@@ -151,8 +150,8 @@ def write_output(lines, library, output):
     lines.append(f"    pin ({output.name}) {{")
     lines.append('      direction : "output";')
     lines.append(f'      function : "{output.function}";')
-    lines.append(f"      related_power_pin : VDD;")
-    lines.append(f"      related_ground_pin : VSS;")
+    lines.append("      related_power_pin : VDD;")
+    lines.append("      related_ground_pin : VSS;")
     if output.arcs:
         lines.append(f"      max_capacitance : {number(library.loads[-1])};")
     for arc in output.arcs:

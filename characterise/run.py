@@ -10,10 +10,11 @@ from pathlib import Path
 
 from characterise import liberty
 from characterise.cells import CellError, load_cells, sense, side_states
-from characterise.corners import CornerError, load_corners, pdk_root
+from characterise.corners import CornerError, load_corners
 from characterise.measure import MeasureError, measure_edge, read_wrdata
 from characterise.spice import SpiceError, capacitance_deck, edge_deck, leakage_deck, printed, run
-from characterise.tables import kit_index, slowest
+from characterise.tables import kit_index
+from pinch_check.rows import KitError, pdk_root
 
 WAVE_NAMES = ["v_in", "v_out", "i_in", "i_vdd"]
 # Bias points from 0 V to vdd for the capacitance of a pin without an arc.
@@ -40,10 +41,6 @@ def lef_area(path, name):
     return float(match.group(1)) * float(match.group(2))
 
 
-def state_name(state):
-    return "&".join(f"{pin}" if level else f"!{pin}" for pin, level in sorted(state.items()))
-
-
 @dataclass
 class Job:
     cell: object
@@ -54,6 +51,7 @@ class Job:
     loads: list
     folder: Path
     stem: str
+    deck: str = ""
     runs: list = field(default_factory=list)
 
 
@@ -120,7 +118,8 @@ def characterise_corner(corner, cells, netlists, lefs, out, folder, root, pool):
         for pin in cell.inputs:
             deck = capacitance_deck(cell, corner, netlist, pin, CAPACITANCE_POINTS, root)
             folder_pin = Path(folder) / corner.name / cell.name / f"{pin}capacitance"
-            capacitance_runs[(cell.name, pin)] = (folder_pin, pool.submit(run, deck, folder_pin, "capacitance", root))
+            future = pool.submit(run, deck, folder_pin, "capacitance", root)
+            capacitance_runs[(cell.name, pin)] = (folder_pin, future)
     edge_runs = [pool.submit(run_job, job, root) for job in jobs]
     leakages = {}
     for (cell, states, deck, cell_folder), future in zip(leakage_decks, leakage_runs):
@@ -135,7 +134,8 @@ def characterise_corner(corner, cells, netlists, lefs, out, folder, root, pool):
     measured = {}
     for future in edge_runs:
         job = future.result()
-        measured[(job.cell.name, job.pin, state_name(job.state), job.slew_index)] = (job, measure_job(job, corner))
+        key = (job.cell.name, job.pin, liberty.condition(job.state), job.slew_index)
+        measured[key] = (job, measure_job(job, corner))
 
     for cell in cells:
         entry = liberty.CellData(name=cell.name, area=lef_area(Path(lefs) / f"{cell.name}.lef", cell.name),
@@ -162,7 +162,7 @@ def characterise_corner(corner, cells, netlists, lefs, out, folder, root, pool):
                 for state in states:
                     tables = liberty.ArcTables.empty(len(slews), len(loads))
                     for index in range(len(slews)):
-                        job, results = measured[(cell.name, pin, state_name(state), index)]
+                        job, results = measured[(cell.name, pin, liberty.condition(state), index)]
                         for column, load in enumerate(loads):
                             for rising in (True, False):
                                 edge = results[(rising, load / PF)]
@@ -170,7 +170,7 @@ def characterise_corner(corner, cells, netlists, lefs, out, folder, root, pool):
                                 before = cell.value({**state, pin: 0 if rising else 1})
                                 tables.put(after > before, index, column, edge.delay * NS, edge.slew * NS,
                                            edge.energy * PJ)
-                    arcs[state_name(state)] = tables
+                    arcs[liberty.condition(state)] = tables
                 output.arcs.append(liberty.Arc(pin, sense(cell, pin), arcs))
             entry.output = output
         library.cells.append(entry)
@@ -203,7 +203,7 @@ def main(argv=None):
                 runs = len(list(Path(arguments.runs, corner.name).glob("*/*/*.sp")))
                 print(f"characterise: {corner.name}: {runs} ngspice processes on {workers()} cores,"
                       f" {time.monotonic() - start:.1f} s")
-    except (CharacteriseError, CellError, CornerError, MeasureError, SpiceError) as error:
+    except (CharacteriseError, CellError, CornerError, KitError, MeasureError, SpiceError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,22 +4,21 @@ Design review record
 This is our record of each finding on the plan and of what holds it in the
 first landing.
 
-First landing
--------------
+Parts built
+-----------
 
-These parts exist in the first landing:
+These parts exist now:
 
 - the lclayout technology file ``tech/sg13g2_rows.py``, with a gate pitch of
   0.64 um
-- the tie cells pinch_tiehi_1 and pinch_tielo_1, drawn by lclayout and
-  finished by ``cells/finish.py``
-- the tap and fill cells pinch_tap_1 and pinch_fill_1, _2, _4 and _8, drawn
-  by ``cells/draw.py``
-- LEF written by Magic under ``build/lef`` and copied to ``lef/`` by
-  ``make views``
-- ``signoff run signoff/pinch_cells.toml`` with the checks drc, abutment,
-  lvs, pex, lef, original, rebuilt (on ``lef/`` only), lock, the fault
-  stale_lef and the spec rows tap_leakage and fill_leakage
+- the tie cells pinch_tiehi_1 and pinch_tielo_1 and the spare gate
+  pinch_spare_1, drawn by lclayout and finished by ``cells/finish.py``
+- the tap, fill, decap and antenna cells, drawn by ``cells/draw.py``
+- LEF written by Magic, Liberty at tt and ss written by ``characterise/``,
+  and Verilog written from the typical Liberty, each built under ``build/``
+  and copied to ``lef/``, ``lib/`` and ``verilog/`` by ``make views``
+- ``signoff run signoff/pinch_cells.toml`` with every check but routed
+  passing for the eleven cells, and the faults stale_lef and stale_liberty
 
 Every other part is not built yet. Each is held by a row of
 ``signoff/pending`` under one of our own keys, so a test is named below only
@@ -74,10 +73,10 @@ plan. The fixes are all in the plan, so no finding is left without one.
      - Views are built under ``build/``, copied by ``make views``, and
        ``[[rebuilt]]`` entries hold each committed view equal to the built
        one.
-     - signoff's rebuilt check on ``lef/``, and the fault stale_lef, a
-       committed LEF of pinch_tiehi_1 with a shorter L_HI pin, which the
-       rebuilt check catches. The Liberty and Verilog views come with the
-       characteriser (pending row ``pinch:characterise``).
+     - signoff's rebuilt check on ``lef/``, ``lib/`` and ``verilog/``. The
+       fault stale_lef, a committed LEF of pinch_tiehi_1 with a shorter L_HI
+       pin, and the fault stale_liberty, a committed typical Liberty with
+       pinch_spare_1's delays 10% slower, are both caught by rebuilt.
    * - R5
      - In a fresh clone the readiness report reads report.json before
        ``signoff run`` has written it, so the signoff rows show not run or
@@ -112,9 +111,11 @@ plan. The fixes are all in the plan, so no finding is left without one.
      - The full grid runs on every machine, each ngspice process steps seven
        loads, the flow runs beside the characterisation, and measured times
        replace the estimates.
-     - The stage times of the first landing, which are in the README with
-       the run that gave them. Stages of parts not built yet get their times
-       when those parts land.
+     - The stage times in the README, with the runs that gave them. Each
+       characterisation process steps both edges of one arc, side state and
+       input slew through the seven loads: 54 processes a corner, counted by
+       the characteriser in its output. The budget of the finished library
+       is pending row ``pinch:budget:finished_library`` (see S4).
    * - R9
      - The spare flip-flop and the ff corner had no budget, though CI runs
        them on every landing once they exist (about 1,700 transients as
@@ -130,18 +131,20 @@ plan. The fixes are all in the plan, so no finding is left without one.
      - serious
      - The gate pitch is 0.64 um. A finishing step pads each cell to the
        0.48 um grid and redraws NWell to the kit's extent.
-     - signoff's drc and abutment on pinch_tiehi_1 and pinch_tielo_1. The
-       spare gate and the decaps are held by pending rows
-       ``pinch:cell:pinch_spare_1``, ``pinch:cell:pinch_decap_4`` and
-       ``pinch:cell:pinch_decap_8``.
+     - signoff's drc and abutment on pinch_tiehi_1, pinch_tielo_1 and
+       pinch_spare_1, the cells that lclayout draws.
    * - R11
      - A decap of minimum gate length in four sites gives 9.5 fF at tt,
        under the locked 12 fF row.
      - serious
      - Gates of 0.26 um at the 0.64 um pitch (18.3 fF without wiring), or a
        decap drawn by a KLayout script with the reason in the README.
-     - Pending row ``pinch:cell:pinch_decap_4``. signoff's spec rows
-       decap4_capacitance at tt and ss come with the cell.
+     - signoff's spec rows decap4_capacitance at tt and ss: 26.27 fF and
+       25.04 fF. lclayout drew the decap with 0.26 um gates, but with both
+       gate contacts of a column between the rows it gave 11.98 fF at tt, so
+       ``cells/draw.py`` draws the decaps with 1.0 um and 1.27 um gates, as
+       the README says. ``tests/test_decap.py`` compares the capacitance
+       with Cox W L.
    * - R12
      - Model names reach the reader delegate in upper case, so every device
        would be reported as not in the table.

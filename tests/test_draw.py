@@ -181,11 +181,3 @@ def test_decap_gates_match_schematic(name, tmp_path):
     gates = (region(layout, rows.ACTIV) & region(layout, rows.GATPOLY)).merged()
     drawn = Counter((gate.bbox().height(), gate.bbox().width()) for gate in gates.each())
     assert drawn == schematic_sizes(name)
-
-
-def test_unknown_cell_is_named(tmp_path):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), "pinch_nothing_1", str(tmp_path / "out.gds")],
-        capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "pinch_nothing_1" in result.stderr

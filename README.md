@@ -2,16 +2,16 @@
 
 pinch-check is a set of KLayout decks and a Python driver that tell a shuttle participant whether an IHP SG13G2 cell library is ready to submit. The decks check the row rules that the kit's decks leave open (tap reach, tie and antenna-diode connection, fill and decap abutment, rails, pins on Metal1), audit npn13G2, npn13G2L and npn13G2V parameters on the LVS side, and write one readiness report that names every check run and not run.
 
-We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg13g2_stdcell. This first landing holds those cells, their LEF and their sign-off. The decks, the audit and the report are not built yet, and `signoff/pending` lists them.
+We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg13g2_stdcell. The library now holds its eleven central cells with their LEF, their Liberty at tt and ss from our own ngspice runs, and Verilog models written from that Liberty. The routed block, the decks, the audit and the report are not built yet, and `signoff/pending` lists them.
 
 ## Set-up
 
 | command | does |
 | --- | --- |
-| `make` | builds the library: every cell's GDS under `build/gds` and LEF under `build/lef` |
+| `make` | builds the library: every cell's GDS, LEF and extracted netlist, the Liberty of each corner under `build/lib` and the Verilog models under `build/verilog` |
 | `make test` | rebuilds every cell and view, runs pytest, then `signoff run signoff/pinch_cells.toml` |
 
-`make views` copies the built LEF into `lef/`, which is committed. `make extract` writes the extracted netlists under `build/extracted`.
+`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed. `make extract` writes the extracted netlists under `build/extracted`.
 
 ## What it needs
 
@@ -20,10 +20,10 @@ We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg1
 | `signoff` | the machine's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | the IHP kit | `$PDK_ROOT/ihp-sg13g2` |
 | Magic, KLayout, ngspice, netgen | the machine image, on PATH |
-| klayout 0.29.12, lclayout 0.0.18, pytest | PyPI, installed by `make` into `.venv` from `pyproject.toml` |
+| klayout 0.29.12, lclayout 0.0.18, liberty-parser 0.0.29, pytest | PyPI, installed by `make` into `.venv` from `pyproject.toml` |
 | make, python3-venv | Debian, installed by `.ci/run` |
 
-lclayout 0.0.18 fails in notch filling under klayout 0.30, so the venv pins klayout 0.29.12. The venv uses Debian's `/usr/bin/python3` (`PYTHON=` overrides it).
+lclayout 0.0.18 fails in notch filling under klayout 0.30, so the venv pins klayout 0.29.12. The venv uses Debian's `/usr/bin/python3` (`PYTHON=` overrides it). liberty-parser reads the Liberty back, for the Verilog writer and the tests.
 
 ## Cells
 
@@ -31,12 +31,21 @@ lclayout 0.0.18 fails in notch filling under klayout 0.30, so the venv pins klay
 | --- | --- | --- | --- | --- |
 | pinch_tap_1 | NWell tie to VDD, substrate tie to VSS | `cells/draw.py` | CORE WELLTAP | 0.96 x 3.78 |
 | pinch_fill_1, _2, _4, _8 | filler | `cells/draw.py` | CORE SPACER | 0.48 to 3.84 x 3.78 |
+| pinch_decap_4, _8 | decoupling capacitor | `cells/draw.py` | CORE SPACER | 1.92 and 3.84 x 3.78 |
+| pinch_diode_1 | dantenna from A to VSS | `cells/draw.py` | CORE ANTENNACELL | 0.96 x 3.78 |
 | pinch_tiehi_1 | constant 1 on L_HI | lclayout, `cells/finish.py` | CORE TIEHIGH | 1.44 x 3.78 |
 | pinch_tielo_1 | constant 0 on L_LO | lclayout, `cells/finish.py` | CORE TIELOW | 1.44 x 3.78 |
+| pinch_spare_1 | Y = !(A&B \| B&C \| A&C) | lclayout, `cells/finish.py` | CORE | 3.84 x 3.78 |
 
-Each tie cell has two transistors in one gate column. In pinch_tiehi_1 a diode-connected NFET holds the output PFET's gate near VSS, and in pinch_tielo_1 a diode-connected PFET holds the output NFET's gate near VDD, so no gate is tied to a rail. Both tie cells are 5.44 um2 against the kit's 7.26 um2.
+No gate of our cells is tied to a rail. Each tie cell has two transistors in one gate column. In pinch_tiehi_1 a diode-connected NFET holds the output PFET's gate near VSS, and in pinch_tielo_1 a diode-connected PFET holds the output NFET's gate near VDD. Both tie cells are 5.44 um2 against the kit's 7.26 um2.
 
-The cells with transistors carry no well or substrate ties. pinch_tap_1 ties both, and `signoff` is given it as the library's tap.
+pinch_spare_1 is the ten-transistor mirror form of the inverting majority in five gate columns, with 0.9 um NFETs and 1.18 um PFETs. It is 14.515 um2 against the 14.52 um2 goal. With C tied low through pinch_tielo_1 it is a NAND2, with C tied high through pinch_tiehi_1 a NOR2, and with its inputs joined an inverter. lclayout routes its B and Y on Metal2, because with Metal1 alone its own LVS fails. 1.18 um is the widest PFET that lclayout draws cleanly: at 1.20 um and 1.22 um two Metal2 via pads come 0.18 um apart (M2.b), and above 1.24 um the PFET leaves NWell and pSD (NW.c, pSD.i).
+
+The decaps are cross-coupled: a PFET from VDD with its gate on nb holds pb at VDD, and an NFET from VSS with its gate on pb holds nb at VSS, so every gate is on. We draw them with `cells/draw.py`, not lclayout. lclayout did draw them with 0.26 um gates from a technology variant, but it puts both gate contacts of a column between the rows, which left 0.66 um of NFET and 1.24 um of PFET, and pinch_decap_4 gave 11.98 fF at tt, under the 12 fF row. The drawn cells put the NFET gate contact low at one end of each gate and the PFET gate contact high at the other, which leaves 0.85 um and 1.24 um of width on Metal1 alone, with one 1.0 um gate (pinch_decap_4) or two 1.27 um gates that share nb (pinch_decap_8).
+
+pinch_diode_1 holds one dantenna of 0.64 by 0.64 um (0.41 um2, 2.56 times Ant.g of the SG13G2 Layout Rules, section 7.1) with four contacts, under a Metal1 pin A 0.26 um wide and 1.54 um long. Magic's LEF gives ANTENNADIFFAREA 0.4096 on A. The cell carries a substrate tie under VSS, as the kit's antenna cell does: without it `signoff`'s lvs finds the diode's anode on an untied substrate. The diode sits 0.41 um below NWell, which keeps A's Metal1 away from the VSS rail.
+
+The other cells with transistors carry no well or substrate ties. pinch_tap_1 ties both, and `signoff` is given it as the library's tap.
 
 ## Row geometry
 
@@ -46,76 +55,146 @@ The row constants are written once, in `tech/sg13g2_rows.py`, which is also lcla
 - Activ starts 0.48 um from each rail, so that every PFET gate lies 0.3 um inside pSD and every NFET gate 0.3 um from it (pSD.i and pSD.j).
 - Horizontal Metal1 tracks at 0.5, 0.88, 1.26, 1.76, 2.26, 2.64 and 3.02 um, and lclayout adds one on each row of diffusion contacts. Each gate contact lands on a track between the NFET and PFET rows, 0.14 um clear of Activ (Cnt.e): at 1.26 um in pinch_tiehi_1 and at 2.26 um in pinch_tielo_1.
 - `cells/finish.py` pads each lclayout cell to a multiple of 0.48 um (1.28 um becomes 1.44 um, centred), redraws NWell and pSD to the kit's extent, draws the boundary and full-width rails, and removes the net names that lclayout writes on drawing layers.
-- It also grows each signal pin along its column, up to 1 um each way and 0.18 um clear of other Metal1, so that the pin meets M1.d and the router has room to reach it. lclayout's own minimum-area step ends unsatisfiable on both tie cells, and its log says so. The kit's DRC in `signoff` judges the finished cell.
+- It grows each signal pin along its column, up to 1 um each way and 0.18 um clear of other Metal1, and keeps the pin one Metal1.pin rectangle, because Magic makes a label a port only inside a pin rectangle. It fills Metal1 notches under 0.18 um and grows any Metal1 piece under 0.09 um2 (M1.d) on one free side. lclayout's own minimum-area step ends unsatisfiable on the tie cells, and its log says so. The kit's DRC in `signoff` judges the finished cell.
 - Every cell carries a pSD strip on the VSS rail, as the kit's cells do. Without it a kit cell's strip between two of our cells stands alone at 0.22 um2, under pSD.k, which `signoff`'s abutment check found.
 - pinch_tap_1 is two sites wide for the same rule. On one site its own strip is 0.22 um2.
 
-lclayout reads a model name that starts with "n" as NMOS, so it would read sg13_lv_nmos as PMOS. `cells/lclayout_input.py` gives it a copy of the schematic with the kit's models mapped to nmos and pmos, and the schematic itself stays in the kit's syntax. Both tie cells route on Metal1 alone.
+lclayout reads a model name that starts with "n" as NMOS, so it would read sg13_lv_nmos as PMOS. `cells/lclayout_input.py` gives it a copy of the schematic with the kit's models mapped to nmos and pmos, and the schematic itself stays in the kit's syntax. The tie cells route on Metal1 alone, and pinch_spare_1 uses Metal2 for B and Y.
 
 Magic writes the LEF (`lef/write_lef.tcl`). Each pin is its Metal1.pin shape, and the rest of the net's Metal1, such as the stubs from a rail to its contact, goes under OBS.
 
+## Characterisation
+
+`characterise/` simulates the netlists that `signoff extract` writes (`build/extracted`), which are the netlists that `signoff` simulates again. `python -m characterise.run` writes `build/lib/pinch_CORNER.lib` for each corner of the locked limits.
+
+- The corners (process, supply, temperature, resistor and capacitor sections) come from `signoff/pinch_cells.limits.toml`, and each deck loads the kit's model sections as `signoff`'s own decks do.
+- The input edge is a straight ramp from rail to rail whose 20% to 80% time is the index slew, with the solver settings of `signoff`'s arc decks. Delays run from 50% to 50%, and slews from 20% to 80%.
+- The tables are 7 by 7 on the index of the kit's Liberty of the same corner (`TIMING_DELAY_7x7ds1`), in ns and pF. Internal energy is in pJ and leakage in pW.
+- Each ngspice process takes one input, one side state and one input slew, and steps both edges through the seven loads. It runs in its own folder under `build/characterise` with one thread (`set num_threads=1` in its `.spiceinit`), and a pool runs as many processes at once as the process may use cores.
+- Same input, same bytes out: the Liberty holds no date or host, and `tests/test_liberty.py` and the rebuilt check hold it to that.
+
+The cells are listed in `characterise/cells.toml` with their function or their role. What each kind gives:
+
+| cell | Liberty |
+| --- | --- |
+| pinch_spare_1 | for each input, one arc under each side state (`when "B&!C"` and `when "!B&C"` for A, and so on) and one arc without a condition that holds, entry by entry, the slowest side state's delay and that state's slew; internal energy of each side state; pin capacitance; leakage of all eight input states |
+| pinch_tiehi_1, pinch_tielo_1 | function "1" and "0", leakage |
+| pinch_diode_1 | A with its capacitance, leakage with A low and high |
+| tap, fill, decap | area, power pins, leakage; `dont_use` and `dont_touch`, with `is_filler_cell` and `is_decap_cell` where they apply |
+
+- Internal energy is the energy drawn from VDD less leakage, and less the load's C V^2 where the supply charges the load (a rising output). Rise plus fall is what a whole pulse costs beyond leakage and C V^2.
+- Pin capacitance is the input charge over the swing, from every transient of that input; `capacitance` is the mean, and the ranges are the least and greatest.
+- Leakage is the power of all sources at the operating point, every input state its own copy of the cell.
+- The diode's A has no arc. Its capacitance is the charge over the swing taken as the integral of its small-signal capacitance at 13 biases from 0 V to the supply. A ramp on the kit's dantenna model makes ngspice take sub-picosecond steps, so that a 4 ns ramp had not finished after 20 minutes.
+
+At each corner the characterisation is 54 ngspice processes: 42 for the spare gate's arcs, 11 for leakage and one for the diode's capacitance.
+
+## Verilog
+
+`verilog/write_verilog.py` writes each cell's model from the typical Liberty (`build/lib/pinch_tt.lib`), and every file says so in its second line. The function is a continuous assignment behind a `buf`. Each `specify` delay of pinch_spare_1 is the entry of the arc without a condition at the second index slew and the second load of its `cell_rise` and `cell_fall` tables, 0.0966 ns and 0.0234 pF. `tests/test_verilog.py` checks each delay against that entry.
+
+## Checks against a second simulation
+
+`signoff`'s arcs check simulates each delay and slew table again at one grid point, and compares capacitance, leakage and energy within a factor of 1.35. The pytest suite compares each kind of figure at one point with a second simulation of its own or a hand calculation. The figures below come from the Liberty of this landing and the decks of the tests named.
+
+| figure | Liberty or bench | second simulation or hand | test |
+| --- | --- | --- | --- |
+| pinch_spare_1, A to Y when B&!C, tt, 0.0966 ns, 0.0234 pF: cell_fall, cell_rise | 142.1 ps, 207.8 ps | 142.0 ps, 205.3 ps, `.meas` on a plain transient | `test_nand2_mode_against_a_plain_transient` (2%) |
+| the same arc, fall and rise transition | 123.8 ps, 212.1 ps | 123.7 ps, 211.8 ps | the same (3%) |
+| the same arc, rise plus fall energy | 10.52 fJ | 10.29 fJ, a whole pulse less leakage and C V^2 | `test_energy_of_a_pulse_against_the_tables` (5%) |
+| pinch_spare_1 A, rise capacitance | 5.78 to 5.94 fF | 5.81 fF, input charge of the same pulse | `test_pin_capacitance_against_the_input_charge` |
+| pinch_spare_1 leakage, inputs low, tt | 111.43 pW | 111.43 pW, a separate `.op` | `test_leakage_against_a_separate_op` (1%) |
+| pinch_decap_4 capacitance, tt | 26.27 fF | 34.83 fF, Cox W L with the oxide thickness of the kit's model cards | `tests/test_decap.py` (35%) |
+| pinch_diode_1 capacitance at 0 V, tt | 0.619 fF, of which 0.198 fF is wiring | 0.4305 fF from the junction model's area and perimeter terms, against 0.4218 fF | `tests/test_diode.py` (25%) |
+
+Cox W L lies above the decap's simulated capacitance, which we take to be poly depletion and the depth of the inversion layer acting as extra oxide; we have not measured those parts apart.
+
+## The spare gate in its modes
+
+`benches/spare.sp` drives A with a 0.0966 ns ramp into 0.0234 pF, with B at its non-controlling level, in each mode and beside the kit's cells in the same deck (the kit cells as `signoff` extracts them). The figures are from `signoff run` in the 8-core CI run of this landing.
+
+| mode | our rise / fall, tt (ps) | kit cell in the bench, tt | kit Liberty, tt | our rise / fall, ss | kit cell in the bench, ss | kit Liberty, ss |
+| --- | --- | --- | --- | --- | --- | --- |
+| NAND2, against sg13g2_nand2_1 | 205.7 / 141.0 | 118.3 / 151.3 | 129.5 / 165.6 | 309.1 / 212.5 | 163.9 / 227.2 | 175.3 / 240.9 |
+| NOR2, against sg13g2_nor2_1 | 205.7 / 143.0 | 192.8 / 106.9 | 204.0 / 123.2 | 309.9 / 215.1 | 289.2 / 150.2 | 301.2 / 170.0 |
+| inverter, against sg13g2_inv_1 | 116.4 / 92.7 | 115.4 / 103.0 | 127.4 / 117.8 | 160.6 / 124.7 | 159.5 / 143.9 | 172.2 / 162.2 |
+
+The kit's Liberty entries are at the same index point, but were made with another input waveform, which is why they differ from the kit cells in our bench. The spare gate's rise always runs through two PFETs in series, as the kit's nor2_1 does, so the NAND2 mode rises 74% slower than nand2_1 in the bench. Every mode's outputs stay within 0.02% of their rails. Our own rows hold the levels to 10% of a rail and the delays to 400 ps at both corners.
+
 ## Sign-off
 
-`signoff/pinch_cells.toml` configures `signoff` for the library, and includes `signoff/pinch_cells.limits.toml`, copied unchanged from the project's lock. The benches `benches/tap.sp` and `benches/fill.sp` give the spec rows tap_leakage and fill_leakage, and fill2_leakage, fill4_leakage and fill8_leakage hold the wider fillers to the same limit.
+`signoff/pinch_cells.toml` configures `signoff` for the library, and includes `signoff/pinch_cells.limits.toml`, copied unchanged from the project's lock. Benches of our own give the spec rows: `benches/tap.sp`, `benches/fill.sp`, `benches/decap4.sp`, `benches/diode.sp` and `benches/spare.sp`.
 
-In the runs of this landing, drc, abutment, lvs, pex, lef and rebuilt pass for all seven cells, and so do the spec rows tap_leakage, fill_leakage and the three wider filler rows. original passes for the two tie cells; `signoff` compares only cells with a device with the kit's, so it does not judge the tap and fill cells. lock passes. The fault stale_lef (`tests/faults/stale_lef.patch`, a committed LEF whose L_HI pin is shorter than the built one) is caught by rebuilt. The area goals of both tie cells are met. The verdict is SIGNOFF OPEN: logic, liberty and arcs wait for the characteriser, routed waits for the block, and the decap, diode and spare-gate rows wait for their cells. Each is a row of `signoff/pending`, which also lists every cell, rule and fault that the project asks for and that is not built yet.
+In the CI runs of this landing, every check passes for all eleven cells at tt and ss: lock, drc, abutment, lvs, pex, lef, original, rebuilt (lef/, lib/ and verilog/), liberty, logic, arcs, spec, goals and faults. The verdict is SIGNOFF OPEN, because routed waits for the block. The tap, fill, decap and diode cells have no logic, so `signoff` judges them by their benches instead of logic and arcs, and it compares only cells with a device with the kit's (original).
+
+| row | tt | ss | limit |
+| --- | --- | --- | --- |
+| decap4_capacitance | 26.27 fF | 25.04 fF | at least 12 fF (stretch 18 fF) |
+| decap4_leakage | 538.8 pA | 146.2 pA | at most 1000 pA |
+| decap8_capacitance (ours) | 66.57 fF | 63.40 fF | at least 24 fF |
+| decap8_leakage (ours) | 1351 pA | 369.2 pA | at most 2000 pA |
+| diode_capacitance | 0.619 fF | 0.658 fF | at most 1.0 fF |
+| diode_leakage | 88.6 pA | 680.3 pA | at most 1000 pA |
+| tap_leakage, fill_leakage and the wider fillers | 0 pA | 0 pA | at most 1 pA |
 
 - The tap and fill leakage is 0 pA because the extracted netlists of these cells hold no device. The NWell to substrate junction is not a device in the extraction, so the figure says nothing about the junction's leakage.
-- The Verilog models of the tie, tap and fill cells are written by hand in `cells/`. Models with specify delays from the typical Liberty come with the characteriser.
+- The faults stale_lef (`tests/faults/stale_lef.patch`, a committed LEF whose L_HI pin is shorter than the built one) and stale_liberty (`tests/faults/stale_liberty.py`, the committed typical Liberty with the spare gate's delays 10% slower) are both caught by rebuilt.
+- The area goals are met: the tie cells are 5.44 um2 against 7.26, and pinch_spare_1 is 14.515 um2 against 14.52.
 
 ## Stage times
 
-We timed `bash .ci/run` on clean clones with HOME empty, on this machine's 8 cores and under `taskset -c 0,1` for 2 cores. The whole-CI and `signoff` figures come from runs of this landing's code, before the README took these figures. The build stages were timed one at a time in clones of an earlier commit with the same build steps, right after its CI runs. All figures are wall-clock seconds.
+We timed `bash .ci/run` on clean clones with HOME empty, beside a copy of shared/, on this machine's 8 cores and under `taskset -c 0,1` for 2 cores. The figures come from the runs of commit b385eb1, whose code is this landing's; only documents changed after it. All figures are wall-clock seconds.
+
+The whole-CI and pytest figures come from those CI runs. The other stages were timed one at a time in the same clones right after them, the venv in a fresh clone.
 
 | stage | 8 cores | 2 cores |
 | --- | --- | --- |
-| Debian packages (update and install) | 4 | 4 |
-| venv with klayout, lclayout and pytest from PyPI | 60 | 62 |
-| lclayout with its input copy, per tie cell | 1.3 | 1.7 to 2.1 |
-| finishing, per tie cell | 0.4 | 0.5 to 0.7 |
-| drawing, per tap or fill cell | 0.5 to 0.6 | 0.5 to 0.7 |
-| LEF by Magic, per cell | 0.5 | 0.6 |
-| extraction of the seven cells (`signoff extract`) | 1.8 | 4.4 |
-| pytest | 5.5 | 6.1 |
-| signoff run, whole | 17 | 38 |
-| signoff drc | 11.2 | 27.6 |
-| signoff abutment | 14.1 | 35.5 |
-| signoff lvs | 0.9 | 4.0 |
-| signoff pex | 0.9 | 4.0 |
-| signoff spec (rails benches) | 1.5 | 27.7 |
-| signoff logic (bench items only) | 1.6 | 27.9 |
-| signoff faults (stale_lef) | 1.6 | 1.6 |
-| signoff lock, lef, original, rebuilt, liberty, arcs, goals | under 0.5 each | under 0.5 each |
-| whole CI | 76 | 106 |
+| venv with klayout, lclayout, liberty-parser and pytest from PyPI | 38 | 38 |
+| layout, LEF and extraction of the eleven cells (`make cells lef extract`) | 6.4 | 11.1 |
+| characterisation, tt and ss, 108 ngspice processes (`make lib`) | 13.1 | 36.4 |
+| Verilog from the typical Liberty | 1.2 | 0.9 |
+| pytest, 175 tests | 19.0 | 24.1 |
+| signoff run, whole | 20.7 | 30.0 |
+| signoff abutment | 15.6 | 26.7 |
+| signoff drc | 11.4 | 12.9 |
+| signoff spec (five benches) | 8.6 | 24.0 |
+| signoff arcs | 7.9 | 14.8 |
+| signoff logic | 6.2 | 19.8 |
+| signoff faults (stale_lef, stale_liberty) | 4.1 | 2.5 |
+| signoff lvs and pex | 1.8 each | 3.8 each |
+| signoff lock, lef, original, liberty, rebuilt, goals | 1 or less each | 1 or less each |
+| whole CI | 97 | 175 |
 
-`signoff` runs its checks side by side, so their times overlap and do not add up to the whole run. These figures replace the plan's estimates for these stages (5 and 10 minutes for lclayout, 10 and 20 for sign-off, on 8 and 2 cores).
+`signoff` runs its checks side by side, so their times overlap and do not add up to the whole run.
 
 ## Budget of the finished library
 
-The finished library adds the decap, diode and spare gate, the characteriser, the routed block, the decks, the spare flip-flop and the ff corner. We count its 2-core cost from measured rates where we have them.
+The finished library adds the routed block, the decks, the spare flip-flop and the ff corner. We count its 2-core cost from the rates measured above where we have them.
 
 | stage | basis | 2 cores |
 | --- | --- | --- |
-| install, layout, LEF, extraction, pytest | the 2-core figures above, with the venv dominant and twelve more cells at the measured rates | 2 min |
-| characterisation of the gates at tt and ss (about 144 processes) | 1.3 to 1.9 s per ngspice process that steps seven loads on a kit inverter at tt, measured on this machine | 2.5 min |
-| spare flip-flop at tt, ss and ff (about 200 processes) | five times a gate's process for the larger netlist and the searches, an estimate | 15 min |
-| ff corner of the other cells (60 processes) | the gates' rate | 1 min |
-| routed block, beside the characterisation | the plan's estimate | 10 min, overlapped |
+| this landing's CI | measured above | 3 min |
+| spare flip-flop at tt, ss and ff (about 200 processes) | 0.8 s of one core for each of this landing's processes, five times that for the larger netlist and the searches, an estimate | 7 min |
+| ff corner of the other cells (54 processes) | this landing's rate | 0.5 min |
+| routed block, beside the characterisation | the flow's gcd took 4 min 27 s on 8 cores, two to three times that on 2 | 12 min |
+| routed check in `signoff` (the kit's DRC and LVS of the block) and the flip-flop's arcs | the kit's DRC took 91 s on 8 cores for gcd, an estimate | 10 min |
 | decks | the plan's estimate | 4 min |
-| signoff run, with arcs simulated again for every cell and the flip-flop | 38 s for seven cells on 2 cores, drc and abutment growing with cells and pairs, arcs about as many processes as the characterisation | 25 min |
-| total | | about 50 min |
+| total | | about 37 min |
 
-The flip-flop and sign-off's growth are estimates. The row `pinch:budget:finished_library` in `signoff/pending` holds this budget until the flip-flop and the ff corner exist and their stages are measured. If the flip-flop runs slower than counted, stepping all slews and loads of an arc in one ngspice process is the next saving.
+The block, the flip-flop and the routed check are estimates. The row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and their stages are measured.
 
 ## Layout of the repository
 
 | folder | holds |
 | --- | --- |
 | `tech/` | lclayout technology file and row constants |
-| `cells/` | schematics, placements, Verilog models, finishing and drawing scripts |
+| `cells/` | schematics, placements, finishing and drawing scripts |
+| `characterise/` | the characteriser and its cell table |
 | `lef/` | committed LEF and the Magic script that writes it |
+| `lib/` | committed Liberty of each corner, written by `characterise/` |
+| `verilog/` | committed Verilog models and the script that writes them |
 | `benches/` | ngspice decks for the spec rows |
 | `signoff/` | `signoff` configuration, locked limits, pending list |
 | `pinch_check/` | Python package (row constants and the kit's row, so far) |
-| `tests/` | pytest |
-| `doc/` | design review record |
+| `tests/` | pytest and the planted faults |
+| `doc/` | design review record and rule notes |
