@@ -107,7 +107,7 @@ views: $(LEF) $(LIB) $(VERILOG)
 	cp $(VERILOG) verilog/
 
 # TESTS AND SIGN-OFF
-pytest: all extract | $(VENV)/installed
+pytest: all | $(VENV)/installed
 	$(PY) -m pytest -q
 
 signoff: all

@@ -155,14 +155,11 @@ def write_output(lines, library, output):
     if output.arcs:
         lines.append(f"      max_capacitance : {number(library.loads[-1])};")
     for arc in output.arcs:
-        chosen = {name: ({edge: tables.delay[edge] for edge in (True, False)},
-                         {edge: tables.slew[edge] for edge in (True, False)})
-                  for name, tables in arc.states.items()}
         # Without a condition, the arc holds the slowest side state at every entry.
         delay, slew = {}, {}
         for edge in (True, False):
-            picked = slowest({name: (d[edge], s[edge]) for name, (d, s) in chosen.items()})
-            delay[edge], slew[edge] = picked[0], picked[1]
+            delay[edge], slew[edge], _ = slowest(
+                {name: (tables.delay[edge], tables.slew[edge]) for name, tables in arc.states.items()})
         timing(lines, library, arc, "", delay, slew)
         if len(arc.states) > 1:
             for name, tables in arc.states.items():

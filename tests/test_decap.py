@@ -1,18 +1,15 @@
-import math
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from characterise.corners import load_corners, model_lines, spiceinit
 from pinch_check.rows import pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "pinch_decap_4.spice"
-LIMITS = ROOT / "signoff" / "pinch_cells.limits.toml"
 MODELS = Path("ihp-sg13g2", "libs.tech", "ngspice", "models")
-KIT_SPICEINIT = Path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 EPSILON_0 = 8.8541878128e-12
 FREQUENCY = 1e6
@@ -20,16 +17,6 @@ FREQUENCY = 1e6
 # inversion layer add to the oxide thickness, which takes more than overlap,
 # fringe and wiring give back. A factor of 2 still falls outside.
 TOLERANCE = 0.35
-# The model lines of signoff's own decks at tt.
-MODEL_LINES = (
-    ".lib {models}/cornerMOSlv.lib mos_tt",
-    ".lib {models}/cornerMOShv.lib mos_tt",
-    ".lib {models}/cornerRES.lib res_typ",
-    ".lib {models}/cornerCAP.lib cap_typ",
-    ".lib {models}/cornerHBT.lib hbt_typ",
-    ".lib {models}/cornerDIO.lib dio_tt",
-    ".include {models}/sg13g2_bondpad.lib",
-)
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -114,31 +101,16 @@ def hand_capacitance(netlist, models):
 
 
 # SIMULATED FIGURE
-def tt_corner():
-    corner = next(c for c in tomllib.loads(LIMITS.read_text())["corner"] if c["name"] == "tt")
-    return corner["vdd"], corner["temp"]
-
-
-def spiceinit(root):
-    """set num_threads=1 and the kit's OSDI lines, with the kit's variables filled in."""
-    lines = ["set num_threads=1"]
-    for line in read(root / KIT_SPICEINIT).splitlines():
-        if line.strip().startswith("osdi"):
-            lines.append(line.replace("$PDK_ROOT", str(root)).replace("$PDK", "ihp-sg13g2"))
-    return "\n".join(lines) + "\n"
-
-
 def simulated_capacitance(netlist, cell, folder, root):
     """Im(Y) / 2 pi f between VDD and VSS at tt, from an ngspice AC run, in F."""
-    vdd, temp = tt_corner()
-    models = "\n".join(line.format(models=root / MODELS) for line in MODEL_LINES)
+    corner = {corner.name: corner for corner in load_corners()}["tt"]
+    models = "\n".join(model_lines(corner, root))
     (folder / ".spiceinit").write_text(spiceinit(root))
     (folder / "deck.sp").write_text(f"""* Capacitance of {cell} at tt
 {models}
 .include {netlist}
-.temp {temp}
 xdecap VDD 0 {cell}
-vdd VDD 0 dc {vdd} ac 1
+vdd VDD 0 dc {corner.vdd} ac 1
 .control
 ac lin 1 {FREQUENCY} {FREQUENCY}
 let farad = imag(-i(vdd)) / (2 * pi * real(frequency))

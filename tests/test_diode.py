@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from characterise.corners import load_corners, model_lines, spiceinit
 from pinch_check.rows import load_rows, pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,13 +17,6 @@ EXTRACTED = ROOT / "build/extracted" / f"{CELL}.spice"
 GDS = ROOT / "build/gds" / f"{CELL}.gds"
 MODELS = Path("ihp-sg13g2", "libs.tech", "ngspice", "models")
 DIODE_MODELS = MODELS / "diodes.lib"
-KIT_SPICEINIT = Path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-# The model libraries that signoff's decks load at tt.
-TT_LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
-                ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
-TT_INCLUDES = ["sg13g2_bondpad.lib"]
-TT_VDD = 1.2
-TT_TEMPERATURE = 25
 FREQUENCY = 1e6
 # Catches a factor of 2 in area or perimeter units.
 TOLERANCE = 0.25
@@ -146,27 +140,14 @@ def wiring_on(netlist, net):
 def simulate_capacitance(folder, netlist):
     """Capacitance in F of pin A to VSS at 0 V, by ngspice AC at tt."""
     root = pdk_root()
-    models = root / MODELS
-    spiceinit = ["set num_threads=1"]
-    kit_init = root / KIT_SPICEINIT
-    if not kit_init.is_file():
-        pytest.fail(f"{kit_init}: the kit's .spiceinit is missing")
-    for line in kit_init.read_text().splitlines():
-        if line.strip().startswith("osdi"):
-            spiceinit.append(line.replace("$PDK_ROOT", str(root)).replace("$PDK", "ihp-sg13g2"))
-    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
-    deck = [f"* {CELL}: capacitance of A to VSS at 0 V, tt"]
-    for name, section in TT_LIBRARIES:
-        if not (models / name).is_file():
-            pytest.fail(f"{models / name}: model library is missing")
-        deck.append(f".lib {models / name} {section}")
-    deck += [f".include {models / name}" for name in TT_INCLUDES]
+    corner = {corner.name: corner for corner in load_corners()}["tt"]
+    (folder / ".spiceinit").write_text(spiceinit(root))
+    deck = [f"* {CELL}: capacitance of A to VSS at 0 V, tt", *model_lines(corner, root)]
     deck += [
-        f".temp {TT_TEMPERATURE}",
         f".include {netlist}",
         f"xdut A VDD 0 {CELL}",
         "va A 0 dc 0 ac 1",
-        f"vdd VDD 0 {TT_VDD}",
+        f"vdd VDD 0 {corner.vdd}",
         ".control",
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
         f"let cap = -imag(i(va)) / (2 * pi * {FREQUENCY})",

@@ -3,6 +3,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from characterise.corners import load_corners, model_lines, spiceinit
 from pinch_check.rows import pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,18 +15,16 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def run_bench(tmp_path, spare):
-    """Run the bench on the schematics at tt, 1.2 V, as signoff would on the extracted cells."""
-    kit = pdk_root() / "ihp-sg13g2"
-    (tmp_path / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'\n")
+    """Run the bench on the schematics at tt, as signoff would on the extracted cells."""
+    root = pdk_root()
+    corner = {corner.name: corner for corner in load_corners()}["tt"]
+    (tmp_path / ".spiceinit").write_text(spiceinit(root))
     cells = [spare] + [(ROOT / "cells" / cell / f"{cell}.spice").read_text() for cell in TIES]
     body = DECK.read_text().split("\n", 1)[1]
+    kit_cells = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     (tmp_path / "run.sp").write_text(
-        "* spare bench on schematics\n"
-        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
-        f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
-        + "".join(cells) + ".param vdd=1.2\n" + body)
+        "\n".join(["* spare bench on schematics", *model_lines(corner, root), f".include {kit_cells}", ""])
+        + "".join(cells) + body)
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stderr
     return {m.group(1): float(m.group(2)) for m in map(FIGURE.match, run.stdout.splitlines()) if m}
