@@ -143,16 +143,16 @@ In the CI runs of this landing, every check passes for all eleven cells at tt an
 
 ## Stage times
 
-We timed `bash .ci/run` on clean clones with HOME empty, beside a copy of shared/, on this machine's 8 cores and under `taskset -c 0,1` for 2 cores. Two pairs of runs were made: one of commit b385eb1, and one of commit 4bd9e68, whose code is this landing's (only documents changed after it). Between the two the characteriser changed only in tidying. The other stages were timed one at a time in the b385eb1 clones right after their CI runs, and the venv in a fresh clone. All figures are wall-clock seconds.
+We timed `bash .ci/run` on clean clones with HOME empty, beside a copy of shared/, on this machine's 8 cores and under `taskset -c 0,1` for 2 cores. Three pairs of runs were made, of commits b385eb1, 4bd9e68 and 6f37992. The last holds this landing's code (only documents changed after it). Between them the characteriser and the tests changed only in tidying. The other stages were timed one at a time in the b385eb1 clones right after their CI runs, and the venv in a fresh clone. All figures are wall-clock seconds.
 
 | stage | 8 cores | 2 cores |
 | --- | --- | --- |
 | venv with klayout, lclayout, liberty-parser and pytest from PyPI | 38 | 38 |
 | layout, LEF and extraction of the eleven cells (`make cells lef extract`) | 6.4 | 11.1 |
 | characterisation, tt and ss, 108 ngspice processes (`make lib`) | 13.1 | 36.4 |
-| characterisation as the characteriser counts it in CI, tt plus ss, b385eb1 and 4bd9e68 | 10.7 and 10.8 | 43.3 and 28.1 |
+| characterisation as the characteriser counts it in CI, tt plus ss, the three commits in order | 10.7, 10.8 and 9.9 | 43.3, 28.1 and 37.4 |
 | Verilog from the typical Liberty | 1.2 | 0.9 |
-| pytest, 175 tests, b385eb1 and 4bd9e68 | 19.0 and 16.2 | 24.1 and 16.6 |
+| pytest, 175 tests, the three commits in order | 19.0, 16.2 and 17.3 | 24.1, 16.6 and 20.7 |
 | signoff run, whole | 20.7 | 30.0 |
 | signoff abutment | 15.6 | 26.7 |
 | signoff drc | 11.4 | 12.9 |
@@ -162,7 +162,7 @@ We timed `bash .ci/run` on clean clones with HOME empty, beside a copy of shared
 | signoff faults (stale_lef, stale_liberty) | 4.1 | 2.5 |
 | signoff lvs and pex | 1.8 each | 3.8 each |
 | signoff lock, lef, original, liberty, rebuilt, goals | 1 or less each | 1 or less each |
-| whole CI, b385eb1 and 4bd9e68 | 97 and 96 | 175 and 122 |
+| whole CI, the three commits in order | 97, 96 and 91 | 175, 122 and 154 |
 
 `signoff` runs its checks side by side, so their times overlap and do not add up to the whole run.
 
@@ -172,7 +172,7 @@ The finished library adds the routed block, the decks, the spare flip-flop and t
 
 | stage | basis | 2 cores |
 | --- | --- | --- |
-| this landing's CI | the slower of the two runs above | 3 min |
+| this landing's CI | the slowest of the runs above | 3 min |
 | spare flip-flop at tt, ss and ff (about 200 processes) | 0.8 s of one core for each of this landing's processes, five times that for the larger netlist and the searches, an estimate | 7 min |
 | ff corner of the other cells (54 processes) | this landing's rate | 0.5 min |
 | routed block, beside the characterisation | the flow's gcd took 4 min 27 s on 8 cores, two to three times that on 2 | 12 min |
