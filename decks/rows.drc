@@ -1,0 +1,515 @@
+# Row rules that the kit's decks leave to the library designer.
+#
+#   klayout -b -r decks/rows.drc -rd input=ROW.gds -rd report=ROW.lyrdb \
+#     -rd row_height=3.78 -rd tap_reach_nwell=20 -rd tap_reach_substrate=20 \
+#     -rd rail_width=0.44 -rd abut_gap=0 -rd abut_overlap=0 \
+#     [-rd topcell=NAME] [-rd lef=A.lef,B.lef] [-rd spacers=CELL,CELL]
+#
+# Limits are in um and have no default here. In the GUI the deck judges the
+# layout in the current view when input is not set, and shows its markers.
+
+# LIMITS
+LIMITS = %w(row_height tap_reach_nwell tap_reach_substrate rail_width abut_gap abut_overlap)
+
+def variable(name)
+  value = eval("$#{name}")
+  value.nil? || value.to_s.strip.empty? ? nil : value.to_s.strip
+end
+
+LIMIT = {}
+LIMITS.each do |name|
+  text = variable(name)
+  raise "rows.drc: limit #{name} is not set (pass -rd #{name}=VALUE in um)" unless text
+  value = Float(text) rescue raise("rows.drc: limit #{name} is not a number: #{text}")
+  raise "rows.drc: limit #{name} is negative: #{text}" if value < 0
+  LIMIT[name] = value
+end
+
+# KIT LAYERS
+# Numbers from the kit's layer table. Pin and text purposes are datatypes 2 and 25.
+ACTIV = [1, 0]
+CONT = [6, 0]
+PSD = [14, 0]
+NWELL = [31, 0]
+METAL1 = [8, 0]
+BOUNDARY = [189, 4]
+PIN_LAYERS = {
+  1 => "Activ", 5 => "GatPoly", 8 => "Metal1", 10 => "Metal2", 30 => "Metal3",
+  50 => "Metal4", 67 => "Metal5", 126 => "TopMetal1", 134 => "TopMetal2"
+}
+PIN_PURPOSE = 2
+TEXT_PURPOSE = 25
+ROW_PIN_LAYER = 8
+
+# MESSAGES
+LAYOUT_RULES = "SG13G2 Layout Rules, section 7.2.2"
+KIT_LEF = "sg13g2_stdcell library, LEF view"
+ROW_DEFINITION = "sg13g2_stdcell library, LEF view, SITE CoreSite rows"
+RULES = [
+  ["ROW.TAP.a", "P+ Activ in NWell farther than #{LIMIT['tap_reach_nwell']} um from a working NWell tie in the same NWell (#{LAYOUT_RULES}, LU.a)"],
+  ["ROW.TAP.b", "N+ Activ in PWell farther than #{LIMIT['tap_reach_substrate']} um from a working substrate tie (#{LAYOUT_RULES}, LU.b)"],
+  ["ROW.TAP.c", "NWell holding P+ Activ and no working NWell tie (#{LAYOUT_RULES}, LU.a)"],
+  ["ROW.RAIL.a", "row edge without a Metal1 rail #{LIMIT['rail_width']} um wide along its whole length (#{KIT_LEF}, VDD and VSS pins)"],
+  ["ROW.RAIL.b", "rail broken or notched within #{LIMIT['rail_width']} um of an abutment (#{KIT_LEF}, VDD and VSS pins)"],
+  ["ROW.PIN.a", "pin of a row cell on a layer other than Metal1.pin (#{KIT_LEF}, pins)"],
+  ["ROW.PIN.b", "pin shape without a label of its layer, or label without a pin shape (SG13G2 kit layer table, pin and text purposes)"],
+  ["ROW.ABUT.a", "gap of more than #{LIMIT['abut_gap']} um between the boundaries of neighbouring cells in a row (#{ROW_DEFINITION})"],
+  ["ROW.ABUT.b", "cell boundaries overlapping by more than #{LIMIT['abut_overlap']} um (#{ROW_DEFINITION})"],
+  ["ROW.ABUT.c", "NWell or pSD not running straight across a fill or decap cell and its abutments (#{ROW_DEFINITION})"]
+]
+
+# LAYOUT
+input_path = variable("input")
+report_path = variable("report")
+gui = RBA::Application.instance && RBA::Application.instance.main_window
+if input_path
+  raise "rows.drc: #{input_path}: no such file" unless File.file?(input_path)
+  layout = RBA::Layout.new
+  begin
+    layout.read(input_path)
+  rescue => error
+    raise "rows.drc: #{input_path}: not a readable layout (#{error.message.lines.first.to_s.strip})"
+  end
+  top_name = variable("topcell")
+  if top_name
+    top = layout.cell(top_name)
+    raise "rows.drc: #{input_path}: no cell #{top_name}" unless top
+  else
+    tops = layout.top_cells
+    raise "rows.drc: #{input_path}: #{tops.size} top cells, pass -rd topcell=NAME" unless tops.size == 1
+    top = tops[0]
+  end
+elsif gui && RBA::CellView.active.is_valid?
+  layout = RBA::CellView.active.layout
+  top = RBA::CellView.active.cell
+else
+  raise "rows.drc: input is not set (pass -rd input=FILE)"
+end
+raise "rows.drc: report is not set (pass -rd report=FILE.lyrdb)" unless report_path || gui
+
+DBU = layout.dbu
+def dbu(um)
+  (um / DBU).round
+end
+ROW_HEIGHT = dbu(LIMIT["row_height"])
+HALF_RAIL = dbu(LIMIT["rail_width"] / 2)
+
+def layer_index(layout, pair)
+  layout.find_layer(pair[0], pair[1])
+end
+
+def flat(layout, top, pair)
+  index = layer_index(layout, pair)
+  index ? RBA::Region.new(top.begin_shapes_rec(index)) : RBA::Region.new
+end
+
+activ = flat(layout, top, ACTIV)
+cont = flat(layout, top, CONT)
+psd = flat(layout, top, PSD)
+nwell = flat(layout, top, NWELL).merged
+metal1 = flat(layout, top, METAL1).merged
+
+# ROW CELLS
+# A row cell is one whose own prBoundary is a row high. The block's top cell
+# carries the die area on prBoundary and is left out by its height.
+Placed = Struct.new(:name, :box)
+placed = []
+row_cells = {}
+boundary_index = layer_index(layout, BOUNDARY)
+if boundary_index
+  iterator = top.begin_shapes_rec(boundary_index)
+  until iterator.at_end?
+    box = iterator.shape.bbox.transformed(iterator.trans)
+    if box.height == ROW_HEIGHT
+      placed << Placed.new(iterator.cell.name, box)
+      row_cells[iterator.cell.name] = iterator.cell
+    end
+    iterator.next
+  end
+end
+
+rows = placed.group_by { |cell| [cell.box.bottom, cell.box.top] }
+rows.each_value { |cells| cells.sort_by! { |cell| [cell.box.left, cell.box.right] } }
+
+# REPORT
+rdb = RBA::ReportDatabase.new("pinch-check row deck")
+rdb.top_cell_name = top.name
+rdb.original_file = input_path.to_s
+rdb_top = rdb.create_cell(top.name)
+to_um = RBA::CplxTrans.new(DBU)
+category = {}
+RULES.each do |name, message|
+  category[name] = rdb.create_category(name)
+  category[name].description = message
+end
+not_run = rdb.create_category("not run")
+not_run.description = "rules that did not run, with the reason"
+figures = rdb.create_category("figures")
+figures.description = "worst distance from Activ to a working tie in each row, um"
+figure = {}
+["ROW.TAP.a", "ROW.TAP.b"].each do |name|
+  figure[name] = rdb.create_category(figures, name)
+  figure[name].description = name == "ROW.TAP.a" ? "P+ Activ in NWell to an NWell tie in the same NWell" : "N+ Activ in PWell to a substrate tie"
+end
+
+def mark(rdb, cell, category, to_um, region)
+  rdb.create_items(cell.rdb_id, category.rdb_id, to_um, region) unless region.is_empty?
+end
+
+def skip(rdb, not_run, name, reason)
+  rdb.create_category(not_run, name).description = reason
+end
+
+raise "rows.drc: #{input_path || top.name}: no row cell, no prBoundary #{LIMIT['row_height']} um high" if placed.empty?
+
+# RAILS AND TIES
+# A tie works where a Cont on its Activ lies in Metal1 that is one polygon with
+# its rail: the VDD rail lies over NWell, the VSS rail does not.
+rail_bands = RBA::Region.new
+placed.each do |cell|
+  box = cell.box
+  [box.bottom, box.top].each do |y|
+    rail_bands.insert(RBA::Box.new(box.left, y - HALF_RAIL, box.right, y + HALF_RAIL))
+  end
+end
+rail_bands.merge
+vdd_bands = rail_bands.overlapping(nwell)
+vss_bands = rail_bands - vdd_bands
+vdd_metal = metal1.overlapping(vdd_bands)
+vss_metal = metal1.overlapping(vss_bands)
+
+nwell_ties = (activ & nwell - psd).merged
+substrate_ties = (activ & psd - nwell).merged
+working_nwell_ties = nwell_ties.overlapping(cont.inside(vdd_metal))
+working_substrate_ties = substrate_ties.overlapping(cont.inside(vss_metal))
+p_activ = (activ & psd & nwell).merged
+n_activ = (activ - psd - nwell).merged
+
+# TAP REACH
+# The reach is a 256-gon drawn round the circle, so it is exact along the
+# axes and at most 0.002 um long on the diagonals at 20 um.
+def disc(radius)
+  corners = 256
+  outer = radius / Math.cos(Math::PI / corners)
+  points = (0...corners).map do |k|
+    angle = (k + 0.5) * 2 * Math::PI / corners
+    RBA::Point.new((outer * Math.cos(angle)).round, (outer * Math.sin(angle)).round)
+  end
+  RBA::Polygon.new(points)
+end
+
+def reach(ties, radius)
+  ties.is_empty? ? RBA::Region.new : ties.minkowski_sum(disc(radius)).merged
+end
+
+# Pairs of Activ and the ties that may reach it, for the figures.
+nwell_groups = []
+tapless_nwell = RBA::Region.new
+nwell.each do |polygon|
+  well = RBA::Region.new(polygon)
+  inside = p_activ.interacting(well)
+  next if inside.is_empty?
+  ties = working_nwell_ties.interacting(well)
+  if ties.is_empty?
+    tapless_nwell.insert(polygon)
+  else
+    nwell_groups << [inside, ties]
+    mark(rdb, rdb_top, category["ROW.TAP.a"], to_um, inside - reach(ties, dbu(LIMIT["tap_reach_nwell"])))
+  end
+end
+mark(rdb, rdb_top, category["ROW.TAP.c"], to_um, tapless_nwell)
+mark(rdb, rdb_top, category["ROW.TAP.b"], to_um, n_activ - reach(working_substrate_ties, dbu(LIMIT["tap_reach_substrate"])))
+
+# WORST DISTANCE IN EACH ROW
+# Sample the boundary of each Activ piece every 0.2 um, then refine the
+# worst samples by golden-section search along their edge.
+def distance_to(x, y, box)
+  dx = [box.left - x, 0, x - box.right].max
+  dy = [box.bottom - y, 0, y - box.top].max
+  Math.hypot(dx, dy)
+end
+
+def tie_boxes(ties)
+  boxes = []
+  ties.merged.each do |polygon|
+    if polygon.is_box?
+      boxes << polygon.bbox
+    else
+      polygon.decompose_trapezoids.each { |piece| boxes << piece.bbox }
+    end
+  end
+  boxes
+end
+
+def box_gap(a, b)
+  dx = [b.left - a.right, 0, a.left - b.right].max
+  dy = [b.bottom - a.top, 0, a.bottom - b.top].max
+  Math.hypot(dx, dy)
+end
+
+def box_far(a, b)
+  dx = [(b.right - a.left).abs, (a.right - b.left).abs].max
+  dy = [(b.top - a.bottom).abs, (a.top - b.bottom).abs].max
+  Math.hypot(dx, dy)
+end
+
+def nearest(x, y, boxes)
+  boxes.map { |box| distance_to(x, y, box) }.min
+end
+
+def worst_distance(pieces, boxes, step)
+  samples = []
+  pieces.each do |piece|
+    frame = piece.bbox
+    bound = boxes.map { |box| box_far(frame, box) }.min
+    near = boxes.select { |box| box_gap(frame, box) <= bound }
+    piece.each_edge do |edge|
+      line = [edge.p1.x.to_f, edge.p1.y.to_f, (edge.p2.x - edge.p1.x).to_f, (edge.p2.y - edge.p1.y).to_f, near]
+      steps = [(edge.length / step).ceil, 1].max
+      (0..steps).each do |k|
+        t = k.to_f / steps
+        samples << [nearest(line[0] + line[2] * t, line[1] + line[3] * t, near), line, k, steps]
+      end
+    end
+  end
+  # A point between two samples is at most half a step farther than the
+  # nearer one, so only samples within a step of the best can hide a worse point.
+  best = samples.map(&:first).max
+  worst = best
+  ratio = (Math.sqrt(5) - 1) / 2
+  samples.select { |value, *| value >= best - step }.each do |_, line, k, steps|
+    x, y, dx, dy, near = line
+    along = lambda { |t| nearest(x + dx * t, y + dy * t, near) }
+    low = [(k - 1).to_f / steps, 0.0].max
+    high = [(k + 1).to_f / steps, 1.0].min
+    40.times do
+      a = high - ratio * (high - low)
+      b = low + ratio * (high - low)
+      along.call(a) < along.call(b) ? low = a : high = b
+    end
+    worst = [worst, along.call((low + high) / 2)].max
+  end
+  worst
+end
+
+step = dbu(0.2)
+rows.keys.sort.each do |bottom, top_edge|
+  band = RBA::Region.new(RBA::Box.new(rows[[bottom, top_edge]].map { |c| c.box.left }.min, bottom,
+                                      rows[[bottom, top_edge]].map { |c| c.box.right }.max, top_edge))
+  band_um = RBA::DBox.new(band.bbox.left * DBU, bottom * DBU, band.bbox.right * DBU, top_edge * DBU)
+  [["ROW.TAP.a", nwell_groups, p_activ, !(p_activ & tapless_nwell & band).is_empty?],
+   ["ROW.TAP.b", [[n_activ, working_substrate_ties]], n_activ, working_substrate_ties.is_empty? && !(n_activ & band).is_empty?]].each do |name, groups, activ_all, tieless|
+    next if (activ_all & band).is_empty?
+    item = rdb.create_item(rdb_top.rdb_id, figure[name].rdb_id)
+    item.add_value(band_um)
+    if tieless
+      item.add_value("no working tie")
+      next
+    end
+    worst = 0.0
+    groups.each do |inside, ties|
+      pieces = (inside & band).merged
+      next if pieces.is_empty?
+      list = []
+      pieces.each { |piece| list << piece }
+      worst = [worst, worst_distance(list, tie_boxes(ties), step)].max
+    end
+    item.add_value((worst * DBU).round(3))
+  end
+end
+
+# RAILS
+# An uncovered piece of a rail band within one rail width of an abutment is a
+# break across the abutment; any other is a rail short of the row edge.
+abutments = RBA::Region.new
+rows.each do |(bottom, top_edge), cells|
+  cells.each_cons(2) do |left, right|
+    next unless left.box.right == right.box.left
+    x = right.box.left
+    [bottom, top_edge].each do |y|
+      abutments.insert(RBA::Box.new(x - 1, y - HALF_RAIL, x + 1, y + HALF_RAIL))
+    end
+  end
+end
+uncovered = (rail_bands - metal1).merged
+near_abutment = RBA::Region.new
+far_from_abutment = RBA::Region.new
+window = dbu(LIMIT["rail_width"])
+uncovered.each do |piece|
+  frame = piece.bbox
+  lines = []
+  abutments.interacting(RBA::Region.new(piece)).each { |line| lines << line.bbox.center.x }
+  if !lines.empty? && lines.all? { |x| frame.left >= x - window && frame.right <= x + window }
+    near_abutment.insert(piece)
+  else
+    far_from_abutment.insert(piece)
+  end
+end
+mark(rdb, rdb_top, category["ROW.RAIL.a"], to_um, far_from_abutment)
+mark(rdb, rdb_top, category["ROW.RAIL.b"], to_um, near_abutment)
+
+# ABUTMENT
+gaps = RBA::Region.new
+overlaps = RBA::Region.new
+gap_limit = dbu(LIMIT["abut_gap"])
+overlap_limit = dbu(LIMIT["abut_overlap"])
+rows.each do |(bottom, top_edge), cells|
+  reached = nil
+  open = []
+  cells.each do |cell|
+    box = cell.box
+    if reached && box.left - reached > gap_limit
+      gaps.insert(RBA::Box.new(reached, bottom, box.left, top_edge))
+    end
+    open.select! { |other| other.box.right > box.left }
+    open.each do |other|
+      overlap = [other.box.right, box.right].min - box.left
+      if overlap > overlap_limit
+        overlaps.insert(RBA::Box.new(box.left, bottom, [other.box.right, box.right].min, top_edge))
+      end
+    end
+    open << cell
+    reached = reached ? [reached, box.right].max : box.right
+  end
+end
+mark(rdb, rdb_top, category["ROW.ABUT.a"], to_um, gaps)
+overlaps.merged_semantics = false
+mark(rdb, rdb_top, category["ROW.ABUT.b"], to_um, overlaps)
+
+# CELL ROLES
+# Fill and decap cells are CORE SPACER in a LEF; a library may name more.
+Macro = Struct.new(:cell_class, :pins)
+Pin = Struct.new(:name, :use, :layers, :rects)
+def read_lef(path)
+  raise "rows.drc: #{path}: no such LEF file" unless File.file?(path)
+  macros = {}
+  macro = nil
+  pin = nil
+  layer = nil
+  File.foreach(path).with_index(1) do |line, number|
+    words = line.sub(/#.*/, "").split
+    next if words.empty?
+    case words[0]
+    when "MACRO"
+      macro = Macro.new("", [])
+      macros[words[1]] = macro
+    when "CLASS"
+      macro.cell_class = words[1..].join(" ").delete_suffix(";").strip if macro && pin.nil?
+    when "PIN"
+      pin = Pin.new(words[1], "SIGNAL", [], []) if macro
+      macro.pins << pin if pin
+    when "USE"
+      pin.use = words[1] if pin
+    when "LAYER"
+      layer = words[1]
+      pin.layers << layer if pin
+    when "RECT"
+      pin.rects << [layer] + words[1, 4].map { |w| Float(w) rescue raise("rows.drc: #{path}:#{number}: bad RECT") } if pin
+    when "END"
+      if pin && words[1] == pin.name
+        pin = nil
+      elsif macro && macros.key?(words[1]) && macros[words[1]].equal?(macro)
+        macro = nil
+      end
+    end
+  end
+  macros
+end
+
+lef_paths = (variable("lef") || "").split(",").map(&:strip).reject(&:empty?)
+macros = {}
+lef_paths.each { |path| macros.merge!(read_lef(path)) }
+spacer_names = (variable("spacers") || "").split(",").map(&:strip).reject(&:empty?)
+spacers = spacer_names + macros.select { |_, macro| macro.cell_class == "CORE SPACER" }.keys
+
+# FILL AND DECAP ABUTMENT
+# Take each fill or decap cell with a sliver of each neighbour it abuts, and
+# flag NWell or pSD that does not run straight across the whole window.
+if lef_paths.empty? && spacer_names.empty?
+  skip(rdb, not_run, "ROW.ABUT.c", "no cell roles: no LEF and no role list names the fill and decap cells")
+else
+  breaks = RBA::Region.new
+  merged_psd = psd.merged
+  rows.each do |(bottom, top_edge), cells|
+    next unless cells.any? { |cell| spacers.include?(cell.name) }
+    row_box = RBA::Region.new(RBA::Box.new(cells.first.box.left - 1, bottom, cells.map { |cell| cell.box.right }.max + 1, top_edge))
+    row_layers = [(nwell & row_box).merged, (merged_psd & row_box).merged]
+    cells.each_with_index do |cell, index|
+      next unless spacers.include?(cell.name)
+      box = cell.box
+      left = index > 0 && cells[index - 1].box.right == box.left ? 1 : 0
+      right = index + 1 < cells.size && cells[index + 1].box.left == box.right ? 1 : 0
+      frame = RBA::Box.new(box.left - left, box.bottom, box.right + right, box.top)
+      row_layers.each do |layer|
+        inside = (layer & RBA::Region.new(frame)).merged
+        across = RBA::Region.new
+        inside.decompose_trapezoids_to_region.each do |piece|
+          across.insert(RBA::Box.new(frame.left, piece.bbox.bottom, frame.right, piece.bbox.top))
+        end
+        breaks += across - inside
+      end
+    end
+  end
+  mark(rdb, rdb_top, category["ROW.ABUT.c"], to_um, breaks.merged)
+end
+
+# PINS
+# Judged once per row cell, in the cell's own coordinates.
+def texts(cell, index)
+  result = []
+  cell.shapes(index).each { |shape| result << shape.text if shape.is_text? }
+  result
+end
+
+row_cells.each do |name, cell|
+  rdb_cell = nil
+  cell_marks = lambda do |rule, region|
+    next if region.is_empty?
+    rdb_cell ||= rdb.create_cell(name)
+    rdb.create_items(rdb_cell.rdb_id, category[rule].rdb_id, to_um, region)
+  end
+  wrong_layer = RBA::Region.new
+  unlabelled = RBA::Region.new
+  unpinned = RBA::Region.new
+  PIN_LAYERS.each_key do |number|
+    pin_index = layout.find_layer(number, PIN_PURPOSE)
+    text_index = layout.find_layer(number, TEXT_PURPOSE)
+    pins = RBA::Region.new
+    pins.insert(cell.shapes(pin_index)) if pin_index
+    labels = (pin_index ? texts(cell, pin_index) : []) + (text_index ? texts(cell, text_index) : [])
+    next if pins.is_empty? && labels.empty?
+    wrong_layer += pins unless number == ROW_PIN_LAYER
+    pins.each do |polygon|
+      next if labels.any? { |text| polygon.inside?(text.trans.disp.to_p) }
+      unlabelled.insert(polygon)
+    end
+    labels.each do |text|
+      point = text.trans.disp.to_p
+      inside = false
+      pins.each { |polygon| inside ||= polygon.inside?(point) }
+      next if inside
+      unpinned.insert(RBA::Box.new(point, point).enlarged(dbu(0.05), dbu(0.05)))
+    end
+  end
+  macro = macros[name]
+  if macro
+    macro.pins.each do |pin|
+      next if %w(POWER GROUND).include?(pin.use.delete_suffix(";"))
+      other = pin.rects.reject { |layer, *| layer == PIN_LAYERS[ROW_PIN_LAYER] }
+      other += [[pin.layers.first, 0, 0, 0, 0]] if other.empty? && (pin.layers - [PIN_LAYERS[ROW_PIN_LAYER]]).any?
+      other.each do |_, x1, y1, x2, y2|
+        wrong_layer.insert(RBA::Box.new(dbu(x1), dbu(y1), dbu(x2), dbu(y2)).enlarged(1, 1))
+      end
+    end
+  end
+  wrong_layer.merged_semantics = false
+  cell_marks.call("ROW.PIN.a", wrong_layer)
+  cell_marks.call("ROW.PIN.b", unlabelled + unpinned)
+end
+
+# OUTPUT
+rdb.save(report_path) if report_path
+if gui
+  view = RBA::LayoutView.current
+  view.show_rdb(view.add_rdb(rdb), view.active_cellview_index) if view
+end
