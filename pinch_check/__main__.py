@@ -1,0 +1,5 @@
+import sys
+
+from pinch_check.cli import main
+
+sys.exit(main())

@@ -1,0 +1,32 @@
+import argparse
+import sys
+from pathlib import Path
+
+from pinch_check import rows_deck
+from pinch_check.library import InputError, load_library
+
+
+def parser():
+    command = argparse.ArgumentParser(prog="pinch-check", description="Row rules of IHP SG13G2 cell libraries.")
+    parts = command.add_subparsers(dest="command", required=True, metavar="COMMAND")
+    rows = parts.add_parser("rows", help="run the row deck on a cell, a row or a block")
+    rows.add_argument("gds", metavar="GDS", help="layout to check")
+    rows.add_argument("--library", metavar="TOML", default="pinch.toml",
+                      help="library description (default: pinch.toml in the working folder)")
+    rows.add_argument("--lef", metavar="FILE", nargs="+", action="extend", default=[],
+                      help="LEF files beside the library's")
+    rows.add_argument("--top", metavar="CELL", help="top cell, where the GDS has several")
+    rows.add_argument("--out", metavar="DIR", help="output folder (default: build/pinch-check/rows/<GDS stem>)")
+    rows.add_argument("--limits", metavar="TOML", default=rows_deck.LIMITS, type=Path,
+                      help="limits file (default: the package's limits.toml)")
+    return command
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        library = load_library(arguments.library)
+        return rows_deck.run(arguments.gds, library, arguments.lef, arguments.top, arguments.out, arguments.limits)
+    except InputError as error:
+        print(f"pinch-check: {error}", file=sys.stderr)
+        return 2

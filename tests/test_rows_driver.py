@@ -1,0 +1,318 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+import pytest
+
+from pinch_check import rows_deck
+from pinch_check.cli import main
+from pinch_check.library import InputError, load_library
+from pinch_check.rows_deck import NO_TIE, RULES, ReportError, read_report, status, worst
+
+ROOT = Path(__file__).resolve().parents[1]
+LOWER = (0.0, 3.78)
+UPPER = (3.78, 7.56)
+
+
+# REPORT DATABASES
+def write_report(path, skip=(), not_run=None, counts=None, figures=None, values=None):
+    """A report laid out as the row deck writes it."""
+    database = rdb.ReportDatabase("test")
+    top = database.create_cell("ROW")
+    categories = {}
+    for rule in RULES:
+        if rule not in skip:
+            categories[rule] = database.create_category(rule)
+            categories[rule].description = f"message of {rule}"
+    parent = database.create_category("not run")
+    for rule, reason in (not_run or {}).items():
+        database.create_category(parent, rule).description = reason
+    for rule, count in (counts or {}).items():
+        for number in range(count):
+            database.create_item(top.rdb_id(), categories[rule].rdb_id()).add_value(db.DBox(number, 0, number + 1, 1))
+    parent = database.create_category("figures")
+    for rule in ("ROW.TAP.a", "ROW.TAP.b"):
+        if f"figures.{rule}" in skip:
+            continue
+        category = database.create_category(parent, rule)
+        for (y0, y1), figure in (figures or {}).get(rule, []):
+            item = database.create_item(top.rdb_id(), category.rdb_id())
+            for value in values if values is not None else (db.DBox(0, y0, 24, y1), figure):
+                item.add_value(value)
+    database.save(str(path))
+    return path
+
+
+def figures(first, second):
+    return {"ROW.TAP.a": [first, second], "ROW.TAP.b": [first, second]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_unequal_rows_in_both_orders(tmp_path, order):
+    rows = [(LOWER, 14.8), (UPPER, 29.8)][::order]
+    result = read_report(write_report(tmp_path / "rows.lyrdb", figures=figures(*rows)))
+    assert result["worst"] == {"tap_nwell_um": 29.8, "tap_substrate_um": 29.8}
+    assert [(row["y0_um"], row["tap_nwell_um"]) for row in result["rows"]] == [(0.0, 14.8), (3.78, 29.8)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_no_working_tie_beats_any_distance(tmp_path, order):
+    rows = [(LOWER, 29.8), (UPPER, NO_TIE)][::order]
+    result = read_report(write_report(tmp_path / "rows.lyrdb", figures=figures(*rows)))
+    assert result["worst"] == {"tap_nwell_um": NO_TIE, "tap_substrate_um": NO_TIE}
+
+
+def test_row_without_activ_has_no_figure(tmp_path):
+    report = write_report(tmp_path / "rows.lyrdb", figures={"ROW.TAP.a": [(LOWER, 3.5)], "ROW.TAP.b": []})
+    result = read_report(report)
+    assert result["rows"] == [{"y0_um": 0.0, "y1_um": 3.78, "tap_nwell_um": 3.5, "tap_substrate_um": None}]
+    assert result["worst"] == {"tap_nwell_um": 3.5, "tap_substrate_um": None}
+    assert worst([None, None]) is None
+
+
+def test_counts_and_messages(tmp_path):
+    report = write_report(tmp_path / "rows.lyrdb", counts={"ROW.RAIL.b": 2}, figures=figures((LOWER, 1.0), (UPPER, 2.0)))
+    result = read_report(report)
+    assert result["rules"]["ROW.RAIL.b"] == {"ran": True, "count": 2, "message": "message of ROW.RAIL.b"}
+    assert status(result) == "findings"
+
+
+def test_missing_rule_category_fails(tmp_path):
+    report = write_report(tmp_path / "rows.lyrdb", skip=["ROW.PIN.b"], figures=figures((LOWER, 1.0), (UPPER, 2.0)))
+    with pytest.raises(ReportError, match="no category ROW.PIN.b"):
+        read_report(report)
+
+
+def test_missing_figures_fail(tmp_path):
+    with pytest.raises(ReportError, match="no category figures.ROW.TAP.a"):
+        read_report(write_report(tmp_path / "rows.lyrdb", skip=["figures.ROW.TAP.a"]))
+
+
+def test_figure_without_distance_fails(tmp_path):
+    report = write_report(tmp_path / "rows.lyrdb", figures={"ROW.TAP.a": [(LOWER, None)]}, values=[db.DBox(0, 0, 24, 3.78)])
+    with pytest.raises(ReportError, match="figure item of ROW.TAP.a in cell ROW has no distance"):
+        read_report(report)
+
+
+def test_figure_without_values_fails(tmp_path):
+    report = write_report(tmp_path / "rows.lyrdb", figures={"ROW.TAP.b": [(LOWER, None)]}, values=[])
+    with pytest.raises(ReportError, match="has no row band box"):
+        read_report(report)
+
+
+def test_unknown_category_fails(tmp_path):
+    report = write_report(tmp_path / "rows.lyrdb", not_run={"ROW.TAP.z": "no such rule"})
+    with pytest.raises(ReportError, match="unknown category not run.ROW.TAP.z"):
+        read_report(report)
+
+
+def test_garbled_report_fails(tmp_path):
+    report = tmp_path / "rows.lyrdb"
+    report.write_text("<report")
+    with pytest.raises(ReportError, match=str(report)):
+        read_report(report)
+
+
+# DRIVER WITH A STAND-IN DECK
+@pytest.fixture
+def inputs(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ROW")
+    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 960, 3780))
+    gds = tmp_path / "row.gds"
+    layout.write(str(gds))
+    library = tmp_path / "library.toml"
+    library.write_text('name = "test"\n')
+    return {"gds": gds, "library": library, "out": tmp_path / "out"}
+
+
+def stand_in(monkeypatch, tmp_path, body):
+    deck = tmp_path / "stand_in.drc"
+    deck.write_text(body)
+    monkeypatch.setattr(rows_deck, "DECK", deck)
+
+
+def copy_deck(monkeypatch, tmp_path, report):
+    stand_in(monkeypatch, tmp_path, f'require "fileutils"\nFileUtils.cp("{report}", $report)\n')
+
+
+def driver(inputs, *extra):
+    return main(["rows", str(inputs["gds"]), "--library", str(inputs["library"]), "--out", str(inputs["out"]), *extra])
+
+
+def test_clean_report_exits_0(monkeypatch, tmp_path, inputs):
+    copy_deck(monkeypatch, tmp_path, write_report(tmp_path / "given.lyrdb", figures=figures((LOWER, 14.8), (UPPER, 9.0))))
+    assert driver(inputs) == 0
+    result = json.loads((inputs["out"] / "rows.json").read_text())
+    assert result["status"] == "clean"
+    assert result["top"] == "ROW"
+    assert set(result["rules"]) == set(RULES)
+    assert result["worst"] == {"tap_nwell_um": 14.8, "tap_substrate_um": 14.8}
+
+
+def test_findings_exit_1(monkeypatch, tmp_path, inputs):
+    copy_deck(monkeypatch, tmp_path, write_report(tmp_path / "given.lyrdb", counts={"ROW.TAP.a": 1},
+                                                  figures=figures((LOWER, 20.001), (UPPER, 9.0))))
+    assert driver(inputs) == 1
+    assert json.loads((inputs["out"] / "rows.json").read_text())["status"] == "findings"
+
+
+def test_rule_not_run_exits_1(monkeypatch, tmp_path, inputs, capsys):
+    report = write_report(tmp_path / "given.lyrdb", not_run={"ROW.ABUT.c": "no cell roles"},
+                          figures=figures((LOWER, 1.0), (UPPER, 2.0)))
+    copy_deck(monkeypatch, tmp_path, report)
+    assert driver(inputs) == 1
+    result = json.loads((inputs["out"] / "rows.json").read_text())
+    assert result["status"] == "not run"
+    assert result["rules"]["ROW.ABUT.c"] == {"ran": False, "count": 0, "reason": "no cell roles"}
+    assert "not run, ROW.ABUT.c: no cell roles" in capsys.readouterr().out
+
+
+def test_failing_deck_exits_1(monkeypatch, tmp_path, inputs, capsys):
+    stand_in(monkeypatch, tmp_path, 'raise "rows.drc: limit row_height is not set"\n')
+    assert driver(inputs) == 1
+    result = json.loads((inputs["out"] / "rows.json").read_text())
+    assert result["status"] == "not run"
+    assert all(not rule["ran"] for rule in result["rules"].values())
+    assert "limit row_height is not set" in capsys.readouterr().out
+
+
+def test_stale_report_is_not_read(monkeypatch, tmp_path, inputs, capsys):
+    inputs["out"].mkdir()
+    write_report(inputs["out"] / "rows.lyrdb", figures=figures((LOWER, 1.0), (UPPER, 2.0)))
+    stand_in(monkeypatch, tmp_path, "exit 0\n")
+    assert driver(inputs) == 1
+    assert "the deck wrote no report" in capsys.readouterr().out
+
+
+def test_missing_deck_exits_1(monkeypatch, tmp_path, inputs, capsys):
+    monkeypatch.setattr(rows_deck, "DECK", tmp_path / "none.drc")
+    assert driver(inputs) == 1
+    assert "no row deck" in capsys.readouterr().out
+
+
+def test_deck_gets_every_limit_and_the_roles(tmp_path):
+    limits = rows_deck.load_limits()
+    line = rows_deck.command("row.gds", "rows.lyrdb", limits, "ROW", [Path("a.lef"), Path("b.lef")], ["fill_1"])
+    for name in rows_deck.LIMIT_NAMES:
+        assert f"{name}={limits[name]}" in line
+    assert limits["row_height"] == "3.78" and limits["tap_reach_nwell"] == "20"
+    assert line[-6:] == ["-rd", "topcell=ROW", "-rd", "lef=a.lef,b.lef", "-rd", "spacers=fill_1"]
+
+
+# BAD INPUT
+def test_missing_gds_exits_2(inputs, capsys):
+    inputs["gds"].unlink()
+    inputs["out"].mkdir()
+    (inputs["out"] / "rows.json").write_text('{"status": "clean"}\n')
+    assert driver(inputs) == 2
+    assert not (inputs["out"] / "rows.json").exists()
+    assert f"{inputs['gds']}: no GDS file" in capsys.readouterr().err
+
+
+def test_garbled_gds_exits_2(inputs, capsys):
+    inputs["gds"].write_bytes(b"\x00\x06\x00\x02garbage" * 8)
+    assert driver(inputs) == 2
+    assert f"{inputs['gds']}: klayout cannot read it" in capsys.readouterr().err
+
+
+def test_unknown_top_cell_exits_2(inputs, capsys):
+    assert driver(inputs, "--top", "OTHER") == 2
+    assert f"{inputs['gds']}: no cell OTHER" in capsys.readouterr().err
+
+
+def test_missing_lef_exits_2(inputs, tmp_path, capsys):
+    lef = tmp_path / "none.lef"
+    assert driver(inputs, "--lef", str(lef)) == 2
+    assert f"{lef}: missing LEF file" in capsys.readouterr().err
+
+
+def test_garbled_lef_exits_2(inputs, tmp_path, capsys):
+    lef = tmp_path / "garbled.lef"
+    lef.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    assert driver(inputs, "--lef", str(lef)) == 2
+    assert f"{lef}: no MACRO" in capsys.readouterr().err
+
+
+def test_missing_limit_exits_2(inputs, tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    text = rows_deck.LIMITS.read_text()
+    limits.write_text("\n".join(line for line in text.splitlines() if not line.startswith("abut_gap")))
+    assert driver(inputs, "--limits", str(limits)) == 2
+    assert f"{limits}: limit abut_gap is missing" in capsys.readouterr().err
+
+
+def test_non_numeric_limit_exits_2(inputs, tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(rows_deck.LIMITS.read_text().replace("value = 0.44", 'value = "0.44"'))
+    assert driver(inputs, "--limits", str(limits)) == 2
+    assert f"{limits}: limit rail_width has no value" in capsys.readouterr().err
+
+
+def test_unknown_option_exits_2(inputs):
+    with pytest.raises(SystemExit) as stop:
+        driver(inputs, "--fast")
+    assert stop.value.code == 2
+
+
+# LIBRARY
+def test_library_globs_are_relative_to_its_folder(tmp_path, monkeypatch):
+    (tmp_path / "lef").mkdir()
+    for name in ("b", "a"):
+        (tmp_path / "lef" / f"{name}.lef").write_text(f"MACRO {name}\nEND {name}\n")
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "kit.lef").write_text("MACRO k\nEND k\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    path = tmp_path / "library.toml"
+    path.write_text('name = "x"\n[library]\nlef = ["lef/*.lef", "$PDK_ROOT/kit.lef"]\n[roles]\nfill = ["f"]\ndecap = ["d", "f"]\n')
+    library = load_library(path)
+    assert library.lef == [tmp_path / "lef" / "a.lef", tmp_path / "lef" / "b.lef", kit / "kit.lef"]
+    assert library.spacers() == ["f", "d"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ('name = "x"\nlef = [\n', "not valid TOML"),
+    ('name = "x"\ncells = []\n', "unknown key cells"),
+    ('name = "x"\n[roles]\nfiller = []\n', "unknown key roles.filler"),
+    ('name = "x"\n[library]\nlef = ["lef/*.lef"]\n', "LEF glob 'lef/\\*.lef' matches no file"),
+    ('name = "x"\n[library]\nlef = ["none.lef"]\n', "missing LEF file"),
+    ('[library]\nlef = []\n', "name must be"),
+])
+def test_bad_library_names_the_file(tmp_path, text, message):
+    path = tmp_path / "library.toml"
+    path.write_text(text)
+    with pytest.raises(InputError, match=f"{path}: .*{message}"):
+        load_library(path)
+
+
+def test_unset_variable_in_a_glob_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    path = tmp_path / "library.toml"
+    path.write_text('name = "x"\n[library]\nlef = ["$PDK_ROOT/kit.lef"]\n')
+    with pytest.raises(InputError, match="PDK_ROOT, which is not set"):
+        load_library(path)
+
+
+def test_our_library_reads():
+    library = load_library(ROOT / "pinch.toml")
+    names = {lef.name for lef in library.lef}
+    assert "pinch_tap_1.lef" in names and "sg13g2_stdcell.lef" in names
+    assert library.spacers() == []
+
+
+# ROW DECK
+def test_deck_on_our_tap_cell(tmp_path):
+    gds = ROOT / "build" / "gds" / "pinch_tap_1.gds"
+    assert gds.is_file(), f"{gds}: build the cells first (make cells)"
+    run = subprocess.run([sys.executable, "-m", "pinch_check", "rows", str(gds), "--out", str(tmp_path)],
+                         cwd=ROOT, capture_output=True, text=True, env=os.environ)
+    result = json.loads((tmp_path / "rows.json").read_text())
+    assert set(result["rules"]) == set(RULES), run.stdout + run.stderr
+    assert all(rule["ran"] for rule in result["rules"].values()), run.stdout
+    assert (run.returncode, result["status"], result["top"]) == (0, "clean", "pinch_tap_1"), run.stdout + run.stderr
