@@ -1,0 +1,234 @@
+# Expected findings of decks/rows.drc on the rows that rows.py writes, one
+# table a case.
+#
+#   counts            findings of each rule; a rule absent has none
+#   not_run           rules the deck must report as not run
+#   library           library TOML where it is not pinch.toml
+#   gds               the case whose GDS is read, where not the case's own
+#   tap_nwell_um      worst tap distance of the case in um, compared to 0.01 um;
+#   tap_substrate_um  "none" where there is no such Activ
+#   rows              the same figures for each row band, where given
+#   miss              why the deck's result differs from the table
+#
+# TAP DISTANCES BY HAND
+# Distances are straight lines from a point of the Activ to the nearest
+# working tie's Activ. Cell geometry, y from the cell's VSS rail in um:
+#   pinch_tap_1      NWell tie x 0 to 0.96, y 3.63 to 3.93; substrate tie x 0 to 0.96, y -0.15 to 0.15
+#   pinch_diode_1    the same substrate tie; dantenna N+ x 0.16 to 0.80, y 0.70 to 1.34
+#   pinch_decap_4/8  N+ y 0.48 to 1.33, P+ y 2.06 to 3.30, x 0.12 from each side
+#   pinch_spare_1    N+ y 0.48 to 1.38, P+ y 2.12 to 3.30, x 0.21 from each side
+# The lowest edge of P+ lies 3.63 - 2.06 = 1.57 (decap) or 1.51 (spare) below
+# the NWell tie, and the top edge of N+ 1.33 - 0.15 = 1.18 (decap) or 1.23
+# (spare) above the substrate tie. In a flipped row the same offsets hold
+# about its own rails.
+
+[tap_pitch_30]
+# Taps at 0, 30.24 and 60.48, gaps 0.96 to 30.24 and 31.2 to 60.48 (29.28
+# each), midpoints 15.6 and 45.84, each under decap_8 Activ (14.04 to 17.64
+# and 44.28 to 47.88). The diode after the last tap ties nothing between taps.
+# NWell hypot(15.6 - 0.96, 1.57) = hypot(14.64, 1.57) = 14.724
+# Substrate hypot(14.64, 1.18) = 14.687
+tap_nwell_um = 14.724
+tap_substrate_um = 14.687
+
+[tap_removed]
+# tap_pitch_30 without its middle tap: a 0.96 hole between the spares
+# (ROW.ABUT.a), where NWell parts (0.48 between the overhangs), so each half
+# has its end tap alone. The spares' Activ (26.61 to 30.03 and 31.41 to 34.83)
+# are the only pieces past 20: two of P+ and two of N+. Neither spare is a
+# spacer, so the hole is no ROW.ABUT.c.
+# NWell hypot(30.03 - 0.96, 1.51) = hypot(29.07, 1.51) = 29.109
+# Substrate hypot(29.07, 1.23) = 29.096
+counts = { "ROW.TAP.a" = 2, "ROW.TAP.b" = 2, "ROW.ABUT.a" = 1 }
+tap_nwell_um = 29.109
+tap_substrate_um = 29.096
+
+[uncontacted_ties]
+# Taps at 0 and 60.48. Between the spares (25.92 and 31.68) lie
+# case_tap_nwell_uncontacted (29.76, NWell tie without Cont) and
+# case_tap_substrate_unconnected (30.72, substrate tie on a Metal1 pad 0.2
+# off the VSS rail); neither counts. The spares' Activ (26.13 to 29.55 and
+# 31.89 to 35.31) then lies past 20 from both taps: two of P+, two of N+.
+# Counted, the two ties would leave under 5 (hypot(35.31 - 30.72, 1.51) = 4.83).
+# NWell hypot(29.55 - 0.96, 1.51) = hypot(28.59, 1.51) = 28.630
+# Substrate hypot(28.59, 1.23) = 28.616
+counts = { "ROW.TAP.a" = 2, "ROW.TAP.b" = 2 }
+tap_nwell_um = 28.630
+tap_substrate_um = 28.616
+
+[three_rows]
+# Rows 0 and 1, flipped to share one NWell: tap, decap_8, spare_1, tap, taps
+# at 0 and 8.64 in both. The midpoint 4.8 falls between decap_8 (Activ to
+# 4.68) and the spare (from 5.01).
+# NWell: decap_8 hypot(4.68 - 0.96, 1.57) = 4.038, spare hypot(8.64 - 5.01, 1.51) = 3.932
+# Substrate: decap_8 hypot(3.72, 1.18) = 3.903, spare hypot(3.63, 1.23) = 3.833
+# Row 2, unflipped on row 1's VSS rail: decap_8, spare_1, fill_4, no tap. Its
+# NWell (9.31 to 11.73) holds P+ and no tie: ROW.TAP.c once. Row 1's NWell
+# ties lie 5.69 below its decap_8 P+, so a tie counted across NWells would
+# hide it. Its N+ is tied by row 1's taps on the shared rail, worst at the
+# midpoint 4.8 in the spare: hypot(4.8 - 0.96, 1.23) = 4.032.
+counts = { "ROW.TAP.c" = 1 }
+tap_nwell_um = "no working tie"
+tap_substrate_um = 4.032
+rows = [
+  { y0_um = 0.0, y1_um = 3.78, tap_nwell_um = 4.038, tap_substrate_um = 3.903 },
+  { y0_um = 3.78, y1_um = 7.56, tap_nwell_um = 4.038, tap_substrate_um = 3.903 },
+  { y0_um = 7.56, y1_um = 11.34, tap_nwell_um = "no working tie", tap_substrate_um = 4.032 },
+]
+
+# REACH: the probe's far edge 20.000 (in) or 20.001 (out) from the tie's near
+# edge at 0.96, its height within the tie's, so every metric gives the same.
+[tap_reach_nwell_in]
+# Tap, then fill. P+ probe x 20.66 to 20.96, y 3.63 to 3.78 under its own pSD,
+# over case_fill_4_probe (19.68 to 21.6), a copy of fill_4 without a role:
+# over a fill cell that pSD would not run straight across it (ROW.ABUT.c).
+tap_nwell_um = 20.000
+tap_substrate_um = "none"
+
+[tap_reach_nwell_out]
+counts = { "ROW.TAP.a" = 1 }
+tap_nwell_um = 20.001
+tap_substrate_um = "none"
+
+[tap_reach_substrate_in]
+# N+ probe x 20.66 to 20.96, y 0 to 0.15, in a cut of the VSS pSD strip of
+# case_fill_4_open (19.68 to 21.6; cut 20.28 to 21.34).
+tap_nwell_um = "none"
+tap_substrate_um = 20.000
+
+[tap_reach_substrate_out]
+counts = { "ROW.TAP.b" = 1 }
+tap_nwell_um = "none"
+tap_substrate_um = 20.001
+
+# RAILS: case_fill_8_rail at 4.8 to 8.64, its VSS rail and pin redrawn.
+[rail_width_in]
+# Rail 0.44 wide.
+
+[rail_width_out]
+# Rail 0.439 wide from 0.48 to 3.36 in the cell: 1 nm of the band uncovered,
+# touching no abutment.
+counts = { "ROW.RAIL.a" = 1 }
+
+[rail_width_cell]
+# Rail 0.439 wide across the whole cell. Its piece touches both abutments but
+# runs 3.84 along the rail, farther than one rail width from them: a rail not
+# of full width (ROW.RAIL.a), not a break across an abutment.
+counts = { "ROW.RAIL.a" = 1 }
+
+[rail_break_in]
+# Rail whole to the cell's edge.
+
+[rail_break_out]
+# Rail ends 1 nm short of the abutment with the next fill_8.
+counts = { "ROW.RAIL.b" = 1 }
+
+# ABUTMENT: the third fill_8 and the rest moved right (gap) or left (overlap).
+[abut_gap_in]
+
+[abut_gap_out]
+counts = { "ROW.ABUT.a" = 1 }
+
+[abut_overlap_in]
+
+[abut_overlap_out]
+counts = { "ROW.ABUT.b" = 1 }
+
+# PINS: a copy of pinch_diode_1, whose pin A is one Metal1.pin box with its
+# label. The dantenna N+ lies over the diode's own tie, its top 1.34 - 0.15 =
+# 1.190 above it.
+[pin_layer_in]
+tap_nwell_um = "none"
+tap_substrate_um = 1.190
+
+[pin_layer_out]
+# A's pin box and label on Metal2.pin and Metal2.text, with Metal2 under them.
+counts = { "ROW.PIN.a" = 1 }
+tap_substrate_um = 1.190
+
+[pin_label_in]
+
+[pin_label_missing]
+# A's pin box without its label.
+counts = { "ROW.PIN.b" = 1 }
+
+[pin_shape_missing]
+# A's label without its pin box.
+counts = { "ROW.PIN.b" = 1 }
+
+[pin_split]
+# A's pin as two abutting Metal1.pin boxes, one polygon when merged, with its
+# label in the upper box.
+miss = "the deck judges each Metal1.pin box apart and flags the lower box as a pin without a label (ROW.PIN.b 1)"
+
+# WELLS ACROSS FILL: a copy between fill_4 on each side, its role from
+# cases.toml. NWell overhangs 0.24 past a cell, pSD 0.07.
+[nwell_fill_in]
+# fill_1 without NWell: the overhangs meet at its middle.
+library = "tests/cases/rows/cases.toml"
+
+[nwell_fill_out]
+# fill_2 without NWell: 0.96 - 2 x 0.24 = 0.48 of the band without NWell.
+library = "tests/cases/rows/cases.toml"
+counts = { "ROW.ABUT.c" = 1 }
+
+[psd_fill_in]
+# fill_2 whose upper pSD ends at 0.89, where the right neighbour's begins.
+library = "tests/cases/rows/cases.toml"
+
+[psd_fill_out]
+# The same pSD ending at 0.889: 1 nm apart.
+library = "tests/cases/rows/cases.toml"
+counts = { "ROW.ABUT.c" = 1 }
+
+[psd_fill_none]
+# fill_1 without pSD: 0.48 - 2 x 0.07 = 0.34 without pSD, in the upper band
+# and in the VSS strip.
+library = "tests/cases/rows/cases.toml"
+counts = { "ROW.ABUT.c" = 2 }
+
+# ROLES: nwell_fill_out with the role from a list alone, and with no role.
+[roles_list]
+gds = "nwell_fill_out"
+library = "tests/cases/rows/roles_list.toml"
+counts = { "ROW.ABUT.c" = 1 }
+
+[roles_none]
+gds = "nwell_fill_out"
+library = "tests/cases/rows/roles_none.toml"
+not_run = ["ROW.ABUT.c"]
+
+# TWO ROWS: a flipped pair sharing one NWell.
+# Pitch-30 row: as tap_pitch_30. Dense row: taps at 0 and 30.24, then every
+# 10.08 to 60.48, fill alone between 0.96 and 30.24, decap_8 (33.6, 43.68,
+# 53.76) over each short gap's midpoint, 4.56 from the taps on either side.
+# Over the pitch-30 row's first gap both rows have taps at the same x, so its
+# worst stays 14.724 and 14.687 at 15.6; its second decap_8 lies within 4.56
+# of the dense row's taps, and the other row's substrate ties lie 6.08 or
+# more above or below.
+# Dense row: NWell hypot(4.56, 1.57) = 4.823, substrate hypot(4.56, 1.18) = 4.710
+[two_rows_a]
+# Pitch-30 row at the bottom.
+tap_nwell_um = 14.724
+tap_substrate_um = 14.687
+rows = [
+  { y0_um = 0.0, y1_um = 3.78, tap_nwell_um = 14.724, tap_substrate_um = 14.687 },
+  { y0_um = 3.78, y1_um = 7.56, tap_nwell_um = 4.823, tap_substrate_um = 4.710 },
+]
+
+[two_rows_b]
+# Dense row at the bottom.
+tap_nwell_um = 14.724
+tap_substrate_um = 14.687
+rows = [
+  { y0_um = 0.0, y1_um = 3.78, tap_nwell_um = 4.823, tap_substrate_um = 4.710 },
+  { y0_um = 3.78, y1_um = 7.56, tap_nwell_um = 14.724, tap_substrate_um = 14.687 },
+]
+
+[kit_row]
+# Every sg13g2_stdcell cell once, in alphabetical order. sg13g2_sdfbbp_1 has
+# pin D on Metal2: its Metal2.pin shape in the GDS, and in the LEF a port with
+# Metal2 and Via1 beside Metal1, one item each.
+library = "tests/cases/rows/kit.toml"
+counts = { "ROW.PIN.a" = 2 }
+miss = "the deck flags each non-Metal1 RECT of the LEF port of sdfbbp_1 pin D (Metal2 and Via1), giving ROW.PIN.a 3 for one pin"

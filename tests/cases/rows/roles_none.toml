@@ -1,0 +1,2 @@
+# Neither a LEF nor a role list.
+name = "pinch-roles-none"

@@ -1,0 +1,538 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT_GDS = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+PR_BOUNDARY = (189, 4)
+
+TAP = "pinch_tap_1"
+DIODE = "pinch_diode_1"
+SPARE = "pinch_spare_1"
+TIEHI = "pinch_tiehi_1"
+TIELO = "pinch_tielo_1"
+DECAP_4 = "pinch_decap_4"
+DECAP_8 = "pinch_decap_8"
+FILL_1 = "pinch_fill_1"
+FILL_2 = "pinch_fill_2"
+FILL_4 = "pinch_fill_4"
+FILL_8 = "pinch_fill_8"
+# Widest first, so that a run of fill takes the fewest cells.
+FILLS = {FILL_8: 8, FILL_4: 4, FILL_2: 2, FILL_1: 1}
+
+# Limits the probes and rails are drawn against, in nm.
+TAP_REACH = 20000
+RAIL_WIDTH = 440
+
+
+class RowError(Exception):
+    pass
+
+
+def write(layout, path):
+    """Write without a time stamp, so that the same rows give the same bytes."""
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
+def technology():
+    """Row constants and kit layers, from the lclayout technology file."""
+    from pinch_check.rows import load_rows
+
+    return load_rows()
+
+
+def fill(sites):
+    names = []
+    for name, width in FILLS.items():
+        count, sites = divmod(sites, width)
+        names += [name] * count
+    return names
+
+
+# LAYOUT
+class Rows:
+    """One test layout: row cells placed by instance in rows of the kit's height."""
+
+    def __init__(self, name, cells, tech, kit=None):
+        self.tech = tech
+        self.cells = Path(cells)
+        self.kit = kit
+        self.sources = {}
+        self.layout = db.Layout()
+        self.layout.dbu = tech.db_unit * 1e6
+        self.top = self.layout.create_cell(name)
+
+    def layer(self, pair):
+        return self.layout.layer(*pair)
+
+    def _source(self, name):
+        path = self.kit if name.startswith("sg13g2_") else self.cells / f"{name}.gds"
+        if path is None:
+            raise RowError(f"{name}: no kit GDS given")
+        if path not in self.sources:
+            if not Path(path).is_file():
+                raise RowError(f"{path}: no such GDS")
+            source = db.Layout()
+            source.read(str(path))
+            self.sources[path] = source
+        cell = self.sources[path].cell(name)
+        if cell is None:
+            raise RowError(f"{path}: no cell {name}")
+        return cell
+
+    def kit_cells(self):
+        """Names of every cell of the kit's GDS, in alphabetical order."""
+        if self.kit is None or not Path(self.kit).is_file():
+            raise RowError(f"{self.kit}: no kit GDS")
+        source = db.Layout()
+        source.read(str(self.kit))
+        self.sources[self.kit] = source
+        return sorted(cell.name for cell in source.each_cell())
+
+    def cell(self, name):
+        cell = self.layout.cell(name)
+        if cell is None:
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(self._source(name))
+        return cell
+
+    def copy(self, source, name):
+        """A test cell: a copy of a row cell under a name of its own, to be changed."""
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(self._source(source))
+        return cell
+
+    def width(self, cell):
+        return cell.bbox_per_layer(self.layer(PR_BOUNDARY)).width()
+
+    def row(self, index, names):
+        """Place cells left to right in row index, odd rows flipped; an entry
+        (name, dx) moves that cell and the rest by dx nm."""
+        height = self.tech.ROW_HEIGHT
+        x = 0
+        for entry in names:
+            name, dx = entry if isinstance(entry, tuple) else (entry, 0)
+            cell = self.cell(name) if isinstance(name, str) else name
+            x += dx
+            if index % 2:
+                trans = db.Trans(db.Trans.M0, x, (index + 1) * height)
+            else:
+                trans = db.Trans(db.Trans.R0, x, index * height)
+            self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+            x += self.width(cell)
+
+    def box(self, cell, pair, left, bottom, right, top):
+        cell.shapes(self.layer(pair)).insert(db.Box(left, bottom, right, top))
+
+    def clear(self, cell, pair, inside=None):
+        """Remove the shapes of a layer, or those that touch a box."""
+        shapes = cell.shapes(self.layer(pair))
+        for shape in list(shapes.each()):
+            if inside is None or shape.bbox().touches(inside):
+                shapes.erase(shape)
+
+    def write(self, path):
+        write(self.layout, path)
+
+
+# TAP REMOVAL
+def row_instances(layout, top):
+    """Row cell instances of the top cell, grouped by the bottom of their boundary, lowest row first."""
+    boundary = layout.find_layer(*PR_BOUNDARY)
+    rows = {}
+    if boundary is None:
+        return []
+    for instance in top.each_inst():
+        box = instance.cell.bbox_per_layer(boundary)
+        if box.empty():
+            continue
+        box = box.transformed(instance.trans)
+        rows.setdefault(box.bottom, []).append((box.left, instance))
+    return [sorted(rows[bottom], key=lambda item: item[0]) for bottom in sorted(rows)]
+
+
+def remove_middle_tap(layout, top):
+    """Delete the middle pinch_tap_1 instance of the lowest row; return its x in nm."""
+    rows = row_instances(layout, top)
+    taps = [(x, instance) for x, instance in rows[0] if instance.cell.name == TAP] if rows else []
+    if not taps:
+        raise RowError(f"{top.name}: no {TAP} instance in the first row")
+    x, instance = taps[len(taps) // 2]
+    instance.delete()
+    return x
+
+
+def remove_tap_file(path):
+    """Remove the middle tap of the first row of a GDS in place; return its x in um."""
+    path = Path(path)
+    if not path.is_file():
+        raise RowError(f"{path}: no such GDS")
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise RowError(f"{path}: {len(tops)} top cells, expected one")
+    try:
+        x = remove_middle_tap(layout, tops[0])
+    except RowError as error:
+        raise RowError(f"{path}: {error}") from None
+    write(layout, path)
+    return x * layout.dbu
+
+
+# CASES
+# Each case is a function of a Rows layout, named as the case. Positions are in
+# nm and sites of 0.48 um; the hand calculations are in findings.toml.
+def pitch_30_row():
+    """Every row cell, with taps at 0, 30.24 and 60.48 um. decap_8 lies on the
+    midpoint of each gap, spare_1 on each side of the middle tap, and the
+    diode, which ties the substrate, after the last tap."""
+    left = [TIEHI, TIELO, DECAP_4, FILL_8, FILL_4, FILL_4, FILL_1, DECAP_8, *fill(18), SPARE]
+    right = [SPARE, *fill(19), DECAP_8, *fill(26)]
+    return [TAP, *left, TAP, *right, TAP, DIODE]
+
+
+def dense_row():
+    """Taps at 0 and 30.24 um, then every 10.08 um to 60.48 um, with decap_8 on
+    the midpoint of each short gap and fill alone in the long one."""
+    return [TAP, *fill(61), TAP] + [*fill(5), DECAP_8, *fill(6), TAP] * 3
+
+
+def tap_pitch_30(rows):
+    rows.row(0, pitch_30_row())
+
+
+def tap_removed(rows):
+    rows.row(0, pitch_30_row())
+    remove_middle_tap(rows.layout, rows.top)
+
+
+def tap_nwell_uncontacted(rows):
+    """A tap cell whose NWell tie has no Cont, and no substrate tie."""
+    cell = rows.copy(TAP, "case_tap_nwell_uncontacted")
+    vss = db.Box(0, -1, rows.width(cell), 1)
+    rows.clear(cell, rows.tech.ACTIV, vss)
+    rows.clear(cell, rows.tech.CONT)
+    return cell
+
+
+def tap_substrate_unconnected(rows):
+    """A tap cell with no NWell tie and a substrate tie moved up off the VSS
+    rail, contacted to a Metal1 pad that keeps 0.2 um from the rail."""
+    tech = rows.tech
+    cell = rows.copy(TAP, "case_tap_substrate_unconnected")
+    rows.clear(cell, tech.ACTIV)
+    rows.clear(cell, tech.CONT)
+    rows.box(cell, tech.ACTIV, 160, 420, 800, 720)
+    rows.box(cell, tech.PSD, 90, 350, 870, 790)
+    rows.box(cell, tech.CONT, 230, 490, 390, 650)
+    rows.box(cell, tech.CONT, 570, 490, 730, 650)
+    rows.box(cell, tech.METAL1, 160, 420, 800, 720)
+    return cell
+
+
+def uncontacted_ties(rows):
+    rows.row(0, [TAP, *fill(52), SPARE, tap_nwell_uncontacted(rows), tap_substrate_unconnected(rows), SPARE,
+                 *fill(52), TAP])
+
+
+def three_rows(rows):
+    tied = [TAP, DECAP_8, SPARE, TAP]
+    rows.row(0, tied)
+    rows.row(1, tied)
+    rows.row(2, [DECAP_8, SPARE, FILL_4])
+
+
+def two_rows_a(rows):
+    rows.row(0, pitch_30_row())
+    rows.row(1, dense_row())
+
+
+def two_rows_b(rows):
+    rows.row(0, dense_row())
+    rows.row(1, pitch_30_row())
+
+
+# Reach probes: the probe's far edge lies 20.000 um (in) or 20.001 um (out)
+# from the near edge of the tap's tie, and its height lies within the tie's.
+def reach_nwell(rows, past):
+    """The probe's own pSD lies over a copy of fill_4 without a role, as it
+    would not run straight across a fill cell."""
+    tech = rows.tech
+    rows.row(0, [TAP, *fill(39), rows.copy(FILL_4, "case_fill_4_probe"), FILL_1])
+    far = rows.width(rows.cell(TAP)) + TAP_REACH + past
+    bottom = tech.ROW_HEIGHT - tech.TIE_WIDTH // 2
+    rows.box(rows.top, tech.ACTIV, far - 300, bottom, far, tech.ROW_HEIGHT)
+    rows.box(rows.top, tech.PSD, far - 330, bottom - 30, far + 30, tech.ROW_HEIGHT + 30)
+
+
+def fill_4_open(rows):
+    """fill_4 with its VSS pSD strip cut from 0.6 um to 1.66 um, so that N+
+    Activ can lie within the height of a substrate tie."""
+    tech = rows.tech
+    cell = rows.copy(FILL_4, "case_fill_4_open")
+    half = tech.TIE_PSD_WIDTH // 2
+    rows.clear(cell, tech.PSD, db.Box(0, -1, rows.width(cell), 1))
+    rows.box(cell, tech.PSD, -tech.PSD_OVERHANG, -half, 600, half)
+    rows.box(cell, tech.PSD, 1660, -half, rows.width(cell) + tech.PSD_OVERHANG, half)
+    return cell
+
+
+def reach_substrate(rows, past):
+    tech = rows.tech
+    rows.row(0, [TAP, *fill(39), fill_4_open(rows), FILL_1])
+    far = rows.width(rows.cell(TAP)) + TAP_REACH + past
+    rows.box(rows.top, tech.ACTIV, far - 300, 0, far, tech.TIE_WIDTH // 2)
+
+
+def tap_reach_nwell_in(rows):
+    reach_nwell(rows, 0)
+
+
+def tap_reach_nwell_out(rows):
+    reach_nwell(rows, 1)
+
+
+def tap_reach_substrate_in(rows):
+    reach_substrate(rows, 0)
+
+
+def tap_reach_substrate_out(rows):
+    reach_substrate(rows, 1)
+
+
+# Rails: a copy of fill_8 between fills, its VSS rail and pin redrawn as one
+# polygon each.
+def rail_row(rows, name, boxes):
+    tech = rows.tech
+    cell = rows.copy(FILL_8, name)
+    rail = db.Region()
+    for box in boxes:
+        rail.insert(db.Box(*box))
+    for layer in (tech.METAL1, tech.METAL1_PIN):
+        rows.clear(cell, layer, db.Box(0, -1, rows.width(cell), 1))
+        cell.shapes(rows.layer(layer)).insert(rail.merged())
+    rows.row(0, [TAP, FILL_8, cell, FILL_8])
+
+
+def narrowed_rail(rows, width, start=0, end=None, short=0):
+    """VSS rail boxes of fill_8: width nm wide from start to end and whole
+    elsewhere, ending short nm before the cell's right edge."""
+    half = RAIL_WIDTH // 2
+    right = rows.width(rows.cell(FILL_8)) - short
+    end = right if end is None else end
+    boxes = [(start, -half, end, -half + width)]
+    if start > 0:
+        boxes.append((0, -half, start, half))
+    if end < right:
+        boxes.append((end, -half, right, half))
+    return boxes
+
+
+def rail_width_in(rows):
+    rail_row(rows, "case_fill_8_rail", narrowed_rail(rows, RAIL_WIDTH, 480, 3360))
+
+
+def rail_width_out(rows):
+    rail_row(rows, "case_fill_8_rail", narrowed_rail(rows, RAIL_WIDTH - 1, 480, 3360))
+
+
+def rail_width_cell(rows):
+    """The narrowed rail runs to both abutments, so its piece touches them."""
+    rail_row(rows, "case_fill_8_rail", narrowed_rail(rows, RAIL_WIDTH - 1))
+
+
+def rail_break_in(rows):
+    rail_row(rows, "case_fill_8_rail", narrowed_rail(rows, RAIL_WIDTH))
+
+
+def rail_break_out(rows):
+    rail_row(rows, "case_fill_8_rail", narrowed_rail(rows, RAIL_WIDTH, short=1))
+
+
+# Abutment: the third fill and the rest moved by dx nm.
+def abut_row(rows, dx):
+    rows.row(0, [TAP, FILL_8, FILL_8, (FILL_8, dx), FILL_8])
+
+
+def abut_gap_in(rows):
+    abut_row(rows, 0)
+
+
+def abut_gap_out(rows):
+    abut_row(rows, 1)
+
+
+def abut_overlap_in(rows):
+    abut_row(rows, 0)
+
+
+def abut_overlap_out(rows):
+    abut_row(rows, -1)
+
+
+# Pins: a copy of the antenna diode, whose signal pin A is a Metal1.pin box
+# with its Metal1.text label.
+def pin_row(rows, name, change=None):
+    cell = rows.copy(DIODE, name)
+    if change:
+        change(cell)
+    rows.row(0, [TAP, FILL_8, cell, FILL_8])
+
+
+def pin_a(rows, cell, pair):
+    """The shapes of pin A's pin box or label on a layer."""
+    return [shape for shape in cell.shapes(rows.layer(pair)).each()
+            if (shape.is_text() and shape.text_string == "A")
+            or (shape.is_box() and shape.box.top < rows.tech.ROW_HEIGHT - RAIL_WIDTH and shape.box.bottom > RAIL_WIDTH)]
+
+
+def move_pin_to_metal2(rows, cell):
+    tech = rows.tech
+    for source, target in ((tech.METAL1_PIN, tech.METAL2_PIN), (tech.METAL1_TEXT, tech.METAL2_TEXT)):
+        for shape in pin_a(rows, cell, source):
+            cell.shapes(rows.layer(target)).insert(shape)
+            if shape.is_box():
+                cell.shapes(rows.layer(tech.METAL2)).insert(shape.box)
+            cell.shapes(rows.layer(source)).erase(shape)
+
+
+def erase_pin_a(rows, cell, pair):
+    for shape in pin_a(rows, cell, pair):
+        cell.shapes(rows.layer(pair)).erase(shape)
+
+
+def split_pin_a(rows, cell):
+    """Pin A as two abutting Metal1.pin boxes, its label in the upper one."""
+    pair = rows.tech.METAL1_PIN
+    (shape,) = pin_a(rows, cell, pair)
+    box = shape.box
+    cell.shapes(rows.layer(pair)).erase(shape)
+    middle = (box.bottom + box.top) // 2 - 400
+    rows.box(cell, pair, box.left, box.bottom, box.right, middle)
+    rows.box(cell, pair, box.left, middle, box.right, box.top)
+
+
+def pin_layer_in(rows):
+    pin_row(rows, "case_diode_pin")
+
+
+def pin_layer_out(rows):
+    pin_row(rows, "case_diode_pin_metal2", lambda cell: move_pin_to_metal2(rows, cell))
+
+
+def pin_label_in(rows):
+    pin_row(rows, "case_diode_pin")
+
+
+def pin_label_missing(rows):
+    pin_row(rows, "case_diode_no_label", lambda cell: erase_pin_a(rows, cell, rows.tech.METAL1_TEXT))
+
+
+def pin_shape_missing(rows):
+    pin_row(rows, "case_diode_no_pin", lambda cell: erase_pin_a(rows, cell, rows.tech.METAL1_PIN))
+
+
+def pin_split(rows):
+    pin_row(rows, "case_diode_pin_split", lambda cell: split_pin_a(rows, cell))
+
+
+# Wells across fill: a changed copy of a fill between fill_4 on each side.
+def well_row(rows, cell):
+    rows.row(0, [TAP, FILL_4, cell, FILL_4, FILL_8])
+
+
+def without(rows, source, name, pair):
+    cell = rows.copy(source, name)
+    rows.clear(cell, pair)
+    return cell
+
+
+def nwell_fill_in(rows):
+    well_row(rows, without(rows, FILL_1, "case_fill_1_no_nwell", rows.tech.NWELL))
+
+
+def nwell_fill_out(rows):
+    well_row(rows, without(rows, FILL_2, "case_fill_2_no_nwell", rows.tech.NWELL))
+
+
+def psd_fill_none(rows):
+    well_row(rows, without(rows, FILL_1, "case_fill_1_no_psd", rows.tech.PSD))
+
+
+def psd_trimmed(rows, short):
+    """fill_2 whose upper pSD ends where the right neighbour's overhang starts,
+    or short nm before it."""
+    tech = rows.tech
+    cell = rows.copy(FILL_2, "case_fill_2_psd")
+    rows.clear(cell, tech.PSD, db.Box(0, tech.PSD_BOTTOM, 1, tech.PSD_TOP))
+    end = rows.width(cell) - tech.PSD_OVERHANG - short
+    rows.box(cell, tech.PSD, -tech.PSD_OVERHANG, tech.PSD_BOTTOM, end, tech.PSD_TOP)
+    well_row(rows, cell)
+
+
+def psd_fill_in(rows):
+    psd_trimmed(rows, 0)
+
+
+def psd_fill_out(rows):
+    psd_trimmed(rows, 1)
+
+
+def kit_row(rows):
+    rows.row(0, rows.kit_cells())
+
+
+CASES = {
+    function.__name__: function
+    for function in (
+        tap_pitch_30, tap_removed, uncontacted_ties, three_rows,
+        tap_reach_nwell_in, tap_reach_nwell_out, tap_reach_substrate_in, tap_reach_substrate_out,
+        rail_width_in, rail_width_out, rail_width_cell, rail_break_in, rail_break_out,
+        abut_gap_in, abut_gap_out, abut_overlap_in, abut_overlap_out,
+        pin_layer_in, pin_layer_out, pin_label_in, pin_label_missing, pin_shape_missing, pin_split,
+        nwell_fill_in, nwell_fill_out, psd_fill_in, psd_fill_out, psd_fill_none,
+        two_rows_a, two_rows_b, kit_row,
+    )
+}
+
+
+def kit_gds():
+    root = os.environ.get("PDK_ROOT")
+    return Path(root) / KIT_GDS if root else None
+
+
+def build(name, cells, out, tech=None, kit=None):
+    if name not in CASES:
+        raise RowError(f"{name}: no such case")
+    rows = Rows(name, cells, tech or technology(), kit or kit_gds())
+    CASES[name](rows)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{name}.gds"
+    rows.write(path)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the test rows of the row deck.")
+    parser.add_argument("--cells", required=True, help="folder of the built cell GDS files")
+    parser.add_argument("--out", required=True, help="folder for CASE.gds")
+    parser.add_argument("cases", nargs="*", help="cases to write (default: all)")
+    args = parser.parse_args(argv)
+    tech = technology()
+    try:
+        for name in args.cases or CASES:
+            print(build(name, args.cells, args.out, tech))
+    except RowError as error:
+        print(f"rows.py: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

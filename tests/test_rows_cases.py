@@ -1,0 +1,294 @@
+import functools
+import glob
+import importlib.util
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "rows"
+DECK = ROOT / "decks" / "rows.drc"
+CELLS = ROOT / "build" / "gds"
+FAULT = ROOT / "tests" / "faults" / "remove_tap.py"
+DEFAULT_LIBRARY = ROOT / "pinch.toml"
+RULES = ("ROW.TAP.a", "ROW.TAP.b", "ROW.TAP.c", "ROW.RAIL.a", "ROW.RAIL.b",
+         "ROW.PIN.a", "ROW.PIN.b", "ROW.ABUT.a", "ROW.ABUT.b", "ROW.ABUT.c")
+FIGURES = {"ROW.TAP.a": "tap_nwell_um", "ROW.TAP.b": "tap_substrate_um"}
+TOLERANCE = 0.01
+# Deck runs at once; each is one KLayout process.
+WORKERS = 4
+# Limits of the interface note, used only where the deck runs without the
+# driver, which reads its own limits file.
+DECK_LIMITS = {"row_height": 3.78, "tap_reach_nwell": 20, "tap_reach_substrate": 20,
+               "rail_width": 0.44, "abut_gap": 0, "abut_overlap": 0}
+# The library of our cells while pinch.toml has not landed.
+STAND_IN_LIBRARY = {"library": {"lef": ["lef/pinch_*.lef"]}}
+
+FINDINGS = tomllib.loads((CASES / "findings.toml").read_text())
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("case_rows", CASES / "rows.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+ROWS = load_script()
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    if not CELLS.is_dir():
+        pytest.fail(f"{CELLS}: no built cells (make cells)")
+    out = tmp_path_factory.mktemp("rows")
+    tech = ROWS.technology()
+    for name in ROWS.CASES:
+        ROWS.build(name, CELLS, out, tech)
+    return out
+
+
+def read_gds(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cells()
+
+
+def tap_lefts(path):
+    layout, (top,) = read_gds(path)
+    return [x for x, instance in ROWS.row_instances(layout, top)[0] if instance.cell.name == ROWS.TAP]
+
+
+# TABLE AND ROWS
+def test_every_case_has_its_findings():
+    own = {name for name, entry in FINDINGS.items() if "gds" not in entry}
+    assert own == set(ROWS.CASES)
+    keys = {"counts", "not_run", "library", "gds", "rows", "miss", *FIGURES.values()}
+    for name, entry in FINDINGS.items():
+        assert set(entry) <= keys, name
+        assert set(entry.get("counts", {})) <= set(RULES), name
+        assert set(entry.get("not_run", [])) <= set(RULES), name
+        assert entry.get("gds", name) in ROWS.CASES, name
+        if "library" in entry:
+            assert (ROOT / entry["library"]).is_file(), name
+
+
+def test_cases_place_row_cells_by_instance(built):
+    for name in ROWS.CASES:
+        layout, tops = read_gds(built / f"{name}.gds")
+        assert [top.name for top in tops] == [name]
+        boundary = layout.find_layer(*ROWS.PR_BOUNDARY)
+        children = {instance.cell for instance in tops[0].each_inst()}
+        assert children, name
+        for cell in children:
+            assert cell.bbox_per_layer(boundary).height() == 3780, (name, cell.name)
+
+
+def test_taps_of_the_pitch_30_row(built):
+    assert tap_lefts(built / "tap_pitch_30.gds") == [0, 30240, 60480]
+    assert tap_lefts(built / "tap_removed.gds") == [0, 60480]
+
+
+@pytest.mark.parametrize("name, past", [("tap_reach_nwell_in", 0), ("tap_reach_nwell_out", 1),
+                                        ("tap_reach_substrate_in", 0), ("tap_reach_substrate_out", 1)])
+def test_probe_lies_at_the_reach(built, name, past):
+    layout, (top,) = read_gds(built / f"{name}.gds")
+    probes = [shape.box for shape in top.shapes(layout.find_layer(1, 0)).each()]
+    assert len(probes) == 1
+    assert probes[0].right - 960 == ROWS.TAP_REACH + past
+
+
+def test_remove_tap_fault(built, tmp_path):
+    row = tmp_path / "tap_pitch_30.gds"
+    shutil.copy(built / "tap_pitch_30.gds", row)
+    result = subprocess.run([sys.executable, str(FAULT), str(row)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert tap_lefts(row) == [0, 60480]
+
+
+def test_remove_tap_fault_without_a_tap(built, tmp_path):
+    row = tmp_path / "kit_row.gds"
+    shutil.copy(built / "kit_row.gds", row)
+    result = subprocess.run([sys.executable, str(FAULT), str(row)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert str(row) in result.stderr and "no pinch_tap_1" in result.stderr
+
+
+def test_remove_tap_fault_missing_file(tmp_path):
+    missing = tmp_path / "missing.gds"
+    result = subprocess.run([sys.executable, str(FAULT), str(missing)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert str(missing) in result.stderr
+
+
+def test_same_rows_give_the_same_bytes(built, tmp_path):
+    ROWS.build("tap_pitch_30", CELLS, tmp_path)
+    assert (tmp_path / "tap_pitch_30.gds").read_bytes() == (built / "tap_pitch_30.gds").read_bytes()
+
+
+def test_missing_cell_names_the_file(tmp_path):
+    with pytest.raises(ROWS.RowError, match=str(tmp_path / "pinch_tap_1.gds")):
+        ROWS.build("tap_pitch_30", tmp_path, tmp_path / "out")
+
+
+def test_unknown_case_fails():
+    with pytest.raises(ROWS.RowError, match="no_such_case"):
+        ROWS.build("no_such_case", CELLS, ROOT / "build" / "rows")
+
+
+# DECK
+@functools.cache
+def driver_landed():
+    result = subprocess.run([sys.executable, "-m", "pinch_check", "rows", "--help"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.returncode == 0
+
+
+def library_variables(library):
+    """LEF files and spacer cells of a library TOML, for the deck without the driver."""
+    if library:
+        data = tomllib.loads((ROOT / library).read_text())
+    elif DEFAULT_LIBRARY.is_file():
+        data = tomllib.loads(DEFAULT_LIBRARY.read_text())
+    else:
+        data = STAND_IN_LIBRARY
+    lef = []
+    for pattern in data.get("library", {}).get("lef", []):
+        pattern = os.path.expandvars(pattern)
+        lef += sorted(glob.glob(pattern if os.path.isabs(pattern) else str(ROOT / pattern)))
+    roles = data.get("roles", {})
+    return lef, roles.get("fill", []) + roles.get("decap", [])
+
+
+def read_report(path):
+    """The driver's JSON, from the deck's report database."""
+    database = rdb.ReportDatabase("")
+    database.load(str(path))
+    rules, rows = {}, []
+    for category in database.each_category():
+        if category.name() in RULES:
+            rules[category.name()] = {"ran": True, "count": category.num_items()}
+        elif category.name() == "figures":
+            for sub in category.each_sub_category():
+                for item in database.each_item_per_category(sub.rdb_id()):
+                    band, figure = list(item.each_value())[:2]
+                    band = band.box()
+                    row = next((row for row in rows if row["y0_um"] == band.bottom and row["y1_um"] == band.top), None)
+                    if row is None:
+                        row = {"y0_um": band.bottom, "y1_um": band.top, "tap_nwell_um": None, "tap_substrate_um": None}
+                        rows.append(row)
+                    row[FIGURES[sub.name()]] = figure.float() if figure.is_float() else figure.string()
+    for category in database.each_category():
+        if category.name() == "not run":
+            for sub in category.each_sub_category():
+                rules[sub.name()] = {"ran": False, "count": 0}
+    worst = {}
+    for key in FIGURES.values():
+        figures = [row[key] for row in rows if row[key] is not None]
+        strings = [figure for figure in figures if isinstance(figure, str)]
+        worst[key] = strings[0] if strings else max(figures, default=None)
+    return {"rules": rules, "rows": sorted(rows, key=lambda row: row["y0_um"]), "worst": worst}
+
+
+def run_deck(gds, library, out):
+    """The deck's findings in the driver's JSON form, and the exit status (None without the driver)."""
+    out.mkdir(parents=True, exist_ok=True)
+    if driver_landed():
+        command = [sys.executable, "-m", "pinch_check", "rows", str(gds), "--out", str(out)]
+        if library:
+            command += ["--library", str(ROOT / library)]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode in (0, 1), result.stderr
+        return json.loads((out / "rows.json").read_text()), result.returncode
+    report = out / "rows.lyrdb"
+    lef, spacers = library_variables(library)
+    variables = {"input": gds, "report": report, **DECK_LIMITS}
+    if lef:
+        variables["lef"] = ",".join(lef)
+    if spacers:
+        variables["spacers"] = ",".join(spacers)
+    command = ["klayout", "-b", "-r", str(DECK)]
+    for name, value in variables.items():
+        command += ["-rd", f"{name}={value}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return read_report(report), None
+
+
+def same_figure(expected, actual):
+    if expected == "none":
+        return actual is None
+    if isinstance(expected, str):
+        return actual == expected
+    return isinstance(actual, (int, float)) and abs(actual - expected) <= TOLERANCE
+
+
+def differences(entry, result):
+    found = []
+    not_run = {rule for rule, state in result["rules"].items() if not state["ran"]}
+    if not_run != set(entry.get("not_run", [])):
+        found.append(f"not run {sorted(not_run)}, expected {sorted(entry.get('not_run', []))}")
+    for rule in RULES:
+        state = result["rules"].get(rule)
+        if state is None:
+            found.append(f"{rule} missing from the report")
+        elif state["ran"] and state["count"] != entry.get("counts", {}).get(rule, 0):
+            found.append(f"{rule} {state['count']}, expected {entry.get('counts', {}).get(rule, 0)}")
+    for key in FIGURES.values():
+        if key in entry and not same_figure(entry[key], result["worst"].get(key)):
+            found.append(f"worst {key} {result['worst'].get(key)}, expected {entry[key]}")
+    for expected in entry.get("rows", []):
+        centre = (expected["y0_um"] + expected["y1_um"]) / 2
+        row = next((row for row in result["rows"] if row["y0_um"] <= centre <= row["y1_um"]), {})
+        for key in FIGURES.values():
+            if key in expected and not same_figure(expected[key], row.get(key)):
+                found.append(f"row {expected['y0_um']} {key} {row.get(key)}, expected {expected[key]}")
+    return found
+
+
+def run_case(name, built, out):
+    entry = FINDINGS[name]
+    try:
+        return run_deck(built / f"{entry.get('gds', name)}.gds", entry.get("library"), out / name)
+    except (AssertionError, OSError, RuntimeError) as error:
+        return error
+
+
+@pytest.fixture(scope="session")
+def deck_results(built, tmp_path_factory):
+    """Every case through the deck, a few runs at once."""
+    if not DECK.is_file():
+        pytest.skip(f"{DECK} has not landed")
+    out = tmp_path_factory.mktemp("deck")
+    driver_landed()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = {name: pool.submit(run_case, name, built, out) for name in FINDINGS}
+    return {name: run.result() for name, run in runs.items()}
+
+
+def deck_case(name):
+    entry = FINDINGS[name]
+    if "miss" in entry:
+        return pytest.param(name, marks=pytest.mark.xfail(reason=entry["miss"], strict=True))
+    return name
+
+
+@pytest.mark.parametrize("name", [deck_case(name) for name in FINDINGS])
+def test_deck_findings(name, deck_results):
+    entry = FINDINGS[name]
+    if isinstance(deck_results[name], Exception):
+        raise deck_results[name]
+    result, status = deck_results[name]
+    found = differences(entry, result)
+    assert not found, f"{name}: " + "; ".join(found)
+    if status is not None:
+        assert status == (1 if entry.get("counts") or entry.get("not_run") else 0)
