@@ -38,8 +38,8 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in toml
 LIB := $(CORNERS:%=build/lib/pinch_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv cells lef lib verilog views extract block pytest signoff test clean
-all: cells lef lib verilog block
+.PHONY: all venv cells lef lib verilog views extract block rows decks deck-timing pytest signoff test clean
+all: cells lef lib verilog block rows decks
 
 # ENVIRONMENT
 venv: $(VENV)/installed
@@ -130,6 +130,32 @@ $(BLOCK): $(GDS) $(CELLS:%=lef/%.lef) lib/pinch_tt.lib lib/pinch_ss.lib $(wildca
 	cp $(BLOCK_RESULTS)/6_final.def build/block/pinch_block.def
 	BLOCK_ODB=$@ BLOCK_TABLE=build/block/instances.tsv openroad -exit -no_init block/instances.tcl > build/block/instances.log
 	$(PY) -m pinch_check.block build/block/instances.tsv --spares $(BLOCK_SPARES) | tee build/block/cells.txt
+
+# ROW DECK
+# The test rows are built from the cells at test time; the block must be clean.
+KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc
+DECK_SOURCES := decks/rows.drc $(wildcard pinch_check/*.py) pinch_check/limits.toml pinch.toml
+
+rows: build/rows/done
+build/rows/done: $(GDS) tests/cases/rows/rows.py | $(VENV)/installed
+	rm -rf build/rows && mkdir -p build/rows
+	$(PY) tests/cases/rows/rows.py --cells build/gds --out build/rows
+	touch $@
+
+decks: build/decks/pinch_block/rows.json
+build/decks/pinch_block/rows.json: $(BLOCK) $(DECK_SOURCES) $(CELLS:%=lef/%.lef) | $(VENV)/installed
+	$(PY) -m pinch_check rows build/block/pinch_block.gds --out $(@D) || { rm -f $@; exit 1; }
+
+# The row deck and the kit's main deck on the routed block, one after the
+# other on one thread each.
+deck-timing: $(BLOCK) $(DECK_SOURCES) | $(VENV)/installed
+	rm -rf build/decks/timing && mkdir -p build/decks/timing
+	/usr/bin/time -f %e -o build/decks/timing/kit.seconds klayout -b -r $(KIT_DRC) \
+		-rd input=build/block/pinch_block.gds -rd report=build/decks/timing/kit.lyrdb -rd topcell=pinch_block \
+		-rd threads=1 -rd run_mode=deep -rd log=build/decks/timing/kit.log > /dev/null
+	/usr/bin/time -f %e -o build/decks/timing/rows.seconds $(PY) -m pinch_check rows \
+		build/block/pinch_block.gds --out build/decks/timing/rows > /dev/null
+	@echo "kit main deck $$(cat build/decks/timing/kit.seconds) s, row deck $$(cat build/decks/timing/rows.seconds) s"
 
 # TESTS AND SIGN-OFF
 pytest: all | $(VENV)/installed

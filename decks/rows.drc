@@ -454,7 +454,8 @@ else
 end
 
 # PINS
-# Judged once per row cell, in the cell's own coordinates.
+# Judged once per row cell, in the cell's own coordinates. The GDS and the
+# LEF each give one item for a pin on another layer than Metal1.
 def texts(cell, index)
   result = []
   cell.shapes(index).each { |shape| result << shape.text if shape.is_text? }
@@ -476,6 +477,8 @@ row_cells.each do |name, cell|
     text_index = layout.find_layer(number, TEXT_PURPOSE)
     pins = RBA::Region.new
     pins.insert(cell.shapes(pin_index)) if pin_index
+    # A pin may be drawn as several touching shapes under one label.
+    pins = pins.merged
     labels = (pin_index ? texts(cell, pin_index) : []) + (text_index ? texts(cell, text_index) : [])
     next if pins.is_empty? && labels.empty?
     wrong_layer += pins unless number == ROW_PIN_LAYER
@@ -495,11 +498,12 @@ row_cells.each do |name, cell|
   if macro
     macro.pins.each do |pin|
       next if %w(POWER GROUND).include?(pin.use.delete_suffix(";"))
-      other = pin.rects.reject { |layer, *| layer == PIN_LAYERS[ROW_PIN_LAYER] }
-      other += [[pin.layers.first, 0, 0, 0, 0]] if other.empty? && (pin.layers - [PIN_LAYERS[ROW_PIN_LAYER]]).any?
-      other.each do |_, x1, y1, x2, y2|
-        wrong_layer.insert(RBA::Box.new(dbu(x1), dbu(y1), dbu(x2), dbu(y2)).enlarged(1, 1))
+      next if (pin.layers - [PIN_LAYERS[ROW_PIN_LAYER]]).empty?
+      frame = RBA::Box.new
+      pin.rects.each do |layer, x1, y1, x2, y2|
+        frame += RBA::Box.new(dbu(x1), dbu(y1), dbu(x2), dbu(y2)) unless layer == PIN_LAYERS[ROW_PIN_LAYER]
       end
+      wrong_layer.insert(frame.empty? ? RBA::Box.new(0, 0, 1, 1) : frame)
     end
   end
   wrong_layer.merged_semantics = false

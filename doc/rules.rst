@@ -1,10 +1,12 @@
 Rule notes
 ==========
 
-These are the rules of the decks and the report as we will build them. None
-of these parts exists yet, and each rule below is a row of ``signoff/pending``
-until its part and its tests land. The limits are the specification's, taken
-from the SG13G2 Layout Rules.
+These are the rules of the decks and the report. The row deck is built
+(``decks/rows.drc``). The connection deck and the readiness report are not,
+and each of their rules is a row of ``signoff/pending`` until its part and
+its tests land. The limits are the specification's, taken from the SG13G2
+Layout Rules and the kit's LEF, and ``pinch_check/limits.toml`` holds each
+once.
 
 Row deck
 --------
@@ -52,8 +54,40 @@ Row deck
 A working tie is one whose Activ reaches its rail through Cont and Metal1: an
 NWell tie the VDD rail, a substrate tie the VSS rail. A tie drawn without that
 path is not counted, so a filler that carries an uncontacted tie between two
-taps 60 um apart leaves a reach of 29.8 um, not 14.8 um. The test rows hold one
-uncontacted NWell tie and one uncontacted substrate tie.
+taps 60 um apart leaves a reach of about 30 um, not 15 um. The test rows hold
+one uncontacted NWell tie and one uncontacted substrate tie.
+
+How the row deck measures
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- A row cell is a cell whose own prBoundary is one row high. Rows are the
+  placed row cells that share a bottom and a top edge. A GDS without a row
+  cell is refused as bad input.
+- N+ Activ is Activ outside pSD, P+ Activ is Activ under pSD. An NWell tie is
+  N+ Activ in NWell, a substrate tie P+ Activ outside it.
+- A rail band is a row cell's bottom or top edge widened by half the rail
+  width to each side. The VDD rail is the Metal1 polygon over a band that
+  lies over NWell, the VSS rail the one over a band that does not. A tie
+  works where a Cont on its Activ lies inside such a polygon.
+- Reach is the straight distance from the tie's Activ, drawn as a 256-sided
+  polygon round the circle, exact along the axes. ROW.TAP.a takes only the
+  ties of the NWell polygon that holds the P+ Activ. In a row NWell, a
+  strip, the straight distance is the distance inside the well.
+- An NWell with P+ Activ and no working tie is ROW.TAP.c alone, and its
+  Activ is not flagged again under ROW.TAP.a.
+- The worst distance of each row is found by sampling the boundary of each
+  Activ piece every 0.2 um and refining the worst samples along their edge,
+  to 0.001 um.
+- An uncovered piece of a rail band is ROW.RAIL.b when it lies within one
+  rail width of an abutment, and ROW.RAIL.a otherwise.
+- ROW.ABUT.c takes each fill or decap cell with one database unit of each
+  neighbour it abuts, and flags NWell or pSD that does not run across the
+  whole window at the same height.
+- ROW.PIN.a flags every pin shape of a row cell on a pin layer other than
+  Metal1.pin, and with a LEF, every pin but a supply whose port holds
+  another layer. ROW.PIN.b pairs each pin shape with a label of its own
+  layer's pin or text purpose inside it, and each such label with a pin
+  shape. Both are judged once for each cell, in its own coordinates.
 
 Cell roles
 ----------
@@ -64,6 +98,8 @@ does not mark. Both decks take each cell's role from the CLASS of its LEF
 and from a role list in the library's TOML for cells whose LEF says less.
 Where a rule needs roles and neither source gives any, the report says the
 rule was not run, with that reason. It never reports such a rule as passed.
+The row deck does this for ROW.ABUT.c, taking CORE SPACER and the TOML's
+fill and decap lists. The connection deck is not built yet.
 
 Readiness report
 ----------------

@@ -18,8 +18,6 @@ FIGURES = "figures"
 # Figure sub-category, and the row key it fills.
 FIGURE_KEYS = {"ROW.TAP.a": "tap_nwell_um", "ROW.TAP.b": "tap_substrate_um"}
 NO_TIE = "no working tie"
-# Only stops a hung run; a block takes minutes, a cell seconds.
-GUARD_SECONDS = 3600
 
 
 class ReportError(Exception):
@@ -117,11 +115,9 @@ def run_deck(line, report, log):
         raise ReportError(f"{DECK}: no row deck")
     try:
         with open(log, "w") as output:
-            result = subprocess.run(line, stdout=output, stderr=subprocess.STDOUT, timeout=GUARD_SECONDS)
+            result = subprocess.run(line, stdout=output, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise ReportError("klayout is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ReportError(f"deck still running after {GUARD_SECONDS} s; see {log}") from None
     if result.returncode != 0:
         # klayout's first ERROR line holds the message; a traceback follows it.
         lines = [text.strip() for text in Path(log).read_text(errors="replace").splitlines() if text.strip()]
@@ -236,10 +232,13 @@ def _distance(figure):
 
 
 def summary(result):
-    lines = [f"{'rule':<12}{'ran':<9}count"]
+    """Rules with findings and rules not run; a clean run names no rule."""
+    rules = result["rules"]
+    lines = [f"{sum(rule['ran'] for rule in rules.values())} of {len(rules)} rules ran"]
     reasons = {}
-    for name, rule in result["rules"].items():
-        lines.append(f"{name:<12}{'ran' if rule['ran'] else 'not run':<9}{rule['count']}")
+    for name, rule in rules.items():
+        if rule["ran"] and rule["count"]:
+            lines.append(f"{name:<12}{rule['count']} found")
         if not rule["ran"]:
             reasons.setdefault(rule["reason"], []).append(name)
     for reason, names in reasons.items():

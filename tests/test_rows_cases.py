@@ -1,8 +1,5 @@
-import functools
-import glob
 import importlib.util
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -11,27 +8,18 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rows"
-DECK = ROOT / "decks" / "rows.drc"
 CELLS = ROOT / "build" / "gds"
 FAULT = ROOT / "tests" / "faults" / "remove_tap.py"
-DEFAULT_LIBRARY = ROOT / "pinch.toml"
 RULES = ("ROW.TAP.a", "ROW.TAP.b", "ROW.TAP.c", "ROW.RAIL.a", "ROW.RAIL.b",
          "ROW.PIN.a", "ROW.PIN.b", "ROW.ABUT.a", "ROW.ABUT.b", "ROW.ABUT.c")
 FIGURES = {"ROW.TAP.a": "tap_nwell_um", "ROW.TAP.b": "tap_substrate_um"}
 TOLERANCE = 0.01
 # Deck runs at once; each is one KLayout process.
 WORKERS = 4
-# Limits of the interface note, used only where the deck runs without the
-# driver, which reads its own limits file.
-DECK_LIMITS = {"row_height": 3.78, "tap_reach_nwell": 20, "tap_reach_substrate": 20,
-               "rail_width": 0.44, "abut_gap": 0, "abut_overlap": 0}
-# The library of our cells while pinch.toml has not landed.
-STAND_IN_LIBRARY = {"library": {"lef": ["lef/pinch_*.lef"]}}
 
 FINDINGS = tomllib.loads((CASES / "findings.toml").read_text())
 
@@ -146,82 +134,15 @@ def test_unknown_case_fails():
 
 
 # DECK
-@functools.cache
-def driver_landed():
-    result = subprocess.run([sys.executable, "-m", "pinch_check", "rows", "--help"], cwd=ROOT,
-                            capture_output=True, text=True)
-    return result.returncode == 0
-
-
-def library_variables(library):
-    """LEF files and spacer cells of a library TOML, for the deck without the driver."""
-    if library:
-        data = tomllib.loads((ROOT / library).read_text())
-    elif DEFAULT_LIBRARY.is_file():
-        data = tomllib.loads(DEFAULT_LIBRARY.read_text())
-    else:
-        data = STAND_IN_LIBRARY
-    lef = []
-    for pattern in data.get("library", {}).get("lef", []):
-        pattern = os.path.expandvars(pattern)
-        lef += sorted(glob.glob(pattern if os.path.isabs(pattern) else str(ROOT / pattern)))
-    roles = data.get("roles", {})
-    return lef, roles.get("fill", []) + roles.get("decap", [])
-
-
-def read_report(path):
-    """The driver's JSON, from the deck's report database."""
-    database = rdb.ReportDatabase("")
-    database.load(str(path))
-    rules, rows = {}, []
-    for category in database.each_category():
-        if category.name() in RULES:
-            rules[category.name()] = {"ran": True, "count": category.num_items()}
-        elif category.name() == "figures":
-            for sub in category.each_sub_category():
-                for item in database.each_item_per_category(sub.rdb_id()):
-                    band, figure = list(item.each_value())[:2]
-                    band = band.box()
-                    row = next((row for row in rows if row["y0_um"] == band.bottom and row["y1_um"] == band.top), None)
-                    if row is None:
-                        row = {"y0_um": band.bottom, "y1_um": band.top, "tap_nwell_um": None, "tap_substrate_um": None}
-                        rows.append(row)
-                    row[FIGURES[sub.name()]] = figure.float() if figure.is_float() else figure.string()
-    for category in database.each_category():
-        if category.name() == "not run":
-            for sub in category.each_sub_category():
-                rules[sub.name()] = {"ran": False, "count": 0}
-    worst = {}
-    for key in FIGURES.values():
-        figures = [row[key] for row in rows if row[key] is not None]
-        strings = [figure for figure in figures if isinstance(figure, str)]
-        worst[key] = strings[0] if strings else max(figures, default=None)
-    return {"rules": rules, "rows": sorted(rows, key=lambda row: row["y0_um"]), "worst": worst}
-
-
 def run_deck(gds, library, out):
-    """The deck's findings in the driver's JSON form, and the exit status (None without the driver)."""
+    """The driver's JSON of one case, and its exit status."""
     out.mkdir(parents=True, exist_ok=True)
-    if driver_landed():
-        command = [sys.executable, "-m", "pinch_check", "rows", str(gds), "--out", str(out)]
-        if library:
-            command += ["--library", str(ROOT / library)]
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode in (0, 1), result.stderr
-        return json.loads((out / "rows.json").read_text()), result.returncode
-    report = out / "rows.lyrdb"
-    lef, spacers = library_variables(library)
-    variables = {"input": gds, "report": report, **DECK_LIMITS}
-    if lef:
-        variables["lef"] = ",".join(lef)
-    if spacers:
-        variables["spacers"] = ",".join(spacers)
-    command = ["klayout", "-b", "-r", str(DECK)]
-    for name, value in variables.items():
-        command += ["-rd", f"{name}={value}"]
+    command = [sys.executable, "-m", "pinch_check", "rows", str(gds), "--out", str(out)]
+    if library:
+        command += ["--library", str(ROOT / library)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return read_report(report), None
+    assert result.returncode in (0, 1), result.stdout + result.stderr
+    return json.loads((out / "rows.json").read_text()), result.returncode
 
 
 def same_figure(expected, actual):
@@ -266,10 +187,7 @@ def run_case(name, built, out):
 @pytest.fixture(scope="session")
 def deck_results(built, tmp_path_factory):
     """Every case through the deck, a few runs at once."""
-    if not DECK.is_file():
-        pytest.skip(f"{DECK} has not landed")
     out = tmp_path_factory.mktemp("deck")
-    driver_landed()
     with ThreadPoolExecutor(WORKERS) as pool:
         runs = {name: pool.submit(run_case, name, built, out) for name in FINDINGS}
     return {name: run.result() for name, run in runs.items()}
@@ -290,5 +208,4 @@ def test_deck_findings(name, deck_results):
     result, status = deck_results[name]
     found = differences(entry, result)
     assert not found, f"{name}: " + "; ".join(found)
-    if status is not None:
-        assert status == (1 if entry.get("counts") or entry.get("not_run") else 0)
+    assert status == (1 if entry.get("counts") or entry.get("not_run") else 0)

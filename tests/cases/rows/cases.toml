@@ -2,7 +2,7 @@
 name = "pinch-cases"
 
 [library]
-lef = ["lef/pinch_*.lef"]
+lef = ["../../../lef/pinch_*.lef"]
 
 [roles]
 fill = ["case_fill_1_no_nwell", "case_fill_2_no_nwell", "case_fill_1_no_psd", "case_fill_2_psd"]

@@ -159,7 +159,6 @@ counts = { "ROW.PIN.b" = 1 }
 [pin_split]
 # A's pin as two abutting Metal1.pin boxes, one polygon when merged, with its
 # label in the upper box.
-miss = "the deck judges each Metal1.pin box apart and flags the lower box as a pin without a label (ROW.PIN.b 1)"
 
 # WELLS ACROSS FILL: a copy between fill_4 on each side, its role from
 # cases.toml. NWell overhangs 0.24 past a cell, pSD 0.07.
@@ -227,8 +226,7 @@ rows = [
 
 [kit_row]
 # Every sg13g2_stdcell cell once, in alphabetical order. sg13g2_sdfbbp_1 has
-# pin D on Metal2: its Metal2.pin shape in the GDS, and in the LEF a port with
-# Metal2 and Via1 beside Metal1, one item each.
+# pin D on Metal2: one item for its Metal2.pin shape in the GDS, and one for
+# its LEF port, which holds Metal2 and Via1 beside Metal1.
 library = "tests/cases/rows/kit.toml"
 counts = { "ROW.PIN.a" = 2 }
-miss = "the deck flags each non-Metal1 RECT of the LEF port of sdfbbp_1 pin D (Metal2 and Via1), giving ROW.PIN.a 3 for one pin"
