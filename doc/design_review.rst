@@ -20,8 +20,10 @@ These parts exist now:
   and copied to ``lef/``, ``lib/`` and ``verilog/`` by ``make views``
 - the routed block ``block/``, placed and routed by the OpenROAD flow with
   every row cell, and its check ``pinch_check/block.py``
+- the row deck ``decks/rows.drc`` with its driver ``pinch-check rows``, its
+  test rows ``tests/cases/rows/`` and the findings on the kit's cells
 - ``signoff run signoff/pinch_cells.toml`` passing whole, routed check
-  included, with the faults stale_lef and stale_liberty
+  included, with the faults stale_lef, stale_liberty and removed_tap
 
 Every other part is not built yet. Each is held by a row of
 ``signoff/pending`` under one of our own keys, so a test is named below only
@@ -112,7 +114,11 @@ plan. The fixes are all in the plan, so no finding is left without one.
      - serious
      - Ties are grown inside their own NWell, and an NWell with P+ and no
        tie is flagged (ROW.TAP.c).
-     - Pending row ``pinch:deck:rows``, which holds the three-row case.
+     - The three_rows case of ``tests/test_rows_cases.py``: rows 1 and 2
+       share one NWell and have taps, row 3 has its own NWell and none. The
+       deck gives ROW.TAP.c once, for row 3, and "no working tie" as its
+       NWell figure, while its N+ is reached from row 2's substrate ties at
+       4.032 um.
    * - R8
      - The 2-core budget came to 65 minutes, and both remedies at hand broke
        other requirements. A cut grid fails the rebuilt check, and reusing a
@@ -169,15 +175,19 @@ plan. The fixes are all in the plan, so no finding is left without one.
        and a clean row needs one under 40.48 um.
      - minor
      - The test row has a tap pitch of 30 um.
-     - Pending row ``pinch:fault:removed_tap``.
+     - The ``[[fault]]`` removed_tap of ``signoff/pinch_cells.toml``. The
+       test row has a pitch of 30.24 um, the nearest to 30 um on the 0.48 um
+       grid. It is clean at 14.724 um, and with its middle tap removed the
+       deck says ROW.TAP.a and ROW.TAP.b at 29.109 um. The same pair is the
+       tap_pitch_30 and tap_removed cases of ``tests/test_rows_cases.py``.
 
 Cases from the second review of the plan
 ----------------------------------------
 
-A second reading of the plan gave four more cases. Cases S1 to S3 concern
-parts that are not built, so nothing was simulated for them. Each held for
-the plan as written. The rule is written into the part's description in our
-rule notes, and a pending row holds it until that part and its test exist.
+A second reading of the plan gave four more cases. Each held for the plan
+as written. The rule is written into the part's description in our rule
+notes. S1 and S2 are now covered by the row deck's test rows. S3 is held by
+a pending row until its part and its test exist.
 
 .. list-table::
    :header-rows: 1
@@ -194,21 +204,29 @@ rule notes, and a pending row holds it until that part and its test exist.
        reports 14.8 um and passes, though the nearest working tie is 29.8 um
        away. LVS still matches. An uncontacted pSD tie and VSS behave the
        same way.
-     - Yes, as written. Not simulated, because the row deck is not built.
+     - Yes, as written.
      - The row deck counts a tie only where its Activ connects through Cont
        and Metal1 to the VDD rail (NWell tie) or the VSS rail (substrate
        tie). A test row with one uncontacted tie is added.
-     - Pending row ``pinch:deck:rows:uncontacted_tie``.
+     - The uncontacted_ties case of ``tests/test_rows_cases.py``: taps 60.48
+       um apart with, in the middle, an NWell tie without Cont and a
+       substrate tie whose Metal1 does not reach VSS. The deck gives
+       ROW.TAP.a at 28.630 um and ROW.TAP.b at 28.616 um, as calculated by
+       hand.
    * - S2
      - TIE.b, TIE.c and ROW.ABUT.c depend on cell roles (tie, fill, decap)
        that a GDS does not carry. On a participant's library with a tie
        cell named const_one the deck selects nothing, and TIE.c is reported
        as run and passed.
-     - Yes, as written. Not simulated, because neither deck is built.
+     - Yes, as written.
      - Both decks are given the LEF and take each cell's role from its
        CLASS, with an explicit role list in the library's TOML for the rest.
        Without role data these rules are reported as not run.
-     - Pending row ``pinch:deck:roles``.
+     - For ROW.ABUT.c, the roles_list and roles_none cases of
+       ``tests/test_rows_cases.py``: a fill without NWell gives ROW.ABUT.c
+       with its role from a TOML list alone, and ROW.ABUT.c is not run, and
+       the exit status 1, with neither a LEF nor a list. TIE.b and TIE.c
+       stay with pending row ``pinch:deck:ties``.
    * - S3
      - The readiness report shows an old sign-off pass after the LEF,
        Liberty or a netlist changes, because report.json is compared only

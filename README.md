@@ -2,16 +2,16 @@
 
 pinch-check is a set of KLayout decks and a Python driver that tell a shuttle participant whether an IHP SG13G2 cell library is ready to submit. The decks check the row rules that the kit's decks leave open (tap reach, tie and antenna-diode connection, fill and decap abutment, rails, pins on Metal1), audit npn13G2, npn13G2L and npn13G2V parameters on the LVS side, and write one readiness report that names every check run and not run.
 
-We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg13g2_stdcell. The library now holds its eleven central cells with their LEF, their Liberty at tt and ss from our own ngspice runs, and Verilog models written from that Liberty, and a block of our own that the OpenROAD flow places and routes with every one of those cells. `signoff run signoff/pinch_cells.toml` ends in SIGNOFF PASS. The decks, the audit and the report are not built yet, and `signoff/pending` lists them.
+We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg13g2_stdcell. The library now holds its eleven central cells with their LEF, their Liberty at tt and ss from our own ngspice runs, and Verilog models written from that Liberty, and a block of our own that the OpenROAD flow places and routes with every one of those cells. `signoff run signoff/pinch_cells.toml` ends in SIGNOFF PASS. The row deck is built and runs on test rows of our cells, on the routed block and on a row of the kit's cells. The connection deck, the bipolar audit and the readiness report are not built yet, and `signoff/pending` lists them.
 
 ## Set-up
 
 | command | does |
 | --- | --- |
-| `make` | builds the library and its routed block: every cell's GDS, LEF and extracted netlist, the Liberty of each corner under `build/lib`, the Verilog models under `build/verilog`, and pinch_block under `build/block` |
+| `make` | builds the library and its routed block: every cell's GDS, LEF and extracted netlist, the Liberty of each corner under `build/lib`, the Verilog models under `build/verilog`, pinch_block under `build/block`, the row deck's test rows under `build/rows`, and runs the row deck on the block |
 | `make test` | rebuilds every cell and view and the routed block (beside the characterisation under `make -j`), runs pytest, then `signoff run signoff/pinch_cells.toml` |
 
-`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed. `make extract` writes the extracted netlists under `build/extracted`, and `make block` runs the flow alone.
+`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed. `make extract` writes the extracted netlists under `build/extracted`, `make block` runs the flow alone, and `make deck-timing` times the row deck against the kit's DRC on the block. `.venv/bin/pinch-check rows GDS` runs the row deck on any cell, row or block.
 
 ## What it needs
 
@@ -19,7 +19,7 @@ We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg1
 | --- | --- |
 | `signoff` | the machine's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | the IHP kit | `$PDK_ROOT/ihp-sg13g2` |
-| Magic, KLayout, ngspice, netgen, OpenROAD, Yosys | the machine image, on PATH |
+| Magic, KLayout, ngspice, netgen, OpenROAD, Yosys | the machine image, on PATH; the row deck runs in its `klayout` (0.30.8) |
 | OpenROAD flow scripts, platform ihp-sg13g2 | `$FLOW_HOME` (default `/opt/orfs/flow`) |
 | klayout 0.29.12, lclayout 0.0.18, liberty-parser 0.0.29, pytest | PyPI, installed by `make` into `.venv` from `pyproject.toml` |
 | make, python3-venv, time | Debian, installed by `.ci/run` (the flow times its stages with GNU time) |
@@ -147,6 +147,39 @@ pinch_block (`block/`) is a small pattern generator and checker in kit cells, 1,
 
 `doc/block.rst` gives the design, the count of each cell, the area, the clock period and the flow's stage times. `pinch_check/block.py` reads the final database through `block/instances.tcl` and fails if a row cell is missing, a spare or its tie lost dont_touch, a spare input is not on a tie, an input port has no diode, a kit filler, decap, antenna or tie cell is placed, or a site lies over 20 um along its row from a tap in its NWell. `make block` runs it, and `tests/test_block.py` runs it on the built block and on small cases. `block/antenna.tcl` keeps the flow's antenna repair on pinch_diode_1.
 
+## Row deck
+
+`decks/rows.drc` is a KLayout DRC script that judges the rows of a GDS against the rules that the kit's decks leave to the library designer. `doc/rules.rst` lists the rules and how each is measured.
+
+| rule | flags | limit |
+| --- | --- | --- |
+| ROW.TAP.a | P+ Activ in NWell farther than the limit from a working NWell tie in the same NWell | 20 um (LU.a) |
+| ROW.TAP.b | N+ Activ in PWell farther than the limit from a working substrate tie | 20 um (LU.b) |
+| ROW.TAP.c | an NWell with P+ Activ and no working NWell tie | none allowed |
+| ROW.RAIL.a, b | a row edge without a full-width Metal1 rail; a break or notch at an abutment | 0.44 um |
+| ROW.PIN.a, b | a row cell's pin on another layer than Metal1.pin; a pin without its label or a label without its pin | none allowed |
+| ROW.ABUT.a, b, c | a gap or an overlap between neighbouring boundaries; NWell or pSD that does not run across a fill or decap | 0 |
+
+- A tie counts only where a Cont on its Activ lies in the Metal1 of its own rail, VDD over NWell or VSS outside it, and an NWell tie only for its own NWell.
+- Every limit is passed in as a variable from `pinch_check/limits.toml`, which gives its source, and the deck stops when one is missing.
+- Fill and decap roles come from LEF CLASS CORE SPACER or the `[roles]` lists of the library's TOML. Without either, ROW.ABUT.c is reported as not run.
+- Each message cites its source. The deck writes a KLayout report database, with the worst tap distance of each row as a figure.
+
+`pinch-check rows GDS` runs the deck through the library TOML (`pinch.toml`, our library, by default) and writes `rows.lyrdb` and `rows.json` under `build/pinch-check/rows/<GDS name>` or `--out`. It exits 0 when every rule ran clean, 1 on findings or a rule that did not run, and 2 on bad input, with a message that names the file.
+
+We prove the deck on 31 test rows that `tests/cases/rows/rows.py` writes from the built cells at test time. `tests/cases/rows/findings.toml` holds the findings each must give, with its tap distances calculated by hand, and `tests/test_rows_cases.py` runs them all.
+
+- A row of every row cell at a tap pitch of 30.24 um (63 sites, the nearest to 30 um on the grid) is clean. Its worst distance is 14.724 um in NWell and 14.687 um in the substrate, as calculated from the cell geometry.
+- The same row with its middle tap removed gives ROW.TAP.a and ROW.TAP.b at 29.109 um. The `[[fault]]` removed_tap of `signoff` does the same to `build/rows/tap_pitch_30.gds` with `tests/faults/remove_tap.py`, and the deck says ROW.TAP.
+- A tie without its Cont or its Metal1 to the rail is not counted (uncontacted_ties), and of three rows the third, with its own NWell and no tap, gives ROW.TAP.c (three_rows).
+- Each limit has a case just inside and just past it: a reach of 20.000 and 20.001 um, a rail of 0.44 and 0.439 um, a gap and an overlap of 0 and 0.001 um, a pin on Metal1 and on Metal2, NWell and pSD over fills that do and do not join.
+- `make` runs the deck on pinch_block, which is clean. In the run at commit d9cd76d its worst distance was 7.009 um in NWell and 5.625 um in the substrate. The kit's cells carry their own ties, so the block's worst distances are shorter than the tap cell's 15 um spacing.
+- On one row of every sg13g2_stdcell cell the deck gives two findings, both on pin D of sg13g2_sdfbbp_1 (`doc/kit_findings.rst`).
+
+The deck takes 8.55 s on the routed block, against 18.05 s for the kit's main DRC deck (`ihp-sg13g2.drc`, deep mode, one thread) on the same GDS, a ratio of 0.47. Both ran one after the other in one `make deck-timing` at commit d9cd76d on the 8-core machine. About 2.5 s of each KLayout run is KLayout's own start.
+
+We have not run the deck in KLayout's GUI on this machine. Its GUI path judges the layout of the current view and shows the report there, but KLayout 0.30.8 under Xvfb crashed before the script wrote its report, and under the offscreen platform it never started the script. The row `pinch:deck:rows:gui` in `signoff/pending` holds it.
+
 ## Sign-off
 
 `signoff/pinch_cells.toml` configures `signoff` for the library, and includes `signoff/pinch_cells.limits.toml`, copied unchanged from the project's lock. Benches of our own give the spec rows: `benches/tap.sp`, `benches/fill.sp`, `benches/decap4.sp`, `benches/diode.sp` and `benches/spare.sp`.
@@ -216,6 +249,7 @@ The flip-flop, its sign-off and the decks are estimates, and the row `pinch:budg
 | `verilog/` | committed Verilog models and the script that writes them |
 | `benches/` | ngspice decks for the spec rows |
 | `signoff/` | `signoff` configuration, locked limits, pending list |
-| `pinch_check/` | Python package (row constants, the kit's row and the block's row-cell check, so far) |
-| `tests/` | pytest and the planted faults |
-| `doc/` | design review record, rule notes and the routed block |
+| `decks/` | the row deck |
+| `pinch_check/` | Python package: the `pinch-check` driver, the library and limit files it reads, row constants, the kit's row and the block's row-cell check |
+| `tests/` | pytest, the test rows (`cases/rows/`) and the planted faults |
+| `doc/` | design review record, rule notes, the routed block and the findings on the kit's cells |
