@@ -60,9 +60,10 @@ def tap_lefts(path):
 def test_every_case_has_its_findings():
     own = {name for name, entry in FINDINGS.items() if "gds" not in entry}
     assert own == set(ROWS.CASES)
-    keys = {"counts", "not_run", "library", "gds", "rows", "miss", *FIGURES.values()}
+    keys = {"counts", "not_run", "library", "gds", "rows", "miss", "not_judged", *FIGURES.values()}
     for name, entry in FINDINGS.items():
         assert set(entry) <= keys, name
+        assert all(isinstance(count, int) and count > 0 for count in entry.get("not_judged", {}).values()), name
         assert set(entry.get("counts", {})) <= set(RULES), name
         assert set(entry.get("not_run", [])) <= set(RULES), name
         assert entry.get("gds", name) in ROWS.CASES, name
@@ -75,7 +76,8 @@ def test_cases_place_row_cells_by_instance(built):
         layout, tops = read_gds(built / f"{name}.gds")
         assert [top.name for top in tops] == [name]
         boundary = layout.find_layer(*ROWS.PR_BOUNDARY)
-        children = {instance.cell for instance in tops[0].each_inst()}
+        others = FINDINGS[name].get("not_judged", {})
+        children = {instance.cell for instance in tops[0].each_inst() if instance.cell.name not in others}
         assert children, name
         for cell in children:
             assert cell.bbox_per_layer(boundary).height() == 3780, (name, cell.name)
@@ -93,6 +95,24 @@ def test_probe_lies_at_the_reach(built, name, past):
     probes = [shape.box for shape in top.shapes(layout.find_layer(1, 0)).each()]
     assert len(probes) == 1
     assert probes[0].right - 960 == ROWS.TAP_REACH + past
+
+
+@pytest.mark.parametrize("name, past", [("tie_extension_in", 0), ("tie_extension_out", 1)])
+def test_probes_lie_at_the_tie_extension_and_reach(built, name, past):
+    tap, _ = read_gds(CELLS / f"{ROWS.TAP}.gds")
+    cont = tap.find_layer(6, 0)
+    assert max(shape.box.right for shape in tap.cell(ROWS.TAP).shapes(cont).each()) == 800
+    layout, (top,) = read_gds(built / f"{name}.gds")
+    probes = [shape.box for shape in top.shapes(layout.find_layer(1, 0)).each()]
+    assert [probe.right for probe in probes] == [800 + ROWS.TIE_EXTENSION + ROWS.TAP_REACH + past] * 2
+
+
+def test_second_row_overlaps_the_first_five_times(built):
+    layout, (top,) = read_gds(built / "abut_row_low.gds")
+    boundary = layout.find_layer(*ROWS.PR_BOUNDARY)
+    boxes = [instance.cell.bbox_per_layer(boundary).transformed(instance.trans) for instance in top.each_inst()]
+    overlaps = [(a & b) for index, a in enumerate(boxes) for b in boxes[index + 1:]]
+    assert sum(1 for box in overlaps if not box.empty() and box.width() > 0 and box.height() > 0) == 5
 
 
 def test_remove_tap_fault(built, tmp_path):
@@ -164,6 +184,8 @@ def differences(entry, result):
             found.append(f"{rule} missing from the report")
         elif state["ran"] and state["count"] != entry.get("counts", {}).get(rule, 0):
             found.append(f"{rule} {state['count']}, expected {entry.get('counts', {}).get(rule, 0)}")
+    if result.get("not_judged", {}) != entry.get("not_judged", {}):
+        found.append(f"not judged {result.get('not_judged', {})}, expected {entry.get('not_judged', {})}")
     for key in FIGURES.values():
         if key in entry and not same_figure(entry[key], result["worst"].get(key)):
             found.append(f"worst {key} {result['worst'].get(key)}, expected {entry[key]}")

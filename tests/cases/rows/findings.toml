@@ -8,6 +8,8 @@
 #   tap_nwell_um      worst tap distance of the case in um, compared to 0.01 um;
 #   tap_substrate_um  "none" where there is no such Activ
 #   rows              the same figures for each row band, where given
+#   not_judged        cells placed whose prBoundary is not a row high, with
+#                     their placement count; absent where there is none
 #   miss              why the deck's result differs from the table
 #
 # TAP DISTANCES BY HAND
@@ -230,3 +232,169 @@ rows = [
 # its LEF port, which holds Metal2 and Via1 beside Metal1.
 library = "tests/cases/rows/kit.toml"
 counts = { "ROW.PIN.a" = 2 }
+
+# PLACEMENT: rows of cells that are no fill or decap, so that no spacer
+# abutment is judged. The grid of bands starts at the most common bottom
+# edge of the row cells.
+[abut_shift]
+# Tap, spare, tiehi, tielo, then a spare and a tap lifted by 5 nm. Four of
+# the six cells sit at 0, so the grid starts there. The lifted cells leave
+# a sliver of the row's band, x 7.68 to 12.48 and y 0 to 0.005, uncovered:
+# one gap. Their rails cover their own rail bands.
+counts = { "ROW.ABUT.a" = 1 }
+
+[abut_next_row]
+# Two flipped rows of tap, spare, tiehi, spare, tap. The upper row's tiehi
+# (4.80 to 6.24) is placed 1 um low, y 2.78 to 6.56: it overlaps the lower
+# row's tiehi from 2.78 to 3.78 (one pair) and leaves its own band uncovered
+# from 6.56 to 7.56 (one gap).
+counts = { "ROW.ABUT.a" = 1, "ROW.ABUT.b" = 1 }
+
+[abut_row_low]
+# Row 0: tap, spare, tiehi, spare, tap, edges at 0, 0.96, 4.80, 6.24, 10.08
+# and 11.04. Row 1, flipped and 3 um low (y 0.78 to 4.56): tiehi, spare,
+# tap, edges at 0, 1.44, 5.28 and 6.24. Five of the eight cells sit at 0,
+# so row 1 lies on no band of the grid. Pairs overlapping by area: row 1's
+# tiehi with the tap and the first spare, its spare with that spare and the
+# tiehi, its tap with the tiehi, five in all. Row 0's band is covered.
+counts = { "ROW.ABUT.b" = 5 }
+
+[turned_end]
+# fill_8 turned by 270 degrees after the last tap: x 11.04 to 14.82, y 0 to
+# 3.84.
+counts = { "ROW.ABUT.a" = 1 }
+
+[turned_inside]
+# fill_8 turned by 90 degrees between the first spare and the second (x 4.80
+# to 8.58, y 0 to 3.84). It covers the band, so its one item is the turned
+# cell.
+counts = { "ROW.ABUT.a" = 1 }
+
+[short_cells]
+# Tap, decap_8, spare, tap, and above them two placements of case_short_cell,
+# whose prBoundary is 1.92 by 2.52.
+not_judged = { case_short_cell = 2 }
+
+# TIE EXTENSION: a tie counts within 6 um of a working Cont on its Activ.
+# pinch_tap_1's Conts lie at x 0.16 to 0.32 and 0.64 to 0.80, at y 3.70 to
+# 3.86 on the NWell tie and -0.08 to 0.08 on the substrate tie. Copies of
+# the tap without Cont (case_tap_no_cont) after it merge their ties with the
+# tap's into strips, which count to 0.80 + 6.000 = 6.800 at the height of
+# the Cont. At the strips' edges, 0.07 above and below the Cont, a true
+# circle ends 0.0004 short of that, below the tolerance.
+[tie_extension_in]
+# Tap, ten copies (strips to 10.56), fill. P+ probe x 26.500 to 26.800, y
+# 3.70 to 3.78, under its own pSD; N+ probe x 26.500 to 26.800, y 0 to 0.08,
+# in the cut of case_fill_4_open (25.44 to 27.36, cut 26.04 to 27.10). Both
+# lie within the height of the Cont, their far edge at 0.80 + 6.000 +
+# 20.000 = 26.800. Counted whole, the strips would leave 26.800 - 10.56 =
+# 16.240.
+tap_nwell_um = 20.000
+tap_substrate_um = 20.000
+
+[tie_extension_out]
+# The probes' far edge at 26.801.
+counts = { "ROW.TAP.a" = 1, "ROW.TAP.b" = 1 }
+tap_nwell_um = 20.001
+tap_substrate_um = 20.001
+
+[tie_strip]
+# Tap, twenty copies (strips to 20.16), fill_8, spare (24.00 to 27.84,
+# Activ 24.21 to 27.63).
+# NWell hypot(27.63 - 6.80, 3.63 - 2.12) = hypot(20.83, 1.51) = 20.885
+# Substrate hypot(20.83, 1.38 - 0.15) = hypot(20.83, 1.23) = 20.866
+# Counted whole, the strips would leave hypot(27.63 - 20.16, 1.51) = 7.621.
+counts = { "ROW.TAP.a" = 1, "ROW.TAP.b" = 1 }
+tap_nwell_um = 20.885
+tap_substrate_um = 20.866
+
+[butted_tie]
+# Diode, case_fill_8_butted (0.96 to 4.80), fill_8, spare (8.64 to 12.48).
+# The butted cell holds one Activ, x 1.36 to 2.96 and y 2.40 to 3.30, in
+# NWell and under pSD to 2.16: P+ from 1.36 to 2.16, N+ from 2.16 to 2.96.
+# Its one Cont (1.58 to 1.74, 2.77 to 2.93) lies on the P+ half, in Metal1
+# that joins the VDD rail. The N+ half lies within hypot(2.96 - 1.74, 2.77
+# - 2.40) = 1.275 of it, so it counts whole.
+# NWell: the spare's P+ (8.85 to 12.27, 2.12 to 3.30) to the N+ half,
+# hypot(12.27 - 2.96, 2.40 - 2.12) = hypot(9.31, 0.28) = 9.314
+# Substrate: the spare's N+ (to 1.38) to the diode's tie (to 0.96, 0.15),
+# hypot(12.27 - 0.96, 1.38 - 0.15) = hypot(11.31, 1.23) = 11.377
+tap_nwell_um = 9.314
+tap_substrate_um = 11.377
+
+# RAIL LINES: a row edge line is VDD where NWell covers more than half of
+# its rail band.
+[nwell_tie_on_vss]
+# Row 0: case_tap_nwell_on_vss, spare (0.96 to 4.80), three fill_8, 16.32
+# long. The copy's N+ tie (0.09 to 0.87, -0.15 to 0.15) lies on the VSS
+# rail and is contacted to it, in NWell drawn from -0.24 to 1.16 and down to
+# -0.40. NWell covers 1.16 of the line's 16.32, so the line is VSS and the
+# tie does not work. Row 1, flipped: diode at 0, eight fill_8, tap at 31.68
+# to 32.64 on the shared VDD line. One NWell holds both rows.
+# NWell: the spare's P+ (1.17 to 4.59, 2.12 to 3.30) to the tap's tie,
+# hypot(31.68 - 1.17, 3.63 - 2.12) = hypot(30.51, 1.51) = 30.547
+# Substrate: the spare's N+ (to 4.59, from 0.48) to the diode's tie (to
+# 0.96, from 7.41), hypot(3.63, 6.93) = 7.823. The diode's own N+ (6.22 to
+# 6.86) lies 7.41 - 6.22 = 1.190 from its tie.
+# Counted, the copy's tie would leave hypot(4.59 - 0.87, 3.30 - 0.15) = 4.875.
+counts = { "ROW.TAP.a" = 1 }
+tap_nwell_um = 30.547
+tap_substrate_um = 7.823
+rows = [
+  { y0_um = 0.0, y1_um = 3.78, tap_nwell_um = 30.547, tap_substrate_um = 7.823 },
+  { y0_um = 3.78, y1_um = 7.56, tap_nwell_um = "none", tap_substrate_um = 1.190 },
+]
+
+# NOTCHES: case_fill_8_rail at 4.80 to 8.64 after fill_8, its VSS rail
+# notched 0.2 long and 0.1 deep in its inner edge (y 0.12 to 0.22).
+[rail_notch_near]
+# Notch 4.90 to 5.10: 0.1 from the abutment at 4.80, not touching it, and
+# wholly within 0.44 of it.
+counts = { "ROW.RAIL.b" = 1 }
+
+[rail_notch_far]
+# Notch 5.80 to 6.00, 1 um from the abutment.
+counts = { "ROW.RAIL.a" = 1 }
+
+# PINS IN SUB-CELLS AND LABELS
+[pin_layer_child]
+# A's pin box with Metal2 under it and its label on Metal2.pin and
+# Metal2.text in case_diode_pin_part, placed in the diode copy unturned.
+counts = { "ROW.PIN.a" = 1 }
+tap_substrate_um = 1.190
+
+[pin_label_two]
+# A second label, B, on Metal1.text at (0.48, 1.00), inside A's pin box
+# (0.35 to 0.61, 0.72 to 2.26).
+counts = { "ROW.PIN.b" = 1 }
+
+# KNOWN LIMITS
+[u_well]
+# Rows 0 and 1, flipped, share one NWell (y 1.75 to 5.81) tied by one tap at
+# 0. Row 1 ends in case_fill_2_plain and case_fill_2_bridge (39.36 to
+# 40.32), whose NWell runs up to 9.50 across the VSS line at 7.56 into row
+# 2's NWell (9.31 to 11.73). Row 2: spare at 0 (P+ 0.21 to 3.63, 9.68 to
+# 10.86), fill to 39.36, no tap.
+# Straight hypot(3.63 - 0.96, 10.86 - 3.93) = hypot(2.67, 6.93) = 7.427
+# Inside the NWell from (0.21, 10.86), round the corners (39.36, 9.31) and
+# (39.36, 5.81): hypot(39.15, 1.55) + 3.50 + hypot(38.40, 1.88) = 39.181 +
+# 3.500 + 38.446 = 81.127
+# Substrate: the spare's N+ (to 3.63, 8.94) to the tap's tie (to 0.96,
+# 0.15), hypot(2.67, 8.79) = 9.187
+miss = "the deck measures straight lines (7.427 um); inside the NWell the spare's P+ lies 81.127 um from the tap"
+counts = { "ROW.TAP.a" = 1 }
+tap_nwell_um = 81.127
+tap_substrate_um = 9.187
+
+[interior_worst]
+# Four copies of fill_8 without a role (case_fill_8_probe). N+ x 2 to 12, y
+# 0.5 to 1.3. Substrate ties, each contacted at its centre and strapped to
+# the VSS rail: x 6.8 to 7.2 at y -0.1 to 0.1 and 1.5 to 1.7, and y 0.8 to
+# 1.0 at x 0.3 to 0.7 and 13.3 to 13.7. The worst point lies at y 0.8,
+# midway in height between the two middle ties, where the side tie is as
+# far as they are: x - 0.7 = hypot(6.8 - x, 0.7), x = 46.24 / 12.2 = 3.790,
+# 3.090 (and mirrored at x 10.210). On the boundary of the N+ the worst is
+# 3.070.
+miss = "the deck samples the boundary of the Activ (3.070 um); the worst point lies inside it, 3.090 um from the ties"
+tap_nwell_um = "none"
+tap_substrate_um = 3.090

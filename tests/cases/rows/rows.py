@@ -24,6 +24,7 @@ FILLS = {FILL_8: 8, FILL_4: 4, FILL_2: 2, FILL_1: 1}
 
 # Limits the probes and rails are drawn against, in nm.
 TAP_REACH = 20000
+TIE_EXTENSION = 6000
 RAIL_WIDTH = 440
 
 
@@ -109,21 +110,27 @@ class Rows:
     def width(self, cell):
         return cell.bbox_per_layer(self.layer(PR_BOUNDARY)).width()
 
-    def row(self, index, names):
-        """Place cells left to right in row index, odd rows flipped; an entry
-        (name, dx) moves that cell and the rest by dx nm."""
+    def place(self, name, trans):
+        cell = self.cell(name) if isinstance(name, str) else name
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+
+    def row(self, index, names, start=0, lift=0):
+        """Place cells left to right in row index from x start, odd rows
+        flipped, all lifted by lift nm; an entry (name, dx) moves that cell
+        and the rest by dx nm. Returns the right end in nm."""
         height = self.tech.ROW_HEIGHT
-        x = 0
+        x = start
         for entry in names:
             name, dx = entry if isinstance(entry, tuple) else (entry, 0)
             cell = self.cell(name) if isinstance(name, str) else name
             x += dx
             if index % 2:
-                trans = db.Trans(db.Trans.M0, x, (index + 1) * height)
+                trans = db.Trans(db.Trans.M0, x, (index + 1) * height + lift)
             else:
-                trans = db.Trans(db.Trans.R0, x, index * height)
-            self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+                trans = db.Trans(db.Trans.R0, x, index * height + lift)
+            self.place(cell, trans)
             x += self.width(cell)
+        return x
 
     def box(self, cell, pair, left, bottom, right, top):
         cell.shapes(self.layer(pair)).insert(db.Box(left, bottom, right, top))
@@ -354,6 +361,23 @@ def rail_break_out(rows):
     rail_row(rows, "case_fill_8_rail", narrowed_rail(rows, RAIL_WIDTH, short=1))
 
 
+def notched_rail(rows, left):
+    """VSS rail boxes of fill_8 with a notch 0.2 um long and 0.1 um deep in
+    its inner edge, from left nm."""
+    half = RAIL_WIDTH // 2
+    right = rows.width(rows.cell(FILL_8))
+    floor = half - 100
+    return [(0, -half, right, floor), (0, floor, left, half), (left + 200, floor, right, half)]
+
+
+def rail_notch_near(rows):
+    rail_row(rows, "case_fill_8_rail", notched_rail(rows, 100))
+
+
+def rail_notch_far(rows):
+    rail_row(rows, "case_fill_8_rail", notched_rail(rows, 1000))
+
+
 # Abutment: the third fill and the rest moved by dx nm.
 def abut_row(rows, dx):
     rows.row(0, [TAP, FILL_8, FILL_8, (FILL_8, dx), FILL_8])
@@ -391,14 +415,31 @@ def pin_a(rows, cell, pair):
             or (shape.is_box() and shape.box.top < rows.tech.ROW_HEIGHT - RAIL_WIDTH and shape.box.bottom > RAIL_WIDTH)]
 
 
-def move_pin_to_metal2(rows, cell):
+def move_pin_to_metal2(rows, cell, into=None):
+    """Pin A's box and label to Metal2.pin and Metal2.text, in the cell or in
+    a sub-cell of it."""
     tech = rows.tech
+    into = into or cell
     for source, target in ((tech.METAL1_PIN, tech.METAL2_PIN), (tech.METAL1_TEXT, tech.METAL2_TEXT)):
         for shape in pin_a(rows, cell, source):
-            cell.shapes(rows.layer(target)).insert(shape)
+            into.shapes(rows.layer(target)).insert(shape)
             if shape.is_box():
-                cell.shapes(rows.layer(tech.METAL2)).insert(shape.box)
+                into.shapes(rows.layer(tech.METAL2)).insert(shape.box)
             cell.shapes(rows.layer(source)).erase(shape)
+
+
+def move_pin_to_child(rows, cell):
+    child = rows.layout.create_cell("case_diode_pin_part")
+    move_pin_to_metal2(rows, cell, child)
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+
+
+def label_pin_twice(rows, cell):
+    """A second label, B, inside pin A's box."""
+    tech = rows.tech
+    (shape,) = pin_a(rows, cell, tech.METAL1_PIN)
+    box = shape.box
+    cell.shapes(rows.layer(tech.METAL1_TEXT)).insert(db.Text("B", db.Trans(box.center().x, box.bottom + 280)))
 
 
 def erase_pin_a(rows, cell, pair):
@@ -439,6 +480,14 @@ def pin_shape_missing(rows):
 
 def pin_split(rows):
     pin_row(rows, "case_diode_pin_split", lambda cell: split_pin_a(rows, cell))
+
+
+def pin_layer_child(rows):
+    pin_row(rows, "case_diode_pin_child", lambda cell: move_pin_to_child(rows, cell))
+
+
+def pin_label_two(rows):
+    pin_row(rows, "case_diode_pin_two_labels", lambda cell: label_pin_twice(rows, cell))
 
 
 # Wells across fill: a changed copy of a fill between fill_4 on each side.
@@ -483,6 +532,151 @@ def psd_fill_out(rows):
     psd_trimmed(rows, 1)
 
 
+# Ties: tap_1 followed by copies of itself without Cont, whose Activ merges
+# with the tap's into one strip.
+def tap_without_cont(rows):
+    return without(rows, TAP, "case_tap_no_cont", rows.tech.CONT)
+
+
+def tie_extension(rows, past):
+    """Tap, ten uncontacted tap copies, then fill; a P+ probe in NWell and an N+
+    probe in PWell whose far edge lies the tie extension and the reach from the
+    right edge of the tap's Cont, within the height of that Cont."""
+    tech = rows.tech
+    tap = rows.cell(TAP)
+    conts = [shape.box for shape in tap.shapes(rows.layer(tech.CONT)).each()]
+    rows.row(0, [TAP, *[tap_without_cont(rows)] * 10, *fill(31), fill_4_open(rows), FILL_1])
+    far = max(box.right for box in conts) + TIE_EXTENSION + TAP_REACH + past
+    upper = max(box.bottom for box in conts)
+    lower = min(box.top for box in conts)
+    rows.box(rows.top, tech.ACTIV, far - 300, upper, far, tech.ROW_HEIGHT)
+    rows.box(rows.top, tech.PSD, far - 330, upper - 30, far + 30, tech.ROW_HEIGHT + 30)
+    rows.box(rows.top, tech.ACTIV, far - 300, 0, far, lower)
+
+
+def tie_extension_in(rows):
+    tie_extension(rows, 0)
+
+
+def tie_extension_out(rows):
+    tie_extension(rows, 1)
+
+
+def tie_strip(rows):
+    rows.row(0, [TAP, *[tap_without_cont(rows)] * 20, FILL_8, SPARE])
+
+
+def butted_tie(rows):
+    """fill_8 holding one Activ, P+ on its left half and N+ on its right, in
+    NWell, with a Cont on the P+ half alone, strapped to the VDD rail."""
+    tech = rows.tech
+    cell = rows.copy(FILL_8, "case_fill_8_butted")
+    rows.clear(cell, tech.PSD, db.Box(0, tech.PSD_BOTTOM, 1, tech.PSD_TOP))
+    rows.box(cell, tech.PSD, -tech.PSD_OVERHANG, tech.PSD_BOTTOM, 1200, tech.PSD_TOP)
+    rows.box(cell, tech.ACTIV, 400, 2400, 2000, 3300)
+    rows.box(cell, tech.CONT, 620, 2770, 780, 2930)
+    rows.box(cell, tech.METAL1, 550, 2700, 850, tech.ROW_HEIGHT - RAIL_WIDTH // 2)
+    rows.row(0, [DIODE, cell, FILL_8, SPARE])
+
+
+def nwell_tie_on_vss(rows):
+    """An N+ tie on the VSS rail, contacted to it, in an NWell drawn down over
+    that rail; the row's NWell is tied only by a tap 30 um off in the next row."""
+    tech = rows.tech
+    cell = rows.copy(TAP, "case_tap_nwell_on_vss")
+    width = rows.width(cell)
+    rows.clear(cell, tech.ACTIV)
+    rows.clear(cell, tech.CONT)
+    rows.clear(cell, tech.PSD, db.Box(0, -1, width, 1))
+    # Keep the tie clear of the spare's pSD overhang, and the NWell of its N+.
+    rows.box(cell, tech.NWELL, -tech.NWELL_OVERHANG, -400, 1160, tech.NWELL_TOP)
+    rows.box(cell, tech.ACTIV, 90, -tech.TIE_WIDTH // 2, 870, tech.TIE_WIDTH // 2)
+    rows.box(cell, tech.CONT, 160, -80, 320, 80)
+    rows.box(cell, tech.CONT, 640, -80, 800, 80)
+    rows.row(0, [cell, SPARE, *[FILL_8] * 3])
+    rows.row(1, [DIODE, *[FILL_8] * 8, TAP])
+
+
+def u_well(rows):
+    """Rows 0 and 1 share an NWell tied by one tap at x = 0; a copy of fill_2 at
+    the end of row 1 carries NWell across the VSS rail into row 2, whose spare
+    has no tap of its own."""
+    tech = rows.tech
+    bridge = rows.copy(FILL_2, "case_fill_2_bridge")
+    rows.box(bridge, tech.NWELL, 0, -1940, rows.width(bridge), 2560)
+    # No fill or decap role beside the bridge, whose NWell is meant to bend.
+    plain = rows.copy(FILL_2, "case_fill_2_plain")
+    rows.row(0, [TAP, *[FILL_8] * 10])
+    rows.row(1, [*[FILL_8] * 10, plain, bridge])
+    rows.row(2, [SPARE, *[FILL_8] * 9, FILL_2])
+
+
+def interior_worst(rows):
+    """One N+ piece with four substrate ties round it, each contacted and
+    strapped to the VSS rail, over copies of fill_8 without a role."""
+    tech = rows.tech
+    rows.row(0, [rows.copy(FILL_8, "case_fill_8_probe")] * 4)
+    for left, bottom, right, top in ((6800, -100, 7200, 100), (6800, 1500, 7200, 1700),
+                                     (300, 800, 700, 1000), (13300, 800, 13700, 1000)):
+        rows.box(rows.top, tech.ACTIV, left, bottom, right, top)
+        if bottom > 0:
+            overhang = tech.PSD_OVERHANG
+            rows.box(rows.top, tech.PSD, left - overhang, bottom - overhang, right + overhang, top + overhang)
+        x, y = (left + right) // 2, (bottom + top) // 2
+        rows.box(rows.top, tech.CONT, x - 80, y - 80, x + 80, y + 80)
+        rows.box(rows.top, tech.METAL1, x - 100, -RAIL_WIDTH // 2, x + 100, y + 100)
+    rows.box(rows.top, tech.ACTIV, 2000, 500, 12000, 1300)
+
+
+# Placement: rows of cells that are no fill or decap, so that no spacer
+# abutment is judged.
+TIED = [TAP, SPARE, TIEHI, SPARE, TAP]
+
+
+def abut_shift(rows):
+    """The last two cells of a row lifted by 5 nm."""
+    x = rows.row(0, [TAP, SPARE, TIEHI, TIELO])
+    rows.row(0, [SPARE, TAP], start=x, lift=5)
+
+
+def abut_next_row(rows):
+    """Two flipped rows; the tiehi of the upper one placed 1 um low, over the
+    tiehi of the lower one."""
+    rows.row(0, TIED)
+    x = rows.row(1, TIED[:2])
+    x = rows.row(1, [TIEHI], start=x, lift=-1000)
+    rows.row(1, TIED[3:], start=x)
+
+
+def abut_row_low(rows):
+    """A shorter flipped second row placed 3 um low, over the first."""
+    rows.row(0, TIED)
+    rows.row(1, [TIEHI, SPARE, TAP], lift=-3000)
+
+
+def turned_end(rows):
+    """fill_8 turned by 270 degrees after the last tap."""
+    x = rows.row(0, TIED)
+    rows.place(FILL_8, db.Trans(db.Trans.R270, x, rows.width(rows.cell(FILL_8))))
+
+
+def turned_inside(rows):
+    """fill_8 turned by 90 degrees between the spares, the row going on after it."""
+    x = rows.row(0, TIED[:2])
+    height = rows.tech.ROW_HEIGHT
+    rows.place(FILL_8, db.Trans(db.Trans.R90, x + height, 0))
+    rows.row(0, TIED[3:], start=x + height)
+
+
+def short_cells(rows):
+    """A row, and above it two placements of a cell whose prBoundary is 2.52 um high."""
+    rows.row(0, [TAP, DECAP_8, SPARE, TAP])
+    cell = rows.layout.create_cell("case_short_cell")
+    rows.box(cell, PR_BOUNDARY, 0, 0, 1920, 2520)
+    for x in (0, 1920):
+        rows.place(cell, db.Trans(db.Trans.R0, x, 5040))
+
+
 def kit_row(rows):
     rows.row(0, rows.kit_cells())
 
@@ -497,6 +691,10 @@ CASES = {
         pin_layer_in, pin_layer_out, pin_label_in, pin_label_missing, pin_shape_missing, pin_split,
         nwell_fill_in, nwell_fill_out, psd_fill_in, psd_fill_out, psd_fill_none,
         two_rows_a, two_rows_b, kit_row,
+        abut_shift, abut_next_row, abut_row_low, turned_end, turned_inside, short_cells,
+        tie_extension_in, tie_extension_out, tie_strip, butted_tie, nwell_tie_on_vss,
+        rail_notch_near, rail_notch_far, pin_layer_child, pin_label_two,
+        u_well, interior_worst,
     )
 }
 
