@@ -2,14 +2,14 @@
 #
 #   klayout -b -r decks/rows.drc -rd input=ROW.gds -rd report=ROW.lyrdb \
 #     -rd row_height=3.78 -rd tap_reach_nwell=20 -rd tap_reach_substrate=20 \
-#     -rd rail_width=0.44 -rd abut_gap=0 -rd abut_overlap=0 \
+#     -rd tie_extension=6 -rd rail_width=0.44 -rd abut_gap=0 -rd abut_overlap=0 \
 #     [-rd topcell=NAME] [-rd lef=A.lef,B.lef] [-rd spacers=CELL,CELL]
 #
 # Limits are in um and have no default here. In the GUI the deck judges the
 # layout in the current view when input is not set, and shows its markers.
 
 # LIMITS
-LIMITS = %w(row_height tap_reach_nwell tap_reach_substrate rail_width abut_gap abut_overlap)
+LIMITS = %w(row_height tap_reach_nwell tap_reach_substrate tie_extension rail_width abut_gap abut_overlap)
 
 def variable(name)
   value = eval("$#{name}")
@@ -52,8 +52,8 @@ RULES = [
   ["ROW.RAIL.a", "row edge without a Metal1 rail #{LIMIT['rail_width']} um wide along its whole length (#{KIT_LEF}, VDD and VSS pins)"],
   ["ROW.RAIL.b", "rail broken or notched within #{LIMIT['rail_width']} um of an abutment (#{KIT_LEF}, VDD and VSS pins)"],
   ["ROW.PIN.a", "pin of a row cell on a layer other than Metal1.pin (#{KIT_LEF}, pins)"],
-  ["ROW.PIN.b", "pin shape without a label of its layer, or label without a pin shape (SG13G2 kit layer table, pin and text purposes)"],
-  ["ROW.ABUT.a", "gap of more than #{LIMIT['abut_gap']} um between the boundaries of neighbouring cells in a row (#{ROW_DEFINITION})"],
+  ["ROW.PIN.b", "pin shape without one label name of its layer, or label without a pin shape (SG13G2 kit layer table, pin and text purposes)"],
+  ["ROW.ABUT.a", "gap of more than #{LIMIT['abut_gap']} um between the boundaries of neighbouring cells in a row, or a row cell turned out of its row (#{ROW_DEFINITION})"],
   ["ROW.ABUT.b", "cell boundaries overlapping by more than #{LIMIT['abut_overlap']} um (#{ROW_DEFINITION})"],
   ["ROW.ABUT.c", "NWell or pSD not running straight across a fill or decap cell and its abutments (#{ROW_DEFINITION})"]
 ]
@@ -111,18 +111,26 @@ metal1 = flat(layout, top, METAL1).merged
 
 # ROW CELLS
 # A row cell is one whose own prBoundary is a row high. The block's top cell
-# carries the die area on prBoundary and is left out by its height.
+# carries the die area on prBoundary and is neither judged nor counted.
 Placed = Struct.new(:name, :box)
 placed = []
+turned = []
+other_heights = []
 row_cells = {}
 boundary_index = layer_index(layout, BOUNDARY)
 if boundary_index
   iterator = top.begin_shapes_rec(boundary_index)
   until iterator.at_end?
+    cell = iterator.cell
     box = iterator.shape.bbox.transformed(iterator.trans)
-    if box.height == ROW_HEIGHT
-      placed << Placed.new(iterator.cell.name, box)
-      row_cells[iterator.cell.name] = iterator.cell
+    if iterator.shape.bbox.height != ROW_HEIGHT
+      other_heights << Placed.new(cell.name, box) unless cell.cell_index == top.cell_index
+    elsif iterator.trans.angle % 180 != 0
+      turned << Placed.new(cell.name, box)
+      row_cells[cell.name] = cell
+    else
+      placed << Placed.new(cell.name, box)
+      row_cells[cell.name] = cell
     end
     iterator.next
   end
@@ -130,6 +138,10 @@ end
 
 rows = placed.group_by { |cell| [cell.box.bottom, cell.box.top] }
 rows.each_value { |cells| cells.sort_by! { |cell| [cell.box.left, cell.box.right] } }
+
+# Rows lie on a grid of the row height from the commonest bottom edge.
+origin = placed.map { |cell| cell.box.bottom % ROW_HEIGHT }.tally.max_by { |residue, count| [count, -residue] }&.first
+grid_rows = placed.select { |cell| (cell.box.bottom - origin) % ROW_HEIGHT == 0 }.map { |cell| cell.box.bottom }.uniq.sort
 
 # REPORT
 rdb = RBA::ReportDatabase.new("pinch-check row deck")
@@ -141,6 +153,13 @@ category = {}
 RULES.each do |name, message|
   category[name] = rdb.create_category(name)
   category[name].description = message
+end
+not_judged = rdb.create_category("not judged")
+not_judged.description = "placed cells whose prBoundary is not one row high, not judged as row cells"
+other_heights.each do |cell|
+  item = rdb.create_item(rdb_top.rdb_id, not_judged.rdb_id)
+  item.add_value(RBA::DBox.new(cell.box.left * DBU, cell.box.bottom * DBU, cell.box.right * DBU, cell.box.top * DBU))
+  item.add_value(cell.name)
 end
 not_run = rdb.create_category("not run")
 not_run.description = "rules that did not run, with the reason"
@@ -163,25 +182,39 @@ end
 raise "rows.drc: #{input_path || top.name}: no row cell, no prBoundary #{LIMIT['row_height']} um high" if placed.empty?
 
 # RAILS AND TIES
-# A tie works where a Cont on its Activ lies in Metal1 that is one polygon with
-# its rail: the VDD rail lies over NWell, the VSS rail does not.
-rail_bands = RBA::Region.new
+# A rail line is VDD where NWell covers more than half of its band, so one
+# cell with NWell over its VSS rail does not turn the line. A tie works
+# within tie_extension of a Cont on its own Activ polygon, butted or not,
+# that lies in Metal1 of its rail.
+lines = {}
 placed.each do |cell|
   box = cell.box
   [box.bottom, box.top].each do |y|
-    rail_bands.insert(RBA::Box.new(box.left, y - HALF_RAIL, box.right, y + HALF_RAIL))
+    (lines[y] ||= RBA::Region.new).insert(RBA::Box.new(box.left, y - HALF_RAIL, box.right, y + HALF_RAIL))
   end
 end
+rail_bands = RBA::Region.new
+vdd_bands = RBA::Region.new
+lines.each_value do |band|
+  band.merge
+  rail_bands += band
+  vdd_bands += band if (band & nwell).area * 2 > band.area
+end
 rail_bands.merge
-vdd_bands = rail_bands.overlapping(nwell)
 vss_bands = rail_bands - vdd_bands
 vdd_metal = metal1.overlapping(vdd_bands)
 vss_metal = metal1.overlapping(vss_bands)
 
+activ_merged = activ.merged
+extension = dbu(LIMIT["tie_extension"])
+def working(ties, activ_merged, contacts, extension)
+  tie_activ = activ_merged.interacting(ties).overlapping(contacts)
+  ties.interacting(tie_activ) & (contacts & tie_activ).sized(extension)
+end
 nwell_ties = (activ & nwell - psd).merged
 substrate_ties = (activ & psd - nwell).merged
-working_nwell_ties = nwell_ties.overlapping(cont.inside(vdd_metal))
-working_substrate_ties = substrate_ties.overlapping(cont.inside(vss_metal))
+working_nwell_ties = working(nwell_ties, activ_merged, cont.inside(vdd_metal), extension).merged
+working_substrate_ties = working(substrate_ties, activ_merged, cont.inside(vss_metal), extension).merged
 p_activ = (activ & psd & nwell).merged
 n_activ = (activ - psd - nwell).merged
 
@@ -319,27 +352,24 @@ rows.keys.sort.each do |bottom, top_edge|
 end
 
 # RAILS
-# An uncovered piece of a rail band within one rail width of an abutment is a
-# break across the abutment; any other is a rail short of the row edge.
-abutments = RBA::Region.new
+# An uncovered piece of a rail band lying within one rail width of an
+# abutment on its line is a break across the abutment; any other is a rail
+# short of the row edge.
+abutment_x = Hash.new { |hash, y| hash[y] = [] }
 rows.each do |(bottom, top_edge), cells|
   cells.each_cons(2) do |left, right|
     next unless left.box.right == right.box.left
-    x = right.box.left
-    [bottom, top_edge].each do |y|
-      abutments.insert(RBA::Box.new(x - 1, y - HALF_RAIL, x + 1, y + HALF_RAIL))
-    end
+    abutment_x[bottom] << right.box.left
+    abutment_x[top_edge] << right.box.left
   end
 end
-uncovered = (rail_bands - metal1).merged
 near_abutment = RBA::Region.new
 far_from_abutment = RBA::Region.new
 window = dbu(LIMIT["rail_width"])
-uncovered.each do |piece|
+(rail_bands - metal1).merged.each do |piece|
   frame = piece.bbox
-  lines = []
-  abutments.interacting(RBA::Region.new(piece)).each { |line| lines << line.bbox.center.x }
-  if !lines.empty? && lines.all? { |x| frame.left >= x - window && frame.right <= x + window }
+  line = lines.keys.min_by { |y| (frame.center.y - y).abs }
+  if abutment_x[line].any? { |x| frame.left >= x - window && frame.right <= x + window }
     near_abutment.insert(piece)
   else
     far_from_abutment.insert(piece)
@@ -349,30 +379,36 @@ mark(rdb, rdb_top, category["ROW.RAIL.a"], to_um, far_from_abutment)
 mark(rdb, rdb_top, category["ROW.RAIL.b"], to_um, near_abutment)
 
 # ABUTMENT
+# Every part of a row on the grid, from its first boundary to its last, is
+# covered by a boundary; no two boundaries overlap, whatever their rows.
+boxes = (placed + turned).map(&:box)
 gaps = RBA::Region.new
-overlaps = RBA::Region.new
 gap_limit = dbu(LIMIT["abut_gap"])
-overlap_limit = dbu(LIMIT["abut_overlap"])
-rows.each do |(bottom, top_edge), cells|
-  reached = nil
-  open = []
-  cells.each do |cell|
-    box = cell.box
-    if reached && box.left - reached > gap_limit
-      gaps.insert(RBA::Box.new(reached, bottom, box.left, top_edge))
-    end
-    open.select! { |other| other.box.right > box.left }
-    open.each do |other|
-      overlap = [other.box.right, box.right].min - box.left
-      if overlap > overlap_limit
-        overlaps.insert(RBA::Box.new(box.left, bottom, [other.box.right, box.right].min, top_edge))
-      end
-    end
-    open << cell
-    reached = reached ? [reached, box.right].max : box.right
+grid_rows.each do |bottom|
+  inside = boxes.select { |box| box.top > bottom && box.bottom < bottom + ROW_HEIGHT }
+  extent = RBA::Box.new(inside.map(&:left).min, bottom, inside.map(&:right).max, bottom + ROW_HEIGHT)
+  covered = RBA::Region.new
+  inside.each { |box| covered.insert(box) }
+  (RBA::Region.new(extent) - covered).merged.each do |piece|
+    gaps.insert(piece) if piece.bbox.width > gap_limit || piece.bbox.height < ROW_HEIGHT
   end
 end
+turned.each { |cell| gaps.insert(cell.box) }
+gaps.merged_semantics = false
 mark(rdb, rdb_top, category["ROW.ABUT.a"], to_um, gaps)
+
+overlaps = RBA::Region.new
+overlap_limit = dbu(LIMIT["abut_overlap"])
+active = []
+boxes.sort_by { |box| [box.left, box.bottom] }.each do |box|
+  active.select! { |other| other.right > box.left }
+  active.each do |other|
+    common = other & box
+    next if common.empty? || common.height <= 0 || common.width <= overlap_limit
+    overlaps.insert(common)
+  end
+  active << box
+end
 overlaps.merged_semantics = false
 mark(rdb, rdb_top, category["ROW.ABUT.b"], to_um, overlaps)
 
@@ -454,11 +490,16 @@ else
 end
 
 # PINS
-# Judged once per row cell, in the cell's own coordinates. The GDS and the
-# LEF each give one item for a pin on another layer than Metal1.
+# Judged once per row cell with its own sub-cells, in the cell's coordinates.
+# The GDS and the LEF each give one item for a pin on another layer than
+# Metal1.
 def texts(cell, index)
   result = []
-  cell.shapes(index).each { |shape| result << shape.text if shape.is_text? }
+  iterator = cell.begin_shapes_rec(index)
+  until iterator.at_end?
+    result << iterator.shape.text.transformed(iterator.trans) if iterator.shape.is_text?
+    iterator.next
+  end
   result
 end
 
@@ -470,28 +511,25 @@ row_cells.each do |name, cell|
     rdb.create_items(rdb_cell.rdb_id, category[rule].rdb_id, to_um, region)
   end
   wrong_layer = RBA::Region.new
-  unlabelled = RBA::Region.new
-  unpinned = RBA::Region.new
+  unpaired = RBA::Region.new
   PIN_LAYERS.each_key do |number|
     pin_index = layout.find_layer(number, PIN_PURPOSE)
     text_index = layout.find_layer(number, TEXT_PURPOSE)
-    pins = RBA::Region.new
-    pins.insert(cell.shapes(pin_index)) if pin_index
     # A pin may be drawn as several touching shapes under one label.
-    pins = pins.merged
+    pins = pin_index ? RBA::Region.new(cell.begin_shapes_rec(pin_index)).merged : RBA::Region.new
     labels = (pin_index ? texts(cell, pin_index) : []) + (text_index ? texts(cell, text_index) : [])
     next if pins.is_empty? && labels.empty?
     wrong_layer += pins unless number == ROW_PIN_LAYER
     pins.each do |polygon|
-      next if labels.any? { |text| polygon.inside?(text.trans.disp.to_p) }
-      unlabelled.insert(polygon)
+      names = labels.select { |text| polygon.inside?(text.trans.disp.to_p) }.map(&:string).uniq
+      unpaired.insert(polygon) unless names.size == 1
     end
     labels.each do |text|
       point = text.trans.disp.to_p
       inside = false
       pins.each { |polygon| inside ||= polygon.inside?(point) }
       next if inside
-      unpinned.insert(RBA::Box.new(point, point).enlarged(dbu(0.05), dbu(0.05)))
+      unpaired.insert(RBA::Box.new(point, point).enlarged(dbu(0.05), dbu(0.05)))
     end
   end
   macro = macros[name]
@@ -508,7 +546,8 @@ row_cells.each do |name, cell|
   end
   wrong_layer.merged_semantics = false
   cell_marks.call("ROW.PIN.a", wrong_layer)
-  cell_marks.call("ROW.PIN.b", unlabelled + unpinned)
+  unpaired.merged_semantics = false
+  cell_marks.call("ROW.PIN.b", unpaired)
 end
 
 # OUTPUT

@@ -10,11 +10,15 @@ from pinch_check.library import InputError
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "decks" / "rows.drc"
 LIMITS = Path(__file__).resolve().parent / "limits.toml"
-LIMIT_NAMES = ("row_height", "tap_reach_nwell", "tap_reach_substrate", "rail_width", "abut_gap", "abut_overlap")
+LIMIT_NAMES = ("row_height", "tap_reach_nwell", "tap_reach_substrate", "tie_extension", "rail_width", "abut_gap",
+               "abut_overlap")
 RULES = ("ROW.TAP.a", "ROW.TAP.b", "ROW.TAP.c", "ROW.RAIL.a", "ROW.RAIL.b",
          "ROW.PIN.a", "ROW.PIN.b", "ROW.ABUT.a", "ROW.ABUT.b", "ROW.ABUT.c")
 NOT_RUN = "not run"
 FIGURES = "figures"
+NOT_JUDGED = "not judged"
+BOUNDARY = (189, 4)
+RECT = re.compile(r"^\s*RECT\s+(MASK\s+\d+\s+)?(-?[\d.]+\s+){4};\s*$")
 # Figure sub-category, and the row key it fills.
 FIGURE_KEYS = {"ROW.TAP.a": "tap_nwell_um", "ROW.TAP.b": "tap_substrate_um"}
 NO_TIE = "no working tie"
@@ -55,8 +59,8 @@ def load_limits(path=LIMITS):
     return limits
 
 
-def top_cell(gds, top=None):
-    """Top cell of a GDS that klayout.db can read."""
+def top_cell(gds, top=None, row_height=None):
+    """Top cell of a GDS that klayout.db can read, holding a row cell when row_height is given."""
     import klayout.db as db
 
     gds = Path(gds)
@@ -70,11 +74,26 @@ def top_cell(gds, top=None):
     if top is not None:
         if layout.cell(top) is None:
             raise InputError(f"{gds}: no cell {top}")
-        return top
-    tops = [cell.name for cell in layout.top_cells()]
-    if len(tops) != 1:
-        raise InputError(f"{gds}: {len(tops)} top cells ({', '.join(tops[:5])}); name one with --top")
-    return tops[0]
+    else:
+        tops = [cell.name for cell in layout.top_cells()]
+        if len(tops) != 1:
+            raise InputError(f"{gds}: {len(tops)} top cells ({', '.join(tops[:5])}); name one with --top")
+        top = tops[0]
+    if row_height is not None and not _holds_row_cell(layout, layout.cell(top), row_height):
+        raise InputError(f"{gds}: no row cell under {top}, no prBoundary {row_height} um high")
+    return top
+
+
+def _holds_row_cell(layout, top, row_height):
+    boundary = layout.find_layer(*BOUNDARY)
+    if boundary is None:
+        return False
+    height = round(row_height / layout.dbu)
+    for index in [top.cell_index(), *top.called_cells()]:
+        cell = layout.cell(index)
+        if any(shape.bbox().height() == height for shape in cell.shapes(boundary).each()):
+            return True
+    return False
 
 
 def check_lef(lef):
@@ -87,6 +106,9 @@ def check_lef(lef):
         raise InputError(f"{lef}: cannot read the LEF file ({error})") from None
     if not re.search(r"^\s*MACRO\s+\S+", text, re.M):
         raise InputError(f"{lef}: no MACRO; not a cell LEF")
+    for number, line in enumerate(text.splitlines(), 1):
+        if re.match(r"\s*RECT\b", line) and not RECT.match(line):
+            raise InputError(f"{lef}:{number}: RECT without four coordinates")
 
 
 def command(gds, report, limits, top=None, lefs=(), spacers=()):
@@ -169,6 +191,7 @@ def read_report(path):
     except RuntimeError as error:
         raise ReportError(f"{path}: cannot read the report ({str(error).splitlines()[0]})") from None
     found, reasons, figures = {}, {}, {}
+    not_judged = None
     for name, category in _categories(database.each_category()):
         if name in RULES:
             found[name] = category
@@ -176,11 +199,21 @@ def read_report(path):
             reasons[name[len(NOT_RUN) + 1:]] = category.description or "no reason given"
         elif name.startswith(FIGURES + ".") and name[len(FIGURES) + 1:] in FIGURE_KEYS:
             figures[name[len(FIGURES) + 1:]] = category
+        elif name == NOT_JUDGED:
+            not_judged = category
         elif name not in (NOT_RUN, FIGURES):
             raise ReportError(f"{path}: unknown category {name}")
     missing = [rule for rule in RULES if rule not in found]
     if missing:
         raise ReportError(f"{path}: no category {', '.join(missing)}")
+    if not_judged is None:
+        raise ReportError(f"{path}: no category {NOT_JUDGED}")
+    others = {}
+    for item in database.each_item_per_category(not_judged.rdb_id()):
+        names = [value.string() for value in item.each_value() if value.is_string()]
+        if len(names) != 1:
+            raise ReportError(f"{path}: {NOT_JUDGED} item without its cell name")
+        others[names[0]] = others.get(names[0], 0) + 1
     rules = {}
     for rule in RULES:
         count = found[rule].num_items()
@@ -201,6 +234,7 @@ def read_report(path):
     rows = [{"y0_um": y0, "y1_um": y1, **row} for (y0, y1), row in sorted(rows.items())]
     return {
         "rules": rules,
+        "not_judged": dict(sorted(others.items())),
         "rows": rows,
         "worst": {key: worst([row[key] for row in rows]) for key in FIGURE_KEYS.values()},
     }
@@ -209,6 +243,7 @@ def read_report(path):
 def not_run(reason):
     return {
         "rules": {rule: {"ran": False, "count": 0, "reason": reason} for rule in RULES},
+        "not_judged": {},
         "rows": [],
         "worst": dict.fromkeys(FIGURE_KEYS.values()),
     }
@@ -243,6 +278,10 @@ def summary(result):
             reasons.setdefault(rule["reason"], []).append(name)
     for reason, names in reasons.items():
         lines.append(f"not run, {'every rule' if len(names) == len(RULES) else ' '.join(names)}: {reason}")
+    others = result["not_judged"]
+    if others:
+        lines.append(f"not judged, placed cells not one row high: "
+                     + ", ".join(f"{name} {count}" for name, count in others.items()))
     lines.append(f"worst tap reach: NWell {_distance(result['worst']['tap_nwell_um'])}, "
                  f"substrate {_distance(result['worst']['tap_substrate_um'])}")
     return "\n".join(lines)
@@ -253,11 +292,13 @@ def run(gds, library, lefs=(), top=None, out=None, limits_path=LIMITS):
     """Run the row deck on a GDS; return the exit status."""
     gds = Path(gds)
     out = Path(out) if out is not None else Path("build", "pinch-check", "rows", gds.stem)
+    if out.exists() and not out.is_dir():
+        raise InputError(f"{out}: not a folder")
     # Remove the last run's results, so that a failed run leaves none to be read.
     for name in ("rows.json", "rows.lyrdb"):
         (out / name).unlink(missing_ok=True)
     limits = load_limits(limits_path)
-    top_name = top_cell(gds, top)
+    top_name = top_cell(gds, top, float(limits["row_height"]))
     lef_list = list(dict.fromkeys([*library.lef, *(Path(lef) for lef in lefs)]))
     for lef in lef_list:
         check_lef(lef)

@@ -19,7 +19,7 @@ UPPER = (3.78, 7.56)
 
 
 # REPORT DATABASES
-def write_report(path, skip=(), not_run=None, counts=None, figures=None, values=None):
+def write_report(path, skip=(), not_run=None, counts=None, figures=None, values=None, others=()):
     """A report laid out as the row deck writes it."""
     database = rdb.ReportDatabase("test")
     top = database.create_cell("ROW")
@@ -28,6 +28,13 @@ def write_report(path, skip=(), not_run=None, counts=None, figures=None, values=
         if rule not in skip:
             categories[rule] = database.create_category(rule)
             categories[rule].description = f"message of {rule}"
+    if "not judged" not in skip:
+        category = database.create_category("not judged")
+        for number, name in enumerate(others):
+            item = database.create_item(top.rdb_id(), category.rdb_id())
+            item.add_value(db.DBox(number, 10, number + 1, 12.52))
+            if name is not None:
+                item.add_value(name)
     parent = database.create_category("not run")
     for rule, reason in (not_run or {}).items():
         database.create_category(parent, rule).description = reason
@@ -107,6 +114,24 @@ def test_figure_without_values_fails(tmp_path):
 def test_unknown_category_fails(tmp_path):
     report = write_report(tmp_path / "rows.lyrdb", not_run={"ROW.TAP.z": "no such rule"})
     with pytest.raises(ReportError, match="unknown category not run.ROW.TAP.z"):
+        read_report(report)
+
+
+def test_cells_not_judged_are_counted(tmp_path):
+    report = write_report(tmp_path / "rows.lyrdb", others=["tall", "wide", "tall"],
+                          figures=figures((LOWER, 1.0), (UPPER, 2.0)))
+    assert read_report(report)["not_judged"] == {"tall": 2, "wide": 1}
+
+
+def test_missing_not_judged_category_fails(tmp_path):
+    report = write_report(tmp_path / "rows.lyrdb", skip=("not judged",))
+    with pytest.raises(ReportError, match="no category not judged"):
+        read_report(report)
+
+
+def test_not_judged_item_without_name_fails(tmp_path):
+    report = write_report(tmp_path / "rows.lyrdb", others=[None])
+    with pytest.raises(ReportError, match="not judged item without its cell name"):
         read_report(report)
 
 
@@ -237,6 +262,30 @@ def test_garbled_lef_exits_2(inputs, tmp_path, capsys):
     lef.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
     assert driver(inputs, "--lef", str(lef)) == 2
     assert f"{lef}: no MACRO" in capsys.readouterr().err
+
+
+def test_gds_without_row_cell_exits_2(inputs, capsys):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ROW")
+    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 960, 2520))
+    layout.write(str(inputs["gds"]))
+    assert driver(inputs) == 2
+    assert f"{inputs['gds']}: no row cell under ROW" in capsys.readouterr().err
+
+
+def test_lef_with_short_rect_exits_2(inputs, tmp_path, capsys):
+    lef = tmp_path / "short.lef"
+    lef.write_text("MACRO cell\n  PIN A\n    PORT\n      LAYER Metal1 ;\n        RECT 0 0 1 ;\n"
+                   "    END\n  END A\nEND cell\n")
+    assert driver(inputs, "--lef", str(lef)) == 2
+    assert f"{lef}:5: RECT without four coordinates" in capsys.readouterr().err
+
+
+def test_out_that_is_a_file_exits_2(inputs, capsys):
+    inputs["out"].write_text("a file\n")
+    assert driver(inputs) == 2
+    assert f"{inputs['out']}: not a folder" in capsys.readouterr().err
 
 
 def test_missing_limit_exits_2(inputs, tmp_path, capsys):
