@@ -365,3 +365,123 @@ and ODB refuses the disconnect); a port diode on a net other than its
 port's (without dont_touch, port buffering would move it behind the buffer);
 a kit row cell entering by clock tree synthesis, fill or decap insertion;
 and decaps moved by later placement.
+
+Review of the row deck
+----------------------
+
+Before the row deck landed, an independent review, with no part in the
+work, was given the rule notes, the plan's Row deck and Driver and report
+sections and the deck and driver as built. It ran the driver on about 60
+layouts of its own, built with klayout.db from copies of our cells and the
+kit's, and checked four figures by hand. It found D1 to D9 and five smaller
+faults, D10 to D14. The cases named below are in
+``tests/cases/rows/findings.toml``. The first case of each row fails on the
+deck as reviewed, and the others are controls, but for D5 and D11, which
+are listed misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - id
+     - failing case
+     - severity
+     - what we did
+     - covered by
+   * - D1
+     - Part of a row lifted off the row height passes: rows were grouped by
+       their exact edges, so a lifted cell made a row of its own, whose rail
+       no longer met its neighbour's.
+     - serious
+     - Rows lie on a grid of the row height. ROW.ABUT.a flags every part of
+       a row not covered by a boundary.
+     - abut_shift (ABUT.a for a 0.005 um lift), abut_next_row
+   * - D2
+     - Boundaries that overlap across rows pass, for the same reason.
+     - serious
+     - ROW.ABUT.b compares every pair of row-cell boundaries.
+     - abut_row_low (five overlapping pairs), abut_next_row
+   * - D3
+     - Uncontacted tie Activ merged with a contacted tie lengthens the
+       reach: a 19.2 um strip left a spare 23 um from its tap clean.
+     - serious
+     - A tie counts only within 6 um of a working Cont on its own Activ
+       (LU.d and LU.d1), a new limit in ``pinch_check/limits.toml``.
+     - tie_strip, and tie_extension_in and tie_extension_out at 6.000 and
+       6.001 um
+   * - D4
+     - One cell with NWell over the VSS rail turned the whole VSS line into
+       a VDD rail, so an NWell tie contacted to VSS counted as working.
+     - serious
+     - A rail line is VDD only where NWell covers more than half of its
+       band.
+     - nwell_tie_on_vss (ROW.TAP.a at 30.547 um)
+   * - D5
+     - Reach is a straight line: an NWell bridged from one row pair to the
+       next row through a cell passes P+ about 81 um from its tie by way of
+       the well, 7.4 um in a straight line.
+     - serious, on a contrived row
+     - Not mended. The limit is written in the rule notes.
+     - u_well, a listed miss
+   * - D6
+     - A row cell turned by 90 degrees at a row end was not a row cell and
+       passed.
+     - moderate
+     - A turned row cell is flagged under ROW.ABUT.a.
+     - turned_end, turned_inside
+   * - D7
+     - Cells of another height were left out without a word.
+     - moderate
+     - The report counts them by name under "not judged", and the driver
+       prints them.
+     - short_cells
+   * - D8
+     - A pin on Metal2 in a sub-cell of a row cell passed.
+     - moderate
+     - Pins are judged with the cell's sub-cells.
+     - pin_layer_child
+   * - D9
+     - A butted NWell tie contacted only on its P+ half was flagged
+       ROW.TAP.c.
+     - moderate
+     - The Cont may lie on any part of the tie's own Activ polygon.
+     - butted_tie (clean, 9.314 um)
+   * - D10
+     - A rail notch 0.1 um from an abutment, not touching it, was
+       ROW.RAIL.a, against the rule notes.
+     - minor
+     - ROW.RAIL.b takes a piece lying wholly within one rail width of an
+       abutment on its line.
+     - rail_notch_near, rail_notch_far
+   * - D11
+     - With ties on several sides the worst point lies inside an Activ piece
+       (3.090 um), and the figure, sought on the boundary, says 3.070 um.
+     - minor
+     - Not mended. The rule judges the whole piece, and the limit is
+       written in the rule notes.
+     - interior_worst, a listed miss
+   * - D12
+     - A GDS without a row cell and a LEF with a short RECT gave exit 1,
+       not the 2 of bad input.
+     - minor
+     - The driver refuses both, naming the file and the line.
+     - ``test_gds_without_row_cell_exits_2``,
+       ``test_lef_with_short_rect_exits_2``
+   * - D13
+     - ``--out`` naming a file gave a Python traceback.
+     - minor
+     - Exit 2, naming the file.
+     - ``test_out_that_is_a_file_exits_2``
+   * - D14
+     - A second label of another name inside a pin shape passed.
+     - minor
+     - ROW.PIN.b flags a pin shape holding labels of two names.
+     - pin_label_two
+
+The review also tried and found held: our cells and the kit's mixed in both
+orders over four rows in R0, MX, MY and R180; every kit cell flipped; kit
+decaps and fills between our cells and at row ends; rows inside sub-cells
+and arrays; rows stacked unflipped; notches in the middle of a rail, on its
+outer side and one database unit deep; pins drawn as paths and polygons;
+labels on other layers; the driver's handling of garbled, truncated and
+missing GDS files and of two top cells; and the routed block, clean.

@@ -28,7 +28,8 @@ Row deck
        meets a blocked one here. It is not a fault of the cell as a
        circuit, and the OpenROAD flow routes to a Metal2 pin.
 
-Every other rule of the row deck is clean on the kit's row: the kit's
-cells carry their own NWell and substrate ties, so the worst distance to a
-working tie is 1.725 um in NWell and 1.64 um in the substrate; rails, labels,
-abutment and the NWell and pSD of the kit's fill and decap cells hold.
+Every other rule of the row deck is clean on the kit's row. The kit's cells
+carry their own NWell and substrate ties, and the worst distance to a working
+tie was 1.725 um in NWell and 1.640 um in the substrate in the run at commit
+95cfbde. Rails, labels, abutment and the NWell and pSD of the kit's fill and
+decap cells hold.

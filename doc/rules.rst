@@ -36,19 +36,22 @@ Row deck
      - a break or notch in a rail across an abutment
      - none allowed
    * - ROW.PIN.a
-     - a signal pin of a row cell on any layer but Metal1.pin
+     - a pin of a row cell on any layer but Metal1.pin
      - none allowed
    * - ROW.PIN.b
-     - a pin shape without a label, or a label without a pin shape
+     - a pin shape without a label, or with labels of two names, or a label
+       without a pin shape
      - none allowed
    * - ROW.ABUT.a
-     - a gap between the boundaries of neighbouring cells in a row
+     - a gap between the boundaries of neighbouring cells in a row, or a row
+       cell turned out of its row
      - 0
    * - ROW.ABUT.b
      - overlapping cell boundaries
      - 0
    * - ROW.ABUT.c
-     - NWell or pSD that does not continue across a fill or decap abutment
+     - NWell or pSD that does not run straight across a fill or decap cell
+       and its abutments
      - none allowed
 
 A working tie is one whose Activ reaches its rail through Cont and Metal1: an
@@ -60,34 +63,56 @@ one uncontacted NWell tie and one uncontacted substrate tie.
 How the row deck measures
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- A row cell is a cell whose own prBoundary is one row high. Rows are the
-  placed row cells that share a bottom and a top edge. A GDS without a row
-  cell is refused as bad input.
+- A row cell is a cell whose own prBoundary is one row high. Rows lie on a
+  grid of the row height, from the bottom edge that most row cells share.
+  A GDS without a row cell is refused as bad input. Placed cells whose
+  prBoundary is not one row high are not judged, and the report counts
+  them by name.
 - N+ Activ is Activ outside pSD, P+ Activ is Activ under pSD. An NWell tie is
   N+ Activ in NWell, a substrate tie P+ Activ outside it.
 - A rail band is a row cell's bottom or top edge widened by half the rail
-  width to each side. The VDD rail is the Metal1 polygon over a band that
-  lies over NWell, the VSS rail the one over a band that does not. A tie
-  works where a Cont on its Activ lies inside such a polygon.
-- Reach is the straight distance from the tie's Activ, drawn as a 256-sided
+  width to each side. A rail line is VDD where NWell covers more than half of
+  its band, VSS otherwise, and its rail is the Metal1 polygon over the band.
+- A tie works where a Cont on its own Activ polygon, on the tie or on a P+
+  or N+ part butted to it, lies inside the Metal1 of its rail. Only the part
+  of the tie within 6 um of such a Cont counts (SG13G2 Layout Rules, section
+  7.2.2, LU.d and LU.d1, the longest extension of tie Activ beyond Cont).
+- Reach is the straight distance from the working tie, drawn as a 256-sided
   polygon round the circle, exact along the axes. ROW.TAP.a takes only the
-  ties of the NWell polygon that holds the P+ Activ. In a row NWell, a
-  strip, the straight distance is the distance inside the well.
+  ties of the NWell polygon that holds the P+ Activ.
 - An NWell with P+ Activ and no working tie is ROW.TAP.c alone, and its
   Activ is not flagged again under ROW.TAP.a.
 - The worst distance of each row is found by sampling the boundary of each
   Activ piece every 0.2 um and refining the worst samples along their edge,
-  to 0.001 um.
-- An uncovered piece of a rail band is ROW.RAIL.b when it lies within one
-  rail width of an abutment, and ROW.RAIL.a otherwise.
+  to 0.001 um. The figures group cells by their own edges, so cells placed
+  off the grid, which ROW.ABUT.a flags, give a row of figures of their own.
+- An uncovered piece of a rail band is ROW.RAIL.b when it lies wholly within
+  one rail width of an abutment on its rail line, and ROW.RAIL.a otherwise.
+- ROW.ABUT.a flags every part of a row, from its first boundary to its last,
+  that no boundary covers, and every row cell placed turned by 90 degrees.
+  ROW.ABUT.b flags the overlap of any two row-cell boundaries, in one row or
+  across rows.
 - ROW.ABUT.c takes each fill or decap cell with one database unit of each
   neighbour it abuts, and flags NWell or pSD that does not run across the
-  whole window at the same height.
-- ROW.PIN.a flags every pin shape of a row cell on a pin layer other than
-  Metal1.pin, and with a LEF, every pin but a supply whose port holds
-  another layer. ROW.PIN.b pairs each pin shape with a label of its own
-  layer's pin or text purpose inside it, and each such label with a pin
-  shape. Both are judged once for each cell, in its own coordinates.
+  whole window at the same height, so a break, a notch or an island.
+- ROW.PIN.a flags every pin shape of a row cell or its sub-cells on a pin
+  layer other than Metal1.pin, and with a LEF, every pin but a supply whose
+  port holds another layer. ROW.PIN.b pairs each merged pin shape with
+  labels of one name, on its own layer's pin or text purpose, inside it, and
+  each such label with a pin shape. Both are judged once for each cell, in
+  its own coordinates.
+
+Limits of the measure
+~~~~~~~~~~~~~~~~~~~~~
+
+- Reach is a straight line. Where one NWell joins two rows through a bridge,
+  the distance inside the well can be far longer than the straight one, and
+  ROW.TAP.a passes P+ that is far from its tie by way of the well. The test
+  case u_well holds this as a listed miss.
+- The worst distance is sought on the boundary of each Activ piece. With
+  ties on several sides the worst point can lie inside a piece, and the
+  figure is then short of it (case interior_worst, a listed miss). The rule
+  itself judges the whole piece.
 
 Cell roles
 ----------
