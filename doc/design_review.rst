@@ -376,8 +376,8 @@ layouts of its own, built with klayout.db from copies of our cells and the
 kit's, and checked four figures by hand. It found D1 to D9 and five smaller
 faults, D10 to D14. The cases named below are in
 ``tests/cases/rows/findings.toml``. The first case of each row fails on the
-deck as reviewed, and the others are controls, but for D5 and D11, which
-are listed misses.
+deck the review was given, and the others are controls, but for D5 and D11,
+which are listed misses.
 
 .. list-table::
    :header-rows: 1
