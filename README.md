@@ -231,20 +231,22 @@ We timed `bash .ci/run` of commit 343fa27 on clean clones with HOME empty, besid
 
 `signoff` runs its checks side by side, so their times overlap and do not add up to the whole run. The detailed router spends most of its time on two or three spacing faults on Metal3 between VDD and the input pins on the east edge, which it clears at its 27th iteration in the 8-core run. The flow placed the same number of each cell on 8 and on 2 cores.
 
+This landing's CI runs, with the row deck, were commit b84b4af on 8 cores in 438 s and commit 8ce5368 under `taskset -c 0,1` in 664 s, both SIGNOFF PASS. Only a document changed between the two. The row deck on the block takes 8 s after the flow. pytest, now 349 tests with the row deck's 50 cases and its driver tests, took 140 s and 170 s.
+
 ## Budget of the finished library
 
-The finished library adds the decks, the spare flip-flop and the ff corner to what CI runs now. We count its 2-core cost from this landing's run where we can.
+The finished library adds the connection deck, the bipolar audit, the readiness report, the spare flip-flop and the ff corner to what CI runs now. We count its 2-core cost from this landing's run where we can.
 
 | stage | basis | 2 cores |
 | --- | --- | --- |
-| this landing's CI, the routed block included | the 2-core run above | 10.3 min |
+| this landing's CI, the routed block and the row deck included | the 2-core run of commit 8ce5368 | 11.1 min |
 | spare flip-flop at tt, ss and ff (about 200 processes) | 1.3 s of one core for each of this landing's processes, five times that for the larger netlist and the searches, an estimate | 11 min |
 | ff corner of the other cells (54 processes) | this landing's rate | 0.6 min |
 | the flip-flop's arcs and spec rows in `signoff` | as the spare gate's at this landing's rate, three corners, an estimate | 2 min |
-| decks on our library, the block, the kit's library and the test cases | the plan's estimate | 4 min |
+| connection deck, bipolar audit and readiness report, with their cases | twice the row deck's share of the run above, in which pytest grew from 83 s to 170 s, an estimate | 3 min |
 | total | | about 28 min |
 
-The flip-flop, its sign-off and the decks are estimates, and the row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and are measured.
+The flip-flop, its sign-off, the connection deck, the audit and the report are estimates, and the row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and are measured.
 
 ## Layout of the repository
 
