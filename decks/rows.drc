@@ -254,8 +254,8 @@ mark(rdb, rdb_top, category["ROW.TAP.c"], to_um, tapless_nwell)
 mark(rdb, rdb_top, category["ROW.TAP.b"], to_um, n_activ - reach(working_substrate_ties, dbu(LIMIT["tap_reach_substrate"])))
 
 # WORST DISTANCE IN EACH ROW
-# Sample the boundary of each Activ piece every 0.2 um, then refine the
-# worst samples by golden-section search along their edge.
+# Sample the boundary and the inside of each Activ piece every 0.2 um, then
+# refine the worst samples, along their edge or by climbing inside.
 def distance_to(x, y, box)
   dx = [box.left - x, 0, x - box.right].max
   dy = [box.bottom - y, 0, y - box.top].max
@@ -291,7 +291,8 @@ def nearest(x, y, boxes)
 end
 
 def worst_distance(pieces, boxes, step)
-  samples = []
+  edges = []
+  points = []
   pieces.each do |piece|
     frame = piece.bbox
     bound = boxes.map { |box| box_far(frame, box) }.min
@@ -301,16 +302,24 @@ def worst_distance(pieces, boxes, step)
       steps = [(edge.length / step).ceil, 1].max
       (0..steps).each do |k|
         t = k.to_f / steps
-        samples << [nearest(line[0] + line[2] * t, line[1] + line[3] * t, near), line, k, steps]
+        edges << [nearest(line[0] + line[2] * t, line[1] + line[3] * t, near), line, k, steps]
+      end
+    end
+    # With ties on several sides the worst point can lie inside the piece.
+    (frame.left + step / 2).step(frame.right, step) do |x|
+      (frame.bottom + step / 2).step(frame.top, step) do |y|
+        next unless piece.is_box? || piece.inside?(RBA::Point.new(x, y))
+        points << [nearest(x.to_f, y.to_f, near), piece, near, x.to_f, y.to_f]
       end
     end
   end
-  # A point between two samples is at most half a step farther than the
-  # nearer one, so only samples within a step of the best can hide a worse point.
-  best = samples.map(&:first).max
-  worst = best
+  # A point of an edge lies within half a step of a sample on it, any other
+  # point within 0.71 of a step of a sample, and is at most that much farther,
+  # so samples are refined worst first until none can beat the worst found.
+  worst = (edges + points).map(&:first).max
   ratio = (Math.sqrt(5) - 1) / 2
-  samples.select { |value, *| value >= best - step }.each do |_, line, k, steps|
+  edges.sort_by { |value, *| -value }.each do |value, line, k, steps|
+    break if value + step / 2.0 <= worst
     x, y, dx, dy, near = line
     along = lambda { |t| nearest(x + dx * t, y + dy * t, near) }
     low = [(k - 1).to_f / steps, 0.0].max
@@ -321,6 +330,30 @@ def worst_distance(pieces, boxes, step)
       along.call(a) < along.call(b) ? low = a : high = b
     end
     worst = [worst, along.call((low + high) / 2)].max
+  end
+  # Climb from inside samples in 32 directions, halving the stride. The
+  # worst point is a ridge or a peak between ties, where fewer directions
+  # stall short of it.
+  directions = (0...32).map { |k| [Math.cos(k * Math::PI / 16), Math.sin(k * Math::PI / 16)] }
+  points.sort_by { |value, *| -value }.each do |value, piece, near, x, y|
+    break if value + step * 0.71 <= worst
+    stride = step / 2.0
+    while stride >= 0.5
+      moves = directions.map { |i, j| [x + i * stride, y + j * stride] }
+      if piece.is_box?
+        frame = piece.bbox
+        moves.select! { |u, v| u >= frame.left && u <= frame.right && v >= frame.bottom && v <= frame.top }
+      else
+        moves.select! { |u, v| piece.inside?(RBA::Point.new(u.round, v.round)) }
+      end
+      better = moves.map { |u, v| [nearest(u, v, near), u, v] }.max_by(&:first)
+      if better && better[0] > value
+        value, x, y = better
+      else
+        stride /= 2
+      end
+    end
+    worst = [worst, value].max
   end
   worst
 end

@@ -376,8 +376,8 @@ layouts of its own, built with klayout.db from copies of our cells and the
 kit's, and checked four figures by hand. It found D1 to D9 and five smaller
 faults, D10 to D14. The cases named below are in
 ``tests/cases/rows/findings.toml``. The first case of each row fails on the
-deck the review was given, and the others are controls, but for D5 and D11,
-which are listed misses.
+deck the review was given, and the others are controls, but for D5, which
+is a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -457,9 +457,9 @@ which are listed misses.
      - With ties on several sides the worst point lies inside an Activ piece
        (3.090 um), and the figure, sought on the boundary, says 3.070 um.
      - minor
-     - Not mended. The rule judges the whole piece, and the limit is
-       written in the rule notes.
-     - interior_worst, a listed miss
+     - The figure samples the inside of each piece too, and climbs from
+       the worst inside samples.
+     - interior_worst (3.090 um)
    * - D12
      - A GDS without a row cell and a LEF with a short RECT gave exit 1,
        not the 2 of bad input.

@@ -82,9 +82,9 @@ How the row deck measures
   ties of the NWell polygon that holds the P+ Activ.
 - An NWell with P+ Activ and no working tie is ROW.TAP.c alone, and its
   Activ is not flagged again under ROW.TAP.a.
-- The worst distance of each row is found by sampling the boundary of each
-  Activ piece every 0.2 um and refining the worst samples along their edge,
-  to 0.001 um. The figures group cells by their own edges, so cells placed
+- The worst distance of each row is found by sampling the boundary and the
+  inside of each Activ piece every 0.2 um and refining the worst samples,
+  along their edge or by climbing inside the piece, to 0.001 um. The figures group cells by their own edges, so cells placed
   off the grid, which ROW.ABUT.a flags, give a row of figures of their own.
 - An uncovered piece of a rail band is ROW.RAIL.b when it lies wholly within
   one rail width of an abutment on its rail line, and ROW.RAIL.a otherwise.
@@ -109,10 +109,6 @@ Limits of the measure
   the distance inside the well can be far longer than the straight one, and
   ROW.TAP.a passes P+ that is far from its tie by way of the well. The test
   case u_well holds this as a listed miss.
-- The worst distance is sought on the boundary of each Activ piece. With
-  ties on several sides the worst point can lie inside a piece, and the
-  figure is then short of it (case interior_worst, a listed miss). The rule
-  itself judges the whole piece.
 
 Cell roles
 ----------

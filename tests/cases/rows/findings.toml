@@ -395,6 +395,5 @@ tap_substrate_um = 9.187
 # far as they are: x - 0.7 = hypot(6.8 - x, 0.7), x = 46.24 / 12.2 = 3.790,
 # 3.090 (and mirrored at x 10.210). On the boundary of the N+ the worst is
 # 3.070.
-miss = "the deck samples the boundary of the Activ (3.070 um); the worst point lies inside it, 3.090 um from the ties"
 tap_nwell_um = "none"
 tap_substrate_um = 3.090
