@@ -290,41 +290,80 @@ def nearest(x, y, boxes)
   boxes.map { |box| distance_to(x, y, box) }.min
 end
 
+# Distance to the nearest box, and that box's index.
+def nearest_with(x, y, boxes)
+  boxes.each_with_index.map { |box, index| [distance_to(x, y, box), index] }.min
+end
+
 def worst_distance(pieces, boxes, step)
   edges = []
   points = []
-  pieces.each do |piece|
+  best = 0.0
+  # No point of a piece lies farther than its bound, so pieces whose bound
+  # cannot beat the best sample so far are passed over.
+  bounded = pieces.map { |piece| [boxes.map { |box| box_far(piece.bbox, box) }.min, piece] }
+  bounded.sort_by { |bound, _| -bound }.each do |bound, piece|
+    next if bound <= best
     frame = piece.bbox
-    bound = boxes.map { |box| box_far(frame, box) }.min
     near = boxes.select { |box| box_gap(frame, box) <= bound }
     piece.each_edge do |edge|
       line = [edge.p1.x.to_f, edge.p1.y.to_f, (edge.p2.x - edge.p1.x).to_f, (edge.p2.y - edge.p1.y).to_f, near]
       steps = [(edge.length / step).ceil, 1].max
-      (0..steps).each do |k|
+      samples = (0..steps).map do |k|
         t = k.to_f / steps
-        edges << [nearest(line[0] + line[2] * t, line[1] + line[3] * t, near), line, k, steps]
+        nearest_with(line[0] + line[2] * t, line[1] + line[3] * t, near)
+      end
+      best = [best, samples.map(&:first).max].max
+      # Where one box is nearest at both ends of an interval, its distance,
+      # convex along the edge, bounds the interval by its ends.
+      samples.each_cons(2).with_index do |(a, b), k|
+        next if a[1] == b[1]
+        edges << [(a[0] + b[0] + edge.length.to_f / steps) / 2, line, k, steps]
       end
     end
     # With ties on several sides the worst point can lie inside the piece.
-    (frame.left + step / 2).step(frame.right, step) do |x|
-      (frame.bottom + step / 2).step(frame.top, step) do |y|
-        next unless piece.is_box? || piece.inside?(RBA::Point.new(x, y))
-        points << [nearest(x.to_f, y.to_f, near), piece, near, x.to_f, y.to_f]
+    # A box is gridded edge to edge; a grid cell whose corners share their
+    # nearest box is bounded by its corners, as in an edge interval.
+    if piece.is_box?
+      columns = [(frame.width.to_f / step).ceil, 1].max
+      layers = [(frame.height.to_f / step).ceil, 1].max
+      xs = (0..columns).map { |i| frame.left + frame.width.to_f * i / columns }
+      ys = (0..layers).map { |j| frame.bottom + frame.height.to_f * j / layers }
+      grid = xs.map { |x| ys.map { |y| nearest_with(x, y, near) } }
+      best = [best, grid.flatten(1).map(&:first).max].max
+      half_diagonal = Math.hypot(frame.width.to_f / columns, frame.height.to_f / layers) / 2
+      (0...columns).each do |i|
+        (0...layers).each do |j|
+          corners = [[i, j], [i + 1, j], [i, j + 1], [i + 1, j + 1]]
+          next if corners.map { |a, b| grid[a][b][1] }.uniq.size == 1
+          a, b = corners.max_by { |a, b| grid[a][b][0] }
+          points << [grid[a][b][0] + half_diagonal, piece, near, xs[a], ys[b]]
+        end
+      end
+    else
+      (frame.left + step / 2).step(frame.right, step) do |x|
+        (frame.bottom + step / 2).step(frame.top, step) do |y|
+          next unless piece.inside?(RBA::Point.new(x, y))
+          value = nearest(x.to_f, y.to_f, near)
+          best = [best, value].max
+          points << [value + step * 0.71, piece, near, x.to_f, y.to_f]
+        end
       end
     end
   end
-  # A point of an edge lies within half a step of a sample on it, any other
-  # point within 0.71 of a step of a sample, and is at most that much farther,
-  # so samples are refined worst first until none can beat the worst found.
-  worst = (edges + points).map(&:first).max
+  # Intervals of an edge and grid cells where the nearest box changes are
+  # refined, highest bound first, until none can beat the worst found. A
+  # point lies within half a cell's diagonal of a corner and is at most that
+  # much farther.
+  worst = best
   ratio = (Math.sqrt(5) - 1) / 2
-  edges.sort_by { |value, *| -value }.each do |value, line, k, steps|
-    break if value + step / 2.0 <= worst
+  edges.sort_by { |bound, *| -bound }.each do |bound, line, k, steps|
+    break if bound <= worst
     x, y, dx, dy, near = line
     along = lambda { |t| nearest(x + dx * t, y + dy * t, near) }
-    low = [(k - 1).to_f / steps, 0.0].max
-    high = [(k + 1).to_f / steps, 1.0].min
-    40.times do
+    low = k.to_f / steps
+    high = (k + 1).to_f / steps
+    32.times do
       a = high - ratio * (high - low)
       b = low + ratio * (high - low)
       along.call(a) < along.call(b) ? low = a : high = b
@@ -335,8 +374,9 @@ def worst_distance(pieces, boxes, step)
   # worst point is a ridge or a peak between ties, where fewer directions
   # stall short of it.
   directions = (0...32).map { |k| [Math.cos(k * Math::PI / 16), Math.sin(k * Math::PI / 16)] }
-  points.sort_by { |value, *| -value }.each do |value, piece, near, x, y|
-    break if value + step * 0.71 <= worst
+  points.sort_by { |bound, *| -bound }.each do |bound, piece, near, x, y|
+    break if bound <= worst
+    value = nearest(x, y, near)
     stride = step / 2.0
     while stride >= 0.5
       moves = directions.map { |i, j| [x + i * stride, y + j * stride] }
@@ -359,26 +399,28 @@ def worst_distance(pieces, boxes, step)
 end
 
 step = dbu(0.2)
+nwell_figures = nwell_groups.map { |inside, ties| [inside, tie_boxes(ties)] }
+substrate_figures = [[n_activ, tie_boxes(working_substrate_ties)]]
 rows.keys.sort.each do |bottom, top_edge|
-  band = RBA::Region.new(RBA::Box.new(rows[[bottom, top_edge]].map { |c| c.box.left }.min, bottom,
-                                      rows[[bottom, top_edge]].map { |c| c.box.right }.max, top_edge))
-  band_um = RBA::DBox.new(band.bbox.left * DBU, bottom * DBU, band.bbox.right * DBU, top_edge * DBU)
-  [["ROW.TAP.a", nwell_groups, p_activ, !(p_activ & tapless_nwell & band).is_empty?],
-   ["ROW.TAP.b", [[n_activ, working_substrate_ties]], n_activ, working_substrate_ties.is_empty? && !(n_activ & band).is_empty?]].each do |name, groups, activ_all, tieless|
+  cells = rows[[bottom, top_edge]]
+  frame = RBA::Box.new(cells.map { |cell| cell.box.left }.min, bottom, cells.map { |cell| cell.box.right }.max, top_edge)
+  band = RBA::Region.new(frame)
+  frame_um = RBA::DBox.new(frame.left * DBU, bottom * DBU, frame.right * DBU, top_edge * DBU)
+  [["ROW.TAP.a", nwell_figures, p_activ, !(p_activ & tapless_nwell & band).is_empty?],
+   ["ROW.TAP.b", substrate_figures, n_activ, working_substrate_ties.is_empty?]].each do |name, groups, activ_all, tieless|
     next if (activ_all & band).is_empty?
     item = rdb.create_item(rdb_top.rdb_id, figure[name].rdb_id)
-    item.add_value(band_um)
+    item.add_value(frame_um)
     if tieless
       item.add_value("no working tie")
       next
     end
     worst = 0.0
-    groups.each do |inside, ties|
-      pieces = (inside & band).merged
-      next if pieces.is_empty?
+    groups.each do |inside, boxes|
+      next unless inside.bbox.overlaps?(frame)
       list = []
-      pieces.each { |piece| list << piece }
-      worst = [worst, worst_distance(list, tie_boxes(ties), step)].max
+      (inside & band).merged.each { |piece| list << piece }
+      worst = [worst, worst_distance(list, boxes, step)].max unless list.empty?
     end
     item.add_value((worst * DBU).round(3))
   end
