@@ -83,8 +83,11 @@ How the row deck measures
 - An NWell with P+ Activ and no working tie is ROW.TAP.c alone, and its
   Activ is not flagged again under ROW.TAP.a.
 - The worst distance of each row is found by sampling the boundary and the
-  inside of each Activ piece every 0.2 um and refining the worst samples,
-  along their edge or by climbing inside the piece, to 0.001 um. The figures group cells by their own edges, so cells placed
+  inside of each Activ piece about every 0.2 um. Where the nearest tie is
+  the same at both ends of an edge interval or at all corners of a grid
+  cell, its distance, convex, bounds the interval or cell by its ends.
+  Elsewhere the deck refines along the edge or climbs inside the piece, to
+  0.001 um. The figures group cells by their own edges, so cells placed
   off the grid, which ROW.ABUT.a flags, give a row of figures of their own.
 - An uncovered piece of a rail band is ROW.RAIL.b when it lies wholly within
   one rail width of an abutment on its rail line, and ROW.RAIL.a otherwise.
