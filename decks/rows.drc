@@ -235,6 +235,17 @@ def reach(ties, radius)
   ties.is_empty? ? RBA::Region.new : ties.minkowski_sum(disc(radius)).merged
 end
 
+# Reach inside a well: grown 0.5 um at a time as octagons round the circle,
+# and clipped to the well after each step. In a convex well it holds the
+# straight reach, so it adds findings only where the well bends round.
+STRIDE = dbu(0.5)
+def reach_inside(ties, well, radius)
+  grown = ties.dup
+  strides = [STRIDE] * (radius / STRIDE) + [radius % STRIDE].reject(&:zero?)
+  strides.each { |stride| grown = (grown.sized(stride, stride, 1) & well).merged }
+  grown
+end
+
 # Pairs of Activ and the ties that may reach it, for the figures.
 nwell_groups = []
 tapless_nwell = RBA::Region.new
@@ -247,7 +258,8 @@ nwell.each do |polygon|
     tapless_nwell.insert(polygon)
   else
     nwell_groups << [inside, ties]
-    mark(rdb, rdb_top, category["ROW.TAP.a"], to_um, inside - reach(ties, dbu(LIMIT["tap_reach_nwell"])))
+    radius = dbu(LIMIT["tap_reach_nwell"])
+    mark(rdb, rdb_top, category["ROW.TAP.a"], to_um, inside - (reach(ties, radius) & reach_inside(ties, well, radius)))
   end
 end
 mark(rdb, rdb_top, category["ROW.TAP.c"], to_um, tapless_nwell)

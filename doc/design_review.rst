@@ -376,8 +376,8 @@ layouts of its own, built with klayout.db from copies of our cells and the
 kit's, and checked four figures by hand. It found D1 to D9 and five smaller
 faults, D10 to D14. The cases named below are in
 ``tests/cases/rows/findings.toml``. The first case of each row fails on the
-deck the review was given, and the others are controls, but for D5, which
-is a listed miss.
+deck the review was given, and the others are controls. u_well stays a
+listed miss on its figure.
 
 .. list-table::
    :header-rows: 1
@@ -421,8 +421,11 @@ is a listed miss.
        next row through a cell passes P+ about 81 um from its tie by way of
        the well, 7.4 um in a straight line.
      - serious, on a contrived row
-     - Not mended. The limit is written in the rule notes.
-     - u_well, a listed miss
+     - ROW.TAP.a also grows the ties inside their well, 0.5 um at a time,
+       and flags P+ that this reach misses. The row's figure stays the
+       straight distance, and the rule notes say so.
+     - u_well (ROW.TAP.a, and a listed miss on its figure of 7.427 um),
+       u_well_near (clean, 12.62 um through the well)
    * - D6
      - A row cell turned by 90 degrees at a row end was not a row cell and
        passed.

@@ -79,7 +79,12 @@ How the row deck measures
   7.2.2, LU.d and LU.d1, the longest extension of tie Activ beyond Cont).
 - Reach is the straight distance from the working tie, drawn as a 256-sided
   polygon round the circle, exact along the axes. ROW.TAP.a takes only the
-  ties of the NWell polygon that holds the P+ Activ.
+  ties of the NWell polygon that holds the P+ Activ, and also grows them
+  inside that polygon, 0.5 um at a time as octagons round the circle,
+  clipped to the well after each step. In a convex well this holds the
+  straight reach. Where the well bends round, as when one NWell is bridged
+  from a row pair into the next row, it flags P+ whose way through the well
+  is too long.
 - An NWell with P+ Activ and no working tie is ROW.TAP.c alone, and its
   Activ is not flagged again under ROW.TAP.a.
 - The worst distance of each row is found by sampling the boundary and the
@@ -108,10 +113,12 @@ How the row deck measures
 Limits of the measure
 ~~~~~~~~~~~~~~~~~~~~~
 
-- Reach is a straight line. Where one NWell joins two rows through a bridge,
-  the distance inside the well can be far longer than the straight one, and
-  ROW.TAP.a passes P+ that is far from its tie by way of the well. The test
-  case u_well holds this as a listed miss.
+- The figures are straight distances. Where a well bends round, ROW.TAP.a
+  judges the way through the well, but the row's figure can be far shorter
+  than that way (case u_well, a listed miss on its figure).
+- Growing inside the well 0.5 um at a time can cross a slot in one well
+  polygon narrower than 0.5 um, so a way through the well can be shortened
+  by up to that much at each such slot.
 
 Cell roles
 ----------

@@ -381,9 +381,18 @@ counts = { "ROW.PIN.b" = 1 }
 # 3.500 + 38.446 = 81.127
 # Substrate: the spare's N+ (to 3.63, 8.94) to the tap's tie (to 0.96,
 # 0.15), hypot(2.67, 8.79) = 9.187
-miss = "the deck measures straight lines (7.427 um); inside the NWell the spare's P+ lies 81.127 um from the tap"
+miss = "ROW.TAP.a flags the spare's P+ by its reach inside the NWell, but the figure is the straight distance (7.427 um), not the 81.127 um inside the well"
 counts = { "ROW.TAP.a" = 1 }
 tap_nwell_um = 81.127
+tap_substrate_um = 9.187
+
+[u_well_near]
+# u_well with one fill_8 in row 0 and row 1, so that the bridge lies at 4.80
+# to 5.76 and row 2 is the spare and one fill_2. Inside the NWell from
+# (0.21, 10.86) round (4.80, 9.31) and (4.80, 5.81): hypot(4.59, 1.55) + 3.50
+# + hypot(3.84, 1.88) = 4.845 + 3.500 + 4.275 = 12.620, within the reach.
+# The straight figures are u_well's.
+tap_nwell_um = 7.427
 tap_substrate_um = 9.187
 
 [interior_worst]

@@ -597,18 +597,26 @@ def nwell_tie_on_vss(rows):
     rows.row(1, [DIODE, *[FILL_8] * 8, TAP])
 
 
-def u_well(rows):
-    """Rows 0 and 1 share an NWell tied by one tap at x = 0; a copy of fill_2 at
-    the end of row 1 carries NWell across the VSS rail into row 2, whose spare
-    has no tap of its own."""
+def bridged_well(rows, fills):
+    """Rows 0 and 1 share an NWell tied by one tap at x = 0; a copy of fill_2
+    after that many fill_8 in row 1 carries NWell across the VSS rail into
+    row 2, whose spare has no tap of its own."""
     tech = rows.tech
     bridge = rows.copy(FILL_2, "case_fill_2_bridge")
     rows.box(bridge, tech.NWELL, 0, -1940, rows.width(bridge), 2560)
     # No fill or decap role beside the bridge, whose NWell is meant to bend.
     plain = rows.copy(FILL_2, "case_fill_2_plain")
-    rows.row(0, [TAP, *[FILL_8] * 10])
-    rows.row(1, [*[FILL_8] * 10, plain, bridge])
-    rows.row(2, [SPARE, *[FILL_8] * 9, FILL_2])
+    rows.row(0, [TAP, *[FILL_8] * fills])
+    rows.row(1, [*[FILL_8] * fills, plain, bridge])
+    rows.row(2, [SPARE, *[FILL_8] * (fills - 1), FILL_2])
+
+
+def u_well(rows):
+    bridged_well(rows, 10)
+
+
+def u_well_near(rows):
+    bridged_well(rows, 1)
 
 
 def interior_worst(rows):
@@ -694,7 +702,7 @@ CASES = {
         abut_shift, abut_next_row, abut_row_low, turned_end, turned_inside, short_cells,
         tie_extension_in, tie_extension_out, tie_strip, butted_tie, nwell_tie_on_vss,
         rail_notch_near, rail_notch_far, pin_layer_child, pin_label_two,
-        u_well, interior_worst,
+        u_well, u_well_near, interior_worst,
     )
 }
 

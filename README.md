@@ -167,7 +167,7 @@ pinch_block (`block/`) is a small pattern generator and checker in kit cells, 1,
 
 `pinch-check rows GDS` runs the deck through the library TOML (`pinch.toml`, our library, by default) and writes `rows.lyrdb` and `rows.json` under `build/pinch-check/rows/<GDS name>` or `--out`. It exits 0 when every rule ran clean, 1 on findings or a rule that did not run, and 2 on bad input, with a message that names the file.
 
-We prove the deck on 48 test rows that `tests/cases/rows/rows.py` writes from the built cells at test time, run as 50 cases (two rows are run again with other library files). `tests/cases/rows/findings.toml` holds the findings each must give, with its tap distances calculated by hand, and `tests/test_rows_cases.py` runs them all. One case is a listed miss, u_well, where the straight-line measure falls short of the distance inside a bridged NWell (`doc/rules.rst`).
+We prove the deck on 49 test rows that `tests/cases/rows/rows.py` writes from the built cells at test time, run as 51 cases (two rows are run again with other library files). `tests/cases/rows/findings.toml` holds the findings each must give, with its tap distances calculated by hand, and `tests/test_rows_cases.py` runs them all. One case, u_well, is a listed miss on its figure: ROW.TAP.a flags P+ that lies 81 um from its tie through a bridged NWell, but the row's figure is the 7.4 um straight distance (`doc/rules.rst`).
 
 - A row of every row cell at a tap pitch of 30.24 um (63 sites, the nearest to 30 um on the grid) is clean. Its worst distance is 14.724 um in NWell and 14.687 um in the substrate, as calculated from the cell geometry.
 - The same row with its middle tap removed gives ROW.TAP.a and ROW.TAP.b at 29.109 um. The `[[fault]]` removed_tap of `signoff` does the same to `build/rows/tap_pitch_30.gds` with `tests/faults/remove_tap.py`, and the deck says ROW.TAP.
