@@ -177,16 +177,16 @@ We prove the deck on 49 test rows that `tests/cases/rows/rows.py` writes from th
 - `make` runs the deck on pinch_block, which is clean. In the run at commit d9cd76d its worst distance was 7.009 um in NWell and 5.625 um in the substrate. The kit's cells carry their own ties, so the block's worst distances are shorter than the tap cell's 15 um spacing.
 - On one row of every sg13g2_stdcell cell the deck gives two findings, both on pin D of sg13g2_sdfbbp_1 (`doc/kit_findings.rst`).
 
-`make deck-timing` runs the kit's main DRC deck (`ihp-sg13g2.drc`, deep mode, one thread) and then `pinch-check rows` on the routed block's GDS, and times each. We ran it four times in a row at commit 7d162b9 on the idle 8-core machine:
+`make deck-timing` runs the kit's main DRC deck (`ihp-sg13g2.drc`, deep mode, one thread) and then `pinch-check rows` on the routed block's GDS, and times each. We ran it four times in a row at commit c4984b9 on the idle 8-core machine:
 
 | run | kit's main deck | row deck | ratio |
 | --- | --- | --- | --- |
-| 1 | 19.47 s | 9.95 s | 0.51 |
-| 2 | 20.02 s | 9.97 s | 0.50 |
-| 3 | 20.09 s | 8.71 s | 0.43 |
-| 4 | 19.84 s | 7.82 s | 0.39 |
+| 1 | 16.12 s | 7.02 s | 0.44 |
+| 2 | 18.16 s | 7.53 s | 0.41 |
+| 3 | 17.49 s | 7.76 s | 0.44 |
+| 4 | 20.03 s | 9.69 s | 0.48 |
 
-The row deck takes about half of the kit's main deck's time on the block. About 2.5 s of each KLayout run is KLayout's own start.
+The row deck takes 0.41 to 0.48 of the kit's main deck's time on the block. About 2.5 s of each KLayout run is KLayout's own start.
 
 We have not run the deck in KLayout's GUI on this machine. Its GUI path judges the layout of the current view and shows the report there, but KLayout 0.30.8 under Xvfb crashed before the script wrote its report, and under the offscreen platform it never started the script. The row `pinch:deck:rows:gui` in `signoff/pending` holds it.
 
