@@ -28,6 +28,7 @@ end
 # KIT LAYERS
 # Numbers from the kit's layer table. Pin and text purposes are datatypes 2 and 25.
 ACTIV = [1, 0]
+GATPOLY = [5, 0]
 CONT = [6, 0]
 PSD = [14, 0]
 NWELL = [31, 0]
@@ -104,6 +105,7 @@ def flat(layout, top, pair)
 end
 
 activ = flat(layout, top, ACTIV)
+gatpoly = flat(layout, top, GATPOLY)
 cont = flat(layout, top, CONT)
 psd = flat(layout, top, PSD)
 nwell = flat(layout, top, NWELL).merged
@@ -125,7 +127,7 @@ if boundary_index
     box = iterator.shape.bbox.transformed(iterator.trans)
     if iterator.shape.bbox.height != ROW_HEIGHT
       other_heights << Placed.new(cell.name, box) unless cell.cell_index == top.cell_index
-    elsif iterator.trans.angle % 180 != 0
+    elsif iterator.trans.angle % 180 != 0 || iterator.trans.mag != 1
       turned << Placed.new(cell.name, box)
       row_cells[cell.name] = cell
     else
@@ -141,7 +143,8 @@ rows.each_value { |cells| cells.sort_by! { |cell| [cell.box.left, cell.box.right
 
 # Rows lie on a grid of the row height from the commonest bottom edge.
 origin = placed.map { |cell| cell.box.bottom % ROW_HEIGHT }.tally.max_by { |residue, count| [count, -residue] }&.first
-grid_rows = placed.select { |cell| (cell.box.bottom - origin) % ROW_HEIGHT == 0 }.map { |cell| cell.box.bottom }.uniq.sort
+on_grid, off_grid = placed.partition { |cell| (cell.box.bottom - origin) % ROW_HEIGHT == 0 }
+grid_rows = on_grid.map { |cell| cell.box.bottom }.uniq.sort
 
 # REPORT
 rdb = RBA::ReportDatabase.new("pinch-check row deck")
@@ -179,7 +182,7 @@ def skip(rdb, not_run, name, reason)
   rdb.create_category(not_run, name).description = reason
 end
 
-raise "rows.drc: #{input_path || top.name}: no row cell, no prBoundary #{LIMIT['row_height']} um high" if placed.empty?
+raise "rows.drc: #{input_path || top.name}: no row cell, no prBoundary #{LIMIT['row_height']} um high" if placed.empty? && turned.empty?
 
 # RAILS AND TIES
 # A rail line is VDD where NWell covers more than half of its band, so one
@@ -205,16 +208,17 @@ vss_bands = rail_bands - vdd_bands
 vdd_metal = metal1.overlapping(vdd_bands)
 vss_metal = metal1.overlapping(vss_bands)
 
-activ_merged = activ.merged
+# A tie joins its Cont through Activ outside gates, not through a channel.
+activ_joined = (activ - gatpoly).merged
 extension = dbu(LIMIT["tie_extension"])
-def working(ties, activ_merged, contacts, extension)
-  tie_activ = activ_merged.interacting(ties).overlapping(contacts)
+def working(ties, activ_joined, contacts, extension)
+  tie_activ = activ_joined.interacting(ties).overlapping(contacts)
   ties.interacting(tie_activ) & (contacts & tie_activ).sized(extension)
 end
 nwell_ties = (activ & nwell - psd).merged
 substrate_ties = (activ & psd - nwell).merged
-working_nwell_ties = working(nwell_ties, activ_merged, cont.inside(vdd_metal), extension).merged
-working_substrate_ties = working(substrate_ties, activ_merged, cont.inside(vss_metal), extension).merged
+working_nwell_ties = working(nwell_ties, activ_joined, cont.inside(vdd_metal), extension).merged
+working_substrate_ties = working(substrate_ties, activ_joined, cont.inside(vss_metal), extension).merged
 p_activ = (activ & psd & nwell).merged
 n_activ = (activ - psd - nwell).merged
 
@@ -235,14 +239,26 @@ def reach(ties, radius)
   ties.is_empty? ? RBA::Region.new : ties.minkowski_sum(disc(radius)).merged
 end
 
-# Reach inside a well: grown 0.5 um at a time as octagons round the circle,
-# and clipped to the well after each step. In a convex well it holds the
-# straight reach, so it adds findings only where the well bends round.
+# Reach inside a well: grown 0.5 um at a time by a 16-sided polygon drawn
+# round the circle, and clipped to the well after each step. ROW.TAP.a takes
+# the part of the straight reach that this growth also covers, so in a
+# convex well the reach stays the straight one. Where the well bends, the
+# growth is up to 2% long between the axes, and a step may cut a corner of
+# the well by at most 0.15 um.
 STRIDE = dbu(0.5)
+def step_polygon(radius)
+  corners = 16
+  outer = radius / Math.cos(Math::PI / corners)
+  RBA::Polygon.new((0...corners).map do |k|
+    angle = (k + 0.5) * 2 * Math::PI / corners
+    RBA::Point.new((outer * Math.cos(angle)).round, (outer * Math.sin(angle)).round)
+  end)
+end
+
 def reach_inside(ties, well, radius)
   grown = ties.dup
   strides = [STRIDE] * (radius / STRIDE) + [radius % STRIDE].reject(&:zero?)
-  strides.each { |stride| grown = (grown.sized(stride, stride, 1) & well).merged }
+  strides.each { |stride| grown = (grown.minkowski_sum(step_polygon(stride)) & well).merged }
   grown
 end
 
@@ -467,8 +483,10 @@ mark(rdb, rdb_top, category["ROW.RAIL.b"], to_um, near_abutment)
 
 # ABUTMENT
 # Every part of a row on the grid, from its first boundary to its last, is
-# covered by a boundary; no two boundaries overlap, whatever their rows.
-boxes = (placed + turned).map(&:box)
+# covered by a boundary of any height; no two boundaries overlap, whatever
+# their rows. Row cells off the grid, turned or magnified are flagged with
+# the gaps they leave.
+boxes = (placed + turned + other_heights).map(&:box)
 gaps = RBA::Region.new
 gap_limit = dbu(LIMIT["abut_gap"])
 grid_rows.each do |bottom|
@@ -480,9 +498,8 @@ grid_rows.each do |bottom|
     gaps.insert(piece) if piece.bbox.width > gap_limit || piece.bbox.height < ROW_HEIGHT
   end
 end
-turned.each { |cell| gaps.insert(cell.box) }
-gaps.merged_semantics = false
-mark(rdb, rdb_top, category["ROW.ABUT.a"], to_um, gaps)
+(turned + off_grid).each { |cell| gaps.insert(cell.box) }
+mark(rdb, rdb_top, category["ROW.ABUT.a"], to_um, gaps.merged)
 
 overlaps = RBA::Region.new
 overlap_limit = dbu(LIMIT["abut_overlap"])

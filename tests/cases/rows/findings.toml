@@ -256,8 +256,9 @@ counts = { "ROW.ABUT.a" = 1, "ROW.ABUT.b" = 1 }
 # tap, edges at 0, 1.44, 5.28 and 6.24. Five of the eight cells sit at 0,
 # so row 1 lies on no band of the grid. Pairs overlapping by area: row 1's
 # tiehi with the tap and the first spare, its spare with that spare and the
-# tiehi, its tap with the tiehi, five in all. Row 0's band is covered.
-counts = { "ROW.ABUT.b" = 5 }
+# tiehi, its tap with the tiehi, five in all. Row 0's band is covered. Row
+# 1's three cells lie off the grid and abut, one ROW.ABUT.a piece.
+counts = { "ROW.ABUT.a" = 1, "ROW.ABUT.b" = 5 }
 
 [turned_end]
 # fill_8 turned by 270 degrees after the last tap: x 11.04 to 14.82, y 0 to
