@@ -488,3 +488,76 @@ and arrays; rows stacked unflipped; notches in the middle of a rail, on its
 outer side and one database unit deep; pins drawn as paths and polygons;
 labels on other layers; the driver's handling of garbled, truncated and
 missing GDS files and of two top cells; and the routed block, clean.
+
+Second review of the row deck
+-----------------------------
+
+After the mends for D1 to D14, a second independent review, again with no
+part in the work, was given the rule notes and the mended deck and driver,
+and asked for faults that the mends brought in or left. It ran the driver
+on about 25 layouts of its own, and checked the worst distance against a
+brute-force search on 36 random rows, where all agreed within 0.0006 um. It
+found E1 to E7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - id
+     - failing case
+     - severity
+     - what we did
+     - covered by
+   * - E1
+     - The growth inside the well, by octagons round the circle, was up to
+       8.2% long between the axes, so P+ 20.75 um from its tie through a
+       slotted well passed.
+     - serious, on a contrived well
+     - The growth takes 16-sided polygons, up to 2% long, and ROW.TAP.a
+       keeps only the part of the straight reach that the growth also
+       covers. The rule notes give the limits left.
+     - well_bend, well_bend_clean
+   * - E2
+     - An NWell tie joined to its VDD Cont only through a transistor's
+       channel counted as working.
+     - serious
+     - Ties join their Cont through Activ outside GatPoly, as the kit's
+       LU.c and LU.d do.
+     - gate_tie (ROW.TAP.c), gate_tie_control
+   * - E3
+     - A cell two rows high placed over row cells passed with exit 0.
+     - serious
+     - ROW.ABUT.b compares boundaries of any height.
+     - macro_over
+   * - E4
+     - The same cell filling a two-row gap was flagged ROW.ABUT.a, though
+       its boundary covers the gap.
+     - minor
+     - ROW.ABUT.a counts boundaries of any height as covering.
+     - double_height
+   * - E5
+     - A row cell placed with magnification 2 passed.
+     - moderate
+     - It is flagged under ROW.ABUT.a, as a turned cell is.
+     - magnified
+   * - E6
+     - Row cells off the grid were flagged only where they met the band of
+       a row on the grid.
+     - minor
+     - Every row cell off the grid is flagged, merged with its gaps.
+     - isolated_off_grid, and abut_row_low, which now gives ROW.ABUT.a once
+       for its low row
+   * - E7
+     - A GDS whose only row cell is turned passed the driver's check for a
+       row cell and was then refused by the deck, exit 1 with every rule
+       not run.
+     - minor
+     - The deck judges it, and flags the turned cell.
+     - only_turned
+
+The second review also tried and found held: a tie strip with one Cont at
+its end (flagged where a hand calculation put it); half a row lifted with
+equal counts on and off the grid; every kit cell and ours over four rows in
+mixed orientations, with only the two listed findings on sg13g2_sdfbbp_1;
+the routed block moved and turned by 180 degrees, clean with the same
+figures; and the driver's exit codes for ten kinds of bad input.

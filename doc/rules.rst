@@ -66,23 +66,27 @@ How the row deck measures
 - A row cell is a cell whose own prBoundary is one row high. Rows lie on a
   grid of the row height, from the bottom edge that most row cells share.
   A GDS without a row cell is refused as bad input. Placed cells whose
-  prBoundary is not one row high are not judged, and the report counts
-  them by name.
+  prBoundary is not one row high are not judged as row cells, and the
+  report counts them by name, but their boundaries take part in ROW.ABUT.a
+  and ROW.ABUT.b.
 - N+ Activ is Activ outside pSD, P+ Activ is Activ under pSD. An NWell tie is
   N+ Activ in NWell, a substrate tie P+ Activ outside it.
 - A rail band is a row cell's bottom or top edge widened by half the rail
   width to each side. A rail line is VDD where NWell covers more than half of
   its band, VSS otherwise, and its rail is the Metal1 polygon over the band.
 - A tie works where a Cont on its own Activ polygon, on the tie or on a P+
-  or N+ part butted to it, lies inside the Metal1 of its rail. Only the part
-  of the tie within 6 um of such a Cont counts (SG13G2 Layout Rules, section
-  7.2.2, LU.d and LU.d1, the longest extension of tie Activ beyond Cont).
+  or N+ part butted to it, lies inside the Metal1 of its rail. The polygon
+  is Activ outside GatPoly, so a tie joined to its Cont only through a
+  channel does not work. Only the part of the tie within 6 um of such a
+  Cont counts (SG13G2 Layout Rules, section 7.2.2, LU.d and LU.d1, the
+  longest extension of tie Activ beyond Cont).
 - Reach is the straight distance from the working tie, drawn as a 256-sided
   polygon round the circle, exact along the axes. ROW.TAP.a takes only the
-  ties of the NWell polygon that holds the P+ Activ, and also grows them
-  inside that polygon, 0.5 um at a time as octagons round the circle,
-  clipped to the well after each step. In a convex well this holds the
-  straight reach. Where the well bends round, as when one NWell is bridged
+  ties of the NWell polygon that holds the P+ Activ, and only the part of
+  their straight reach that they also reach by growing inside that
+  polygon, 0.5 um at a time by a 16-sided polygon round the circle,
+  clipped to the well after each step. In a convex well the reach stays the
+  straight one. Where the well bends round, as when one NWell is bridged
   from a row pair into the next row, it flags P+ whose way through the well
   is too long.
 - An NWell with P+ Activ and no working tie is ROW.TAP.c alone, and its
@@ -97,9 +101,9 @@ How the row deck measures
 - An uncovered piece of a rail band is ROW.RAIL.b when it lies wholly within
   one rail width of an abutment on its rail line, and ROW.RAIL.a otherwise.
 - ROW.ABUT.a flags every part of a row, from its first boundary to its last,
-  that no boundary covers, and every row cell placed turned by 90 degrees.
-  ROW.ABUT.b flags the overlap of any two row-cell boundaries, in one row or
-  across rows.
+  that no boundary covers, and every row cell placed off the grid, turned by
+  90 degrees or magnified, merged with the gaps it leaves. ROW.ABUT.b flags
+  the overlap of any two boundaries, in one row or across rows.
 - ROW.ABUT.c takes each fill or decap cell with one database unit of each
   neighbour it abuts, and flags NWell or pSD that does not run across the
   whole window at the same height, so a break, a notch or an island.
@@ -116,9 +120,10 @@ Limits of the measure
 - The figures are straight distances. Where a well bends round, ROW.TAP.a
   judges the way through the well, but the row's figure can be far shorter
   than that way (case u_well, a listed miss on its figure).
-- Growing inside the well 0.5 um at a time can cross a slot in one well
-  polygon narrower than 0.5 um, so a way through the well can be shortened
-  by up to that much at each such slot.
+- Where the well bends, the growth inside it is up to 2% long between the
+  axes, a step may cut a corner of the well by up to 0.15 um, and a slot in
+  one well polygon narrower than 0.5 um can be crossed in one step. A way
+  through the well is then judged that much short.
 
 Cell roles
 ----------

@@ -160,7 +160,7 @@ pinch_block (`block/`) is a small pattern generator and checker in kit cells, 1,
 | ROW.PIN.a, b | a row cell's pin on another layer than Metal1.pin; a pin without its label or a label without its pin | none allowed |
 | ROW.ABUT.a, b, c | a gap or an overlap between boundaries, or a row cell turned by 90 degrees; NWell or pSD that does not run across a fill or decap | 0 |
 
-- A tie counts only where a Cont on its Activ lies in the Metal1 of its own rail, VDD over NWell or VSS outside it, only within 6 um of that Cont (LU.d), and an NWell tie only for its own NWell.
+- A tie counts only where a Cont on its Activ, outside any gate, lies in the Metal1 of its own rail, VDD over NWell or VSS outside it, only within 6 um of that Cont (LU.d), and an NWell tie only for its own NWell, measured through that well.
 - Every limit is passed in as a variable from `pinch_check/limits.toml`, which gives its source, and the deck stops when one is missing.
 - Fill and decap roles come from LEF CLASS CORE SPACER or the `[roles]` lists of the library's TOML. Without either, ROW.ABUT.c is reported as not run.
 - Each message cites its source. The deck writes a KLayout report database, with the worst tap distance of each row as a figure.
@@ -173,7 +173,7 @@ We prove the deck on 49 test rows that `tests/cases/rows/rows.py` writes from th
 - The same row with its middle tap removed gives ROW.TAP.a and ROW.TAP.b at 29.109 um. The `[[fault]]` removed_tap of `signoff` does the same to `build/rows/tap_pitch_30.gds` with `tests/faults/remove_tap.py`, and the deck says ROW.TAP.
 - A tie without its Cont or its Metal1 to the rail is not counted (uncontacted_ties), and of three rows the third, with its own NWell and no tap, gives ROW.TAP.c (three_rows).
 - Each limit has a case just inside and just past it: a reach of 20.000 and 20.001 um, a tie Activ reaching 6.000 and 6.001 um beyond its Cont before that reach, a rail of 0.44 and 0.439 um, a gap and an overlap of 0 and 0.001 um, a pin on Metal1 and on Metal2, NWell and pSD over fills that do and do not join.
-- Cases from the deck's review place cells off the row grid, across rows and turned by 90 degrees, tie a well to the wrong rail, butt a tie, notch a rail near an abutment and hide a pin in a sub-cell (`doc/design_review.rst`).
+- Cases from the deck's two reviews place cells off the row grid, across rows, turned by 90 degrees, magnified and under a two-row cell, tie a well to the wrong rail or through a channel, butt a tie, bend a well round a slot, notch a rail near an abutment and hide a pin in a sub-cell (`doc/design_review.rst`).
 - `make` runs the deck on pinch_block, which is clean. In the run at commit d9cd76d its worst distance was 7.009 um in NWell and 5.625 um in the substrate. The kit's cells carry their own ties, so the block's worst distances are shorter than the tap cell's 15 um spacing.
 - On one row of every sg13g2_stdcell cell the deck gives two findings, both on pin D of sg13g2_sdfbbp_1 (`doc/kit_findings.rst`).
 
