@@ -407,3 +407,85 @@ tap_substrate_um = 9.187
 # 3.070.
 tap_nwell_um = "none"
 tap_substrate_um = 3.090
+
+# BENT WELL: rows 0 and 1 of case_fill_8_bare (fill_8 without NWell or pSD,
+# no role), 0 to 23.04, under one NWell y 1.75 to 5.81 with a slot at x 17.0
+# to 17.6 from its bottom up to 5.30. One NWell tie, x 1.90 to 2.20 and y
+# 3.63 to 3.93, contacted under the VDD rail. P+ strip y 1.85 to 2.15 from
+# x 18.0, under its own pSD. The way through the well from the tie's corner
+# (2.20, 3.93) round the slot's corners (17.0, 5.30) and (17.6, 5.30) to the
+# strip's far corner (x, 1.85) is hypot(17.0 - 2.20, 5.30 - 3.93) + 0.60 +
+# hypot(x - 17.6, 5.30 - 1.85) = 14.863 + 0.600 + hypot(x - 17.6, 3.45).
+# The straight distance is hypot(x - 2.20, 3.63 - 1.85). The figures are
+# straight distances (u_well holds that miss).
+[well_bend]
+# Strip to 21.8: through the well 15.463 + hypot(4.2, 3.45) = 15.463 +
+# 5.435 = 20.899, 0.899 past the reach; straight hypot(19.6, 1.78) = 19.681.
+counts = { "ROW.TAP.a" = 1 }
+tap_nwell_um = 19.681
+tap_substrate_um = "none"
+
+[well_bend_clean]
+# Strip to 19.0: through the well 15.463 + hypot(1.4, 3.45) = 15.463 +
+# 3.723 = 19.187, 0.813 within the reach; straight hypot(16.8, 1.78) = 16.894.
+tap_nwell_um = 16.894
+tap_substrate_um = "none"
+
+# TIE THROUGH A GATE: two copies of fill_8 without pSD (case_fill_8_no_psd),
+# NWell y 1.75 to 4.17. One Activ x 1.0 to 4.0, y 2.2 to 2.7: N+ tie to 1.5,
+# P+ under pSD from 1.5. A Cont at x 1.80 to 1.96 in Metal1 of its own, one
+# at 3.50 to 3.66 in Metal1 that joins the VDD rail.
+[gate_tie]
+# GatPoly x 2.50 to 2.65 crosses the Activ between the two Conts, so the tie
+# reaches the VDD Cont only through the channel: the NWell holds P+ and no
+# working tie.
+counts = { "ROW.TAP.c" = 1 }
+tap_nwell_um = "no working tie"
+tap_substrate_um = "none"
+
+[gate_tie_control]
+# No gate: the tie works, wholly within 6 um of the VDD Cont. The P+ (1.5 to
+# 4.0) lies at the tie's height, its far edge 4.0 - 1.5 = 2.500 from it.
+tap_nwell_um = 2.500
+tap_substrate_um = "none"
+
+# TWO ROWS HIGH: case_double_height, a prBoundary 3.84 by 7.56 without a
+# layer else, over or between two flipped rows.
+[macro_over]
+# Rows of tap, spare, spare, tap, edges at 0, 0.96, 4.80, 8.64 and 9.60. The
+# tall cell at x 2.0 to 5.84 overlaps both spares of each row: four pairs.
+counts = { "ROW.ABUT.b" = 4 }
+not_judged = { case_double_height = 1 }
+
+[double_height]
+# Tap and spare (0 to 4.80), the tall cell (4.80 to 8.64), spare and tap
+# (8.64 to 13.44) in both rows. The tall cell covers the gap and overlaps no
+# row cell. NWell parts at the tall cell; each side has its tap.
+# NWell: the left spare's P+ (1.17 to 4.59) to the left tap, hypot(4.59 -
+# 0.96, 1.51) = 3.932, and the right spare's (8.85 to 12.27) to the right
+# tap, hypot(12.48 - 8.85, 1.51) = 3.932
+# Substrate: hypot(3.63, 1.23) = 3.833 on either side
+not_judged = { case_double_height = 1 }
+tap_nwell_um = 3.932
+tap_substrate_um = 3.833
+
+# ROW CELLS OUT OF THE GRID
+[magnified]
+# Tap, spare, tap, then a spare placed with magnification 2 at x 5.76: a
+# boundary 7.68 by 7.56, flagged as a row cell out of its row.
+counts = { "ROW.ABUT.a" = 1 }
+
+[isolated_off_grid]
+# Tap, spare, tiehi, spare, tap in row 0; a tap and a spare (0 to 4.80)
+# abutting 1 um above row 10, y 38.80 to 42.58. Five cells sit on the grid
+# from 0, so the two lie off it: one ROW.ABUT.a piece, merged where they
+# touch.
+counts = { "ROW.ABUT.a" = 1 }
+
+[only_turned]
+# One tap turned by 90 degrees, x 0 to 3.78 and y 0 to 0.96, and no other
+# cell: a row cell, so no refusal, flagged as turned out of its row. The tap
+# holds no P+ in NWell and no N+ in PWell.
+counts = { "ROW.ABUT.a" = 1 }
+tap_nwell_um = "none"
+tap_substrate_um = "none"

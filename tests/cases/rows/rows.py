@@ -689,6 +689,103 @@ def kit_row(rows):
     rows.row(0, rows.kit_cells())
 
 
+# Bent well: rows 0 and 1 of bare fill_8 copies under one NWell drawn with a
+# slot, an NWell tie on the VDD rail left of the slot and a P+ strip right of it.
+def bent_well(rows, far):
+    """NWell y 1.75 to 5.81 with a slot at x 17.0 to 17.6 from its bottom to
+    5.30; a tie x 1.90 to 2.20 contacted under the VDD rail; a P+ strip y 1.85
+    to 2.15 from x 18.0 to far nm, under its own pSD."""
+    tech = rows.tech
+    cell = rows.copy(FILL_8, "case_fill_8_bare")
+    rows.clear(cell, tech.NWELL)
+    rows.clear(cell, tech.PSD)
+    right = rows.row(0, [cell] * 6)
+    rows.row(1, [cell] * 6)
+    top = 2 * tech.ROW_HEIGHT - tech.NWELL_BOTTOM
+    for left, bottom, end in ((0, tech.NWELL_BOTTOM, 17000), (17000, 5300, 17600),
+                              (17600, tech.NWELL_BOTTOM, right)):
+        rows.box(rows.top, tech.NWELL, left, bottom, end, top)
+    half = tech.TIE_WIDTH // 2
+    rows.box(rows.top, tech.ACTIV, 1900, tech.ROW_HEIGHT - half, 2200, tech.ROW_HEIGHT + half)
+    rows.box(rows.top, tech.CONT, 1970, 3700, 2130, 3860)
+    rows.box(rows.top, tech.ACTIV, 18000, 1850, far, 2150)
+    rows.box(rows.top, tech.PSD, 17970, 1820, far + 30, 2180)
+
+
+def well_bend(rows):
+    bent_well(rows, 21800)
+
+
+def well_bend_clean(rows):
+    bent_well(rows, 19000)
+
+
+# Tie through a gate: one Activ in the NWell of two fill_8 copies without pSD.
+def gate_tie_row(rows, gate):
+    """Activ x 1.0 to 4.0, y 2.2 to 2.7, N+ to 1.5 and P+ under pSD after it.
+    A Cont at x 1.80 in Metal1 of its own, one at 3.50 in Metal1 that joins
+    the VDD rail, and a gate between them at 2.50 to 2.65."""
+    tech = rows.tech
+    rows.row(0, [without(rows, FILL_8, "case_fill_8_no_psd", tech.PSD)] * 2)
+    rows.box(rows.top, tech.ACTIV, 1000, 2200, 4000, 2700)
+    rows.box(rows.top, tech.PSD, 1500, 2100, 4100, 2800)
+    for left, metal in ((1800, (1700, 2300, 2060, 2600)), (3500, (3400, 2300, 3760, tech.ROW_HEIGHT))):
+        rows.box(rows.top, tech.CONT, left, 2370, left + 160, 2530)
+        rows.box(rows.top, tech.METAL1, *metal)
+    if gate:
+        rows.box(rows.top, tech.GATPOLY, 2500, 2000, 2650, 2900)
+
+
+def gate_tie(rows):
+    gate_tie_row(rows, True)
+
+
+def gate_tie_control(rows):
+    gate_tie_row(rows, False)
+
+
+# Cells of two rows' height over or between row cells.
+def double_height_cell(rows):
+    cell = rows.layout.create_cell("case_double_height")
+    rows.box(cell, PR_BOUNDARY, 0, 0, 3840, 2 * rows.tech.ROW_HEIGHT)
+    return cell
+
+
+def macro_over(rows):
+    """Two flipped rows of tap, spare, spare, tap, and the tall cell at x 2.0
+    over both."""
+    for index in (0, 1):
+        rows.row(index, [TAP, SPARE, SPARE, TAP])
+    rows.place(double_height_cell(rows), db.Trans(db.Trans.R0, 2000, 0))
+
+
+def double_height(rows):
+    """Two flipped rows of tap and spare, the tall cell, then spare and tap."""
+    tall = double_height_cell(rows)
+    for index in (0, 1):
+        x = rows.row(index, [TAP, SPARE])
+        rows.row(index, [SPARE, TAP], start=x + rows.width(tall))
+    rows.place(tall, db.Trans(db.Trans.R0, x, 0))
+
+
+# Row cells out of the grid: magnified, off it, or turned and alone.
+def magnified(rows):
+    """A spare placed at twice its size after tap, spare, tap."""
+    x = rows.row(0, [TAP, SPARE, TAP])
+    rows.place(SPARE, db.ICplxTrans(2.0, 0, False, x, 0))
+
+
+def isolated_off_grid(rows):
+    """A row on the grid, and a tap and a spare 1 um above row 10."""
+    rows.row(0, TIED)
+    rows.row(10, [TAP, SPARE], lift=1000)
+
+
+def only_turned(rows):
+    """One tap, turned by 90 degrees, and no other cell."""
+    rows.place(TAP, db.Trans(db.Trans.R90, rows.tech.ROW_HEIGHT, 0))
+
+
 CASES = {
     function.__name__: function
     for function in (
@@ -703,6 +800,8 @@ CASES = {
         tie_extension_in, tie_extension_out, tie_strip, butted_tie, nwell_tie_on_vss,
         rail_notch_near, rail_notch_far, pin_layer_child, pin_label_two,
         u_well, u_well_near, interior_worst,
+        well_bend, well_bend_clean, gate_tie, gate_tie_control, macro_over, double_height,
+        magnified, isolated_off_grid, only_turned,
     )
 }
 
