@@ -167,7 +167,7 @@ pinch_block (`block/`) is a small pattern generator and checker in kit cells, 1,
 
 `pinch-check rows GDS` runs the deck through the library TOML (`pinch.toml`, our library, by default) and writes `rows.lyrdb` and `rows.json` under `build/pinch-check/rows/<GDS name>` or `--out`. It exits 0 when every rule ran clean, 1 on findings or a rule that did not run, and 2 on bad input, with a message that names the file.
 
-We prove the deck on 49 test rows that `tests/cases/rows/rows.py` writes from the built cells at test time, run as 51 cases (two rows are run again with other library files). `tests/cases/rows/findings.toml` holds the findings each must give, with its tap distances calculated by hand, and `tests/test_rows_cases.py` runs them all. One case, u_well, is a listed miss on its figure: ROW.TAP.a flags P+ that lies 81 um from its tie through a bridged NWell, but the row's figure is the 7.4 um straight distance (`doc/rules.rst`).
+We prove the deck on 58 test rows that `tests/cases/rows/rows.py` writes from the built cells at test time, run as 60 cases (two rows are run again with other library files). `tests/cases/rows/findings.toml` holds the findings each must give, with its tap distances calculated by hand, and `tests/test_rows_cases.py` runs them all. One case, u_well, is a listed miss on its figure: ROW.TAP.a flags P+ that lies 81 um from its tie through a bridged NWell, but the row's figure is the 7.4 um straight distance (`doc/rules.rst`).
 
 - A row of every row cell at a tap pitch of 30.24 um (63 sites, the nearest to 30 um on the grid) is clean. Its worst distance is 14.724 um in NWell and 14.687 um in the substrate, as calculated from the cell geometry.
 - The same row with its middle tap removed gives ROW.TAP.a and ROW.TAP.b at 29.109 um. The `[[fault]]` removed_tap of `signoff` does the same to `build/rows/tap_pitch_30.gds` with `tests/faults/remove_tap.py`, and the deck says ROW.TAP.
@@ -177,16 +177,16 @@ We prove the deck on 49 test rows that `tests/cases/rows/rows.py` writes from th
 - `make` runs the deck on pinch_block, which is clean. In the run at commit d9cd76d its worst distance was 7.009 um in NWell and 5.625 um in the substrate. The kit's cells carry their own ties, so the block's worst distances are shorter than the tap cell's 15 um spacing.
 - On one row of every sg13g2_stdcell cell the deck gives two findings, both on pin D of sg13g2_sdfbbp_1 (`doc/kit_findings.rst`).
 
-`make deck-timing` runs the kit's main DRC deck (`ihp-sg13g2.drc`, deep mode, one thread) and then `pinch-check rows` on the routed block's GDS, and times each. We ran it four times in a row at commit c4984b9 on the idle 8-core machine:
+`make deck-timing` runs the kit's main DRC deck (`ihp-sg13g2.drc`, deep mode, one thread) and then `pinch-check rows` on the routed block's GDS, and times each. We ran it four times in a row at commit 6ff1b1b on the 8-core machine, with nothing else running:
 
 | run | kit's main deck | row deck | ratio |
 | --- | --- | --- | --- |
-| 1 | 16.12 s | 7.02 s | 0.44 |
-| 2 | 18.16 s | 7.53 s | 0.41 |
-| 3 | 17.49 s | 7.76 s | 0.44 |
-| 4 | 20.03 s | 9.69 s | 0.48 |
+| 1 | 26.80 s | 13.36 s | 0.50 |
+| 2 | 25.80 s | 13.84 s | 0.54 |
+| 3 | 25.84 s | 12.95 s | 0.50 |
+| 4 | 20.86 s | 11.33 s | 0.54 |
 
-The row deck takes 0.41 to 0.48 of the kit's main deck's time on the block. About 2.5 s of each KLayout run is KLayout's own start.
+The row deck takes about half of the kit's main deck's time on the block. The same machine gave the kit's deck 14 to 20 s in runs of earlier commits, so the times move by a third from one hour to the next while the ratio holds. About 2.5 s of each KLayout run is KLayout's own start.
 
 We have not run the deck in KLayout's GUI on this machine. Its GUI path judges the layout of the current view and shows the report there, but KLayout 0.30.8 under Xvfb crashed before the script wrote its report, and under the offscreen platform it never started the script. The row `pinch:deck:rows:gui` in `signoff/pending` holds it.
 
