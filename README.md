@@ -186,7 +186,7 @@ We prove the deck on 58 test rows that `tests/cases/rows/rows.py` writes from th
 | 3 | 25.84 s | 12.95 s | 0.50 |
 | 4 | 20.86 s | 11.33 s | 0.54 |
 
-The row deck takes about half of the kit's main deck's time on the block. The same machine gave the kit's deck 14 to 20 s in runs of earlier commits, so the times move by a third from one hour to the next while the ratio holds. About 2.5 s of each KLayout run is KLayout's own start.
+The row deck takes about half of the kit's main deck's time on the block. The same machine gave the kit's deck 14 to 20 s in runs of earlier commits, so a single time can move by a third from one hour to the next, and the two decks are best compared within one run. About 2.5 s of each KLayout run is KLayout's own start.
 
 We have not run the deck in KLayout's GUI on this machine. Its GUI path judges the layout of the current view and shows the report there, but KLayout 0.30.8 under Xvfb crashed before the script wrote its report, and under the offscreen platform it never started the script. The row `pinch:deck:rows:gui` in `signoff/pending` holds it.
 
