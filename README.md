@@ -231,7 +231,7 @@ We timed `bash .ci/run` of commit 343fa27 on clean clones with HOME empty, besid
 
 `signoff` runs its checks side by side, so their times overlap and do not add up to the whole run. The detailed router spends most of its time on two or three spacing faults on Metal3 between VDD and the input pins on the east edge, which it clears at its 27th iteration in the 8-core run. The flow placed the same number of each cell on 8 and on 2 cores.
 
-This landing's CI runs, with the row deck, were commit b84b4af on 8 cores in 438 s and commit 8ce5368 under `taskset -c 0,1` in 664 s, both SIGNOFF PASS. Only a document changed between the two. The row deck on the block takes 8 s after the flow. pytest, now 349 tests with the row deck's 50 cases and its driver tests, took 140 s and 170 s.
+This landing's CI runs, with the row deck, were commit 0b9a67a on 8 cores in 493 s and commit 4a54533 under `taskset -c 0,1` in 741 s, both SIGNOFF PASS. Only the README changed between the two. pytest, now 359 tests with the row deck's 60 cases and its driver tests, took 154 s and 210 s.
 
 ## Budget of the finished library
 
@@ -239,12 +239,12 @@ The finished library adds the connection deck, the bipolar audit, the readiness 
 
 | stage | basis | 2 cores |
 | --- | --- | --- |
-| this landing's CI, the routed block and the row deck included | the 2-core run of commit 8ce5368 | 11.1 min |
+| this landing's CI, the routed block and the row deck included | the 2-core run of commit 4a54533 | 12.4 min |
 | spare flip-flop at tt, ss and ff (about 200 processes) | 1.3 s of one core for each of this landing's processes, five times that for the larger netlist and the searches, an estimate | 11 min |
 | ff corner of the other cells (54 processes) | this landing's rate | 0.6 min |
 | the flip-flop's arcs and spec rows in `signoff` | as the spare gate's at this landing's rate, three corners, an estimate | 2 min |
-| connection deck, bipolar audit and readiness report, with their cases | twice the row deck's share of the run above, in which pytest grew from 83 s to 170 s, an estimate | 3 min |
-| total | | about 28 min |
+| connection deck, bipolar audit and readiness report, with their cases | twice the row deck's share of the run above, in which pytest grew from 83 s to 210 s, an estimate | 4.5 min |
+| total | | about 31 min |
 
 The flip-flop, its sign-off, the connection deck, the audit and the report are estimates, and the row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and are measured.
 
