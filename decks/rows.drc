@@ -223,31 +223,9 @@ p_activ = (activ & psd & nwell).merged
 n_activ = (activ - psd - nwell).merged
 
 # TAP REACH
-# The reach is a 256-gon drawn round the circle, so it is exact along the
-# axes and at most 0.002 um long on the diagonals at 20 um.
-def disc(radius)
-  corners = 256
-  outer = radius / Math.cos(Math::PI / corners)
-  points = (0...corners).map do |k|
-    angle = (k + 0.5) * 2 * Math::PI / corners
-    RBA::Point.new((outer * Math.cos(angle)).round, (outer * Math.sin(angle)).round)
-  end
-  RBA::Polygon.new(points)
-end
-
-def reach(ties, radius)
-  ties.is_empty? ? RBA::Region.new : ties.minkowski_sum(disc(radius)).merged
-end
-
-# Reach inside a well: grown 0.5 um at a time by a 16-sided polygon drawn
-# round the circle, and clipped to the well after each step. ROW.TAP.a takes
-# the part of the straight reach that this growth also covers, so in a
-# convex well the reach stays the straight one. Where the well bends, the
-# growth is up to 2% long between the axes, and a step may cut a corner of
-# the well by at most 0.15 um.
-STRIDE = dbu(0.5)
-def step_polygon(radius)
-  corners = 16
+# A polygon of that many sides drawn round the circle: exact along the axes
+# and long between them by 1 / cos(pi / corners) - 1.
+def round_polygon(radius, corners)
   outer = radius / Math.cos(Math::PI / corners)
   RBA::Polygon.new((0...corners).map do |k|
     angle = (k + 0.5) * 2 * Math::PI / corners
@@ -255,10 +233,21 @@ def step_polygon(radius)
   end)
 end
 
+# The straight reach, 256 sides: at most 0.002 um long at 20 um.
+def reach(ties, radius)
+  ties.is_empty? ? RBA::Region.new : ties.minkowski_sum(round_polygon(radius, 256)).merged
+end
+
+# Reach inside a well: grown 0.5 um at a time by 16 sides, and clipped to the
+# well after each step. ROW.TAP.a takes the part of the straight reach that
+# this growth also covers, so in a convex well the reach stays the straight
+# one. Where the well bends, the growth is up to 2% long between the axes,
+# and a step may cut a corner of the well by at most 0.15 um.
+STRIDE = dbu(0.5)
 def reach_inside(ties, well, radius)
   grown = ties.dup
   strides = [STRIDE] * (radius / STRIDE) + [radius % STRIDE].reject(&:zero?)
-  strides.each { |stride| grown = (grown.minkowski_sum(step_polygon(stride)) & well).merged }
+  strides.each { |stride| grown = (grown.minkowski_sum(round_polygon(stride, 16)) & well).merged }
   grown
 end
 
