@@ -38,7 +38,7 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in toml
 LIB := $(CORNERS:%=build/lib/pinch_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv cells lef lib verilog views extract block rows decks deck-timing pytest signoff test clean
+.PHONY: all venv cells lef lib verilog views extract block rows decks deck-scaling pytest signoff test clean
 all: cells lef lib verilog block rows decks
 
 # ENVIRONMENT
@@ -146,16 +146,10 @@ decks: build/decks/pinch_block/rows.json
 build/decks/pinch_block/rows.json: $(BLOCK) $(DECK_SOURCES) $(CELLS:%=lef/%.lef) | $(VENV)/installed
 	$(PY) -m pinch_check rows build/block/pinch_block.gds --out $(@D) || { rm -f $@; exit 1; }
 
-# The row deck and the kit's main deck on the routed block, one after the
-# other on one thread each.
-deck-timing: $(BLOCK) $(DECK_SOURCES) | $(VENV)/installed
-	rm -rf build/decks/timing && mkdir -p build/decks/timing
-	/usr/bin/time -f %e -o build/decks/timing/kit.seconds klayout -b -r $(KIT_DRC) \
-		-rd input=build/block/pinch_block.gds -rd report=build/decks/timing/kit.lyrdb -rd topcell=pinch_block \
-		-rd threads=1 -rd run_mode=deep -rd log=build/decks/timing/kit.log > /dev/null
-	/usr/bin/time -f %e -o build/decks/timing/rows.seconds $(PY) -m pinch_check rows \
-		build/block/pinch_block.gds --out build/decks/timing/rows > /dev/null
-	@echo "kit main deck $$(cat build/decks/timing/kit.seconds) s, row deck $$(cat build/decks/timing/rows.seconds) s"
+# The row deck against the kit's main deck on the routed block arrayed 1x1,
+# 2x2, 4x4 and 8x8, each run on one core; the table lands in build/decks/scaling.
+deck-scaling: $(BLOCK) $(DECK_SOURCES) decks/scaling.py | $(VENV)/installed
+	$(PY) decks/scaling.py --block build/block/pinch_block.gds --kit-drc $(KIT_DRC) --out build/decks/scaling
 
 # TESTS AND SIGN-OFF
 pytest: all | $(VENV)/installed
