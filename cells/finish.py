@@ -56,6 +56,25 @@ def grow_to_area(piece, others, width, minimum):
     return None
 
 
+def widen(label, spot, own, pad, keepout):
+    """Return the left and right sides of the pin column around a label.
+
+    Each side widens to PIN_WIDTH only where the Metal1 it adds beside the pad
+    keeps the Metal1 space from other nets, and otherwise stays on the edge of
+    the Metal1 under the label."""
+    left, right = label.x - PIN_WIDTH // 2, label.x + PIN_WIDTH // 2
+    strap = (own & db.Region(db.Box(left, label.y - 1, right, label.y + 1))).interacting(spot).bbox()
+
+    def clear(side):
+        return (db.Region(side) - own).overlapping(keepout).is_empty()
+
+    if strap.left > left and not clear(db.Box(left, pad.bottom, strap.left, pad.top)):
+        left = strap.left
+    if strap.right < right and not clear(db.Box(strap.right, pad.bottom, right, pad.top)):
+        right = strap.right
+    return left, right
+
+
 def finish(source, target, rows):
     layout = db.Layout()
     try:
@@ -125,14 +144,16 @@ def finish(source, target, rows):
         if label.string in SUPPLIES:
             continue
         spot = db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))
-        own = metal1.interacting(spot)
+        own = metal1.overlapping(spot)
         if own.is_empty():
             raise FinishError(f"{source}: label {label.string} is not on Metal1")
         others = metal1 - own
+        keepout = others.sized(METAL1_SPACE)
         pad = own.bbox()
+        left, right = widen(label, spot, own, pad, keepout)
         bottom, top = label.y - PIN_REACH, label.y + PIN_REACH
-        column = db.Box(label.x - PIN_WIDTH // 2, bottom, label.x + PIN_WIDTH // 2, top)
-        for blocker in (others.sized(METAL1_SPACE) & db.Region(column)).each():
+        column = db.Box(left, bottom, right, top)
+        for blocker in (keepout & db.Region(column)).each():
             if blocker.bbox().bottom >= pad.top:
                 top = min(top, blocker.bbox().bottom)
             elif blocker.bbox().top <= pad.bottom:
@@ -143,6 +164,9 @@ def finish(source, target, rows):
         # inside a Metal1.pin rectangle, so a pin drawn as a polygon (a gate
         # pad with its strap) would leave the LEF without that pin.
         pin = db.Box(column.left, min(bottom, pad.bottom), column.right, max(top, pad.top))
+        if not (db.Region(pin) - own).overlapping(keepout).is_empty():
+            raise FinishError(f"{source}: pin {label.string} at {pin} would come closer than "
+                              f"{METAL1_SPACE} nm to other Metal1")
         grown = close_notches(own + db.Region(pin), others)
         metal1 = others + grown
         metal1.merge()

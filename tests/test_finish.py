@@ -213,3 +213,83 @@ def test_keeps_metal2_route_and_drops_its_net_names(tmp_path):
     assert (region(target, ROWS.METAL2) ^ db.Region(db.Box(1615, 1615, 1905, 2600))).is_empty()
     assert (region(target, ROWS.VIA1) ^ db.Region(db.Box(1665, 1665, 1855, 1855))).is_empty()
     assert texts(target, ROWS.METAL2) == []
+
+
+STRAP = db.Box(1600, 1500, 1760, 2300)
+
+
+def strap_case(path, left_gap, right_gap):
+    """A 0.16 um strap labelled B, with another net's Metal1 beside it at each gap given."""
+    extra = [(ROWS.METAL1, STRAP)]
+    if left_gap is not None:
+        right = STRAP.left - left_gap
+        extra.append((ROWS.METAL1, db.Box(right - 260, STRAP.bottom, right, STRAP.top)))
+    if right_gap is not None:
+        left = STRAP.right + right_gap
+        extra.append((ROWS.METAL1, db.Box(left, STRAP.bottom, left + 260, STRAP.top)))
+    return lclayout_like(path, 2880, extra=extra, labels=[("B", 1680, 1900)])
+
+
+def widens(gap):
+    return gap is None or gap >= 230
+
+
+def nearest(piece, other):
+    pairs = piece.separation_check(other, 1000)
+    assert not pairs.is_empty()
+    return min(pair.distance() for pair in pairs.each())
+
+
+# Widening the 0.16 um strap to 0.26 um adds 50 nm on each side, so a side
+# widens only where its neighbour lies 0.23 um or more from the strap.
+@pytest.mark.parametrize("left_gap, right_gap", [
+    (None, 230), (None, 229), (None, 180), (230, None), (229, None), (180, None),
+    (229, 230), (230, 229), (180, 180)])
+def test_widens_pin_on_a_strap_only_where_metal1_space_allows(tmp_path, left_gap, right_gap):
+    target = tmp_path / "out.gds"
+    finish(strap_case(tmp_path / "in.gds", left_gap, right_gap), target, ROWS)
+    pin = region(target, ROWS.METAL1_PIN).interacting(db.Region(db.Box(1679, 1899, 1681, 1901)))
+    assert pin.count() == 1 and pin.is_box()
+    assert pin.bbox().left == (1550 if widens(left_gap) else STRAP.left)
+    assert pin.bbox().right == (1810 if widens(right_gap) else STRAP.right)
+    piece = metal1_piece(target, 1680, 1900)
+    others = region(target, ROWS.METAL1) - piece
+    for gap, side in ((left_gap, db.Box(1000, 1900, 1600, 1901)), (right_gap, db.Box(1760, 1900, 2400, 1901))):
+        if gap is None:
+            continue
+        neighbour = others.interacting(db.Region(side))
+        assert (piece + neighbour).space_check(180).is_empty()
+        assert nearest(piece, neighbour) == (gap - 50 if widens(gap) else gap)
+
+
+def l_case(path, other):
+    """B labelled on the foot of an L, whose upright makes the pin column span up to 2.6 um, and another net's pad."""
+    net = [(ROWS.METAL1, db.Box(1000, 1680, 2400, 1840)), (ROWS.METAL1, db.Box(2240, 1680, 2400, 2600)),
+           (ROWS.METAL1, other)]
+    return lclayout_like(path, 2880, extra=net, labels=[("B", 1280, 1760)])
+
+
+def test_grows_pin_of_an_l_beside_another_net_at_metal1_space(tmp_path):
+    # The column over the foot runs from 1.15 to 1.41 um; the pad lies 0.18 um right of it.
+    target = tmp_path / "out.gds"
+    finish(l_case(tmp_path / "in.gds", db.Box(1590, 2100, 1950, 2360)), target, ROWS)
+    pin = region(target, ROWS.METAL1_PIN).interacting(db.Region(db.Box(1279, 1759, 1281, 1761)))
+    assert pin.is_box() and pin.bbox().top > 2600
+    piece = metal1_piece(target, 1280, 1760)
+    neighbour = metal1_piece(target, 1770, 2230)
+    assert (piece + neighbour).space_check(180).is_empty()
+    assert nearest(piece, neighbour) == 180
+
+
+@pytest.mark.parametrize("other", [db.Box(1589, 2100, 1949, 2360), db.Box(1100, 2100, 1460, 2360)],
+                         ids=["0.179um right of the column", "inside the column"])
+def test_refuses_pin_that_would_come_too_close_to_another_net(tmp_path, other):
+    source = l_case(tmp_path / "lnet.gds", other)
+    with pytest.raises(FinishError, match="lnet.gds: pin B .* closer than 180 nm to other Metal1"):
+        finish(source, tmp_path / "out.gds", ROWS)
+
+
+def test_refuses_label_just_off_its_metal1(tmp_path):
+    source = lclayout_like(tmp_path / "offstrap.gds", 2880, extra=[(ROWS.METAL1, STRAP)], labels=[("B", 1761, 1900)])
+    with pytest.raises(FinishError, match="offstrap.gds: label B is not on Metal1"):
+        finish(source, tmp_path / "out.gds", ROWS)
