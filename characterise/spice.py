@@ -13,9 +13,13 @@ START = 50e-12
 SETTLE_FIXED = 1.5e-9
 SETTLE_PER_FARAD = 60e-9 / 1e-12
 SETTLE_PER_RAMP = 2.0
-TIMEOUT = 300
+# Stop each transient at this many time points (ngspice's stop after), far
+# above the few hundred that an edge takes. A .option delmin is no bound here:
+# ngspice 45 resets the least step of each transient to 1e-11 of its largest.
+TIME_POINTS = 10000
 CAPACITANCE_HZ = 1e6
-ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|no such", re.IGNORECASE)
+FAILED = re.compile(r"^\s*(error|fatal)\b|could not find|unknown subckt|no such|condition met: stop"
+                    r"|simulation\(s\) aborted|simulation interrupted|timestep too small", re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -83,9 +87,9 @@ def edge_deck(cell, corner, netlist, pin, state, slew, loads, output, stem, root
 def capacitance_deck(cell, corner, netlist, pin, points, root=None):
     """Small-signal capacitance of a pin that only loads its net, at points from 0 V to vdd.
 
-    A transient ramp on the kit's dantenna model takes ngspice minutes of
-    sub-picosecond steps, so the charge over the swing is the integral of
-    these capacitances over the bias instead.
+    A transient ramp on the kit's dantenna model slows to steps of under a
+    femtosecond half a nanosecond in, so the charge over the swing is the
+    integral of these capacitances over the bias instead.
     """
     vdd = corner.vdd
     lines = header(f"{cell.name} {pin} capacitance at {corner.name}", corner, netlist, root)
@@ -120,27 +124,34 @@ def leakage_deck(cell, corner, netlist, states, root=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name, root=None):
-    """Run one ngspice deck in its own folder, with one thread."""
+def run(deck, folder, name, root=None, points=TIME_POINTS):
+    """Run one ngspice deck in its own folder, with one thread.
+
+    ngspice stops a transient of the deck when it reaches points time points,
+    and the deck fails.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(root))
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    lines = deck.splitlines()
+    controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise SpiceError(f"{path}: deck needs one .control section to bound its analyses")
+    lines.insert(controls[0] + 1, f"stop after {points}")
+    path.write_text("\n".join(lines) + "\n")
     log = folder / f"{name}.log"
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{path}: ngspice did not finish in {TIMEOUT} s")
-    log.write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    said = dict.fromkeys(" ".join(line.split()) for line in output.splitlines() if FAILED.search(line))
+    if said:
+        raise SpiceError(f"{path}: ngspice says {', '.join(map(repr, said))}, see {log}")
     if result.returncode != 0:
         raise SpiceError(f"{path}: ngspice exit {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if ERROR.search(line):
-            raise SpiceError(f"{path}: ngspice says {line.strip()!r}, see {log}")
     return result.stdout
 
 

@@ -1,15 +1,21 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from characterise.cells import Cell, CellError, load_cells, parse_function, sense, side_states, subckt_ports
 from characterise.corners import Corner, CornerError, load_corners, model_lines
 from characterise.measure import MeasureError, measure_edge, read_wrdata
-from characterise.spice import SpiceError, run
-from characterise.tables import slowest
+from characterise.spice import (OPTIONS, TIME_POINTS, SpiceError, edge_deck, pwl, pwl_text, ramp, run,
+                                 window)
+from characterise.tables import kit_index, slowest
+from pinch_check.rows import pdk_root
 
 SPARE = Cell(name="pinch_spare_1", ports=["Y", "A", "B", "C", "VDD", "VSS"], output="Y",
              function="!((A&B)|(B&C)|(A&C))", inputs=["A", "B", "C"])
 VDD = 1.2
 NAMES = ["v_in", "v_out", "i_in", "i_vdd"]
+SPARE_NETLIST = Path(__file__).resolve().parents[1] / "build" / "extracted" / "pinch_spare_1.spice"
 
 
 # FUNCTIONS AND SIDE STATES
@@ -73,6 +79,89 @@ def test_garbled_device_line_fails_in_ngspice(tmp_path):
     deck = f"* broken\n.include \"{netlist}\"\nx1 a vdd 0 broken\nvdd vdd 0 1.2\nva a 0 0\n.control\nop\nquit\n.endc\n.end\n"
     with pytest.raises(SpiceError, match=str(tmp_path / "run" / "broken.sp")):
         run(deck, tmp_path / "run", "broken")
+
+
+# BOUNDED RUNS
+RC = """* rc step
+v1 in 0 pwl(0 0 1n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 10p 10n 0 100p
+wrdata rc.txt v(out)
+quit
+.endc
+.end
+"""
+
+
+def rows(path):
+    return path.read_text().splitlines()
+
+
+def typical():
+    return {corner.name: corner for corner in load_corners()}["tt"]
+
+
+def slowest_slew(corner):
+    """Greatest input slew of the kit's delay template, in s."""
+    return kit_index(pdk_root(), corner)[0][-1] * 1e-9
+
+
+def test_transient_just_past_the_point_limit_fails(tmp_path):
+    run(RC, tmp_path / "free", "rc")
+    points = len(rows(tmp_path / "free" / "rc.txt"))
+    run(RC, tmp_path / "above", "rc", points=points + 1)
+    assert len(rows(tmp_path / "above" / "rc.txt")) == points
+    said = f"{tmp_path / 'at' / 'rc.sp'}: ngspice says '1 : condition met: stop after {points}'"
+    with pytest.raises(SpiceError, match=re.escape(said)):
+        run(RC, tmp_path / "at", "rc", points=points)
+
+
+def test_dantenna_ramp_stops_at_the_point_limit(tmp_path):
+    """A ramp on the kit's bare dantenna, with the solver settings and window of an edge deck."""
+    slew = slowest_slew(typical())
+    stop = window(slew, 0)
+    step = 10e-12 + 0.01 * ramp(slew)
+    deck = "\n".join([
+        "* dantenna ramp", *model_lines(typical()),
+        "xdiode 0 a dantenna l=0.64u w=0.64u",
+        f"va a 0 pwl({pwl_text(pwl(True, slew, VDD))})",
+        OPTIONS, ".control", "set wr_singlescale",
+        f"tran {step:.6g} {stop:.6g} 0 {10 * step:.6g}", "wrdata ramp.txt v(a)",
+        "quit", ".endc", ".end"])
+    path = tmp_path / "ramp.sp"
+    said = f"{path}: ngspice says '1 : condition met: stop after {TIME_POINTS}'"
+    with pytest.raises(SpiceError, match=re.escape(said) + ".*'tran simulation interrupted'"):
+        run(deck, tmp_path, "ramp")
+    times = [float(row.split()[0]) for row in rows(tmp_path / "ramp.txt")]
+    assert len(times) == TIME_POINTS
+    # Stopped in the first tenth of its window.
+    assert times[-1] < stop / 10
+
+
+def test_edge_deck_runs_well_within_the_point_limit(tmp_path):
+    corner = typical()
+    deck, runs = edge_deck(SPARE, corner, SPARE_NETLIST, "A", {"B": 1, "C": 0}, slowest_slew(corner),
+                           [0.3e-12], "Y", "edge")
+    run(deck, tmp_path, "edge")
+    for name, rising, load in runs:
+        wave = read_wrdata(tmp_path / name, NAMES)
+        assert len(wave["time"]) < TIME_POINTS / 10
+        assert measure_edge(wave, corner.vdd, rising, not rising, load).delay > 0
+
+
+def test_operating_point_that_fails_names_its_deck(tmp_path):
+    deck = "* two sources on one node\nv1 a 0 1\nv2 a 0 2\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match=re.escape(f"{tmp_path / 'op.sp'}: ngspice says") + ".*op simulation"):
+        run(deck, tmp_path, "op")
+
+
+@pytest.mark.parametrize("deck", ["* no control\nr1 a 0 1k\n.op\n.end\n",
+                                  "* two\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n"])
+def test_deck_without_one_control_section_fails(tmp_path, deck):
+    with pytest.raises(SpiceError, match=re.escape(f"{tmp_path / 'bare.sp'}: deck needs one .control")):
+        run(deck, tmp_path, "bare")
 
 
 # CORNERS
