@@ -287,7 +287,8 @@ def sample(trapezoid, cell)
 end
 
 # Greatest distance from the trapezoid to its nearest box, where it exceeds
-# floor, found to within TOLERANCE by branch and bound on cells of its frame.
+# floor, found to within TOLERANCE, a quarter of a database unit, by branch
+# and bound on cells of its frame.
 # A cell's bound is the least of each box's reach bound over the cell, and
 # never lies more than the cell's diagonal above a point in it. With stop, the
 # search ends at the first point beyond floor.
@@ -325,6 +326,157 @@ def farthest(trapezoid, frame, boxes, floor, stop = false)
   best
 end
 
+# THE WAY THROUGH A WELL
+# The shortest way inside a polygon bends only at its corners. Corners and
+# ties are joined wherever the straight line between them stays inside, and
+# each corner keeps its distance from the nearest tie along such lines.
+Through = Struct.new(:edges, :corners, :distances, :ties)
+
+def edges_of(polygon)
+  edges = []
+  polygon.each_edge { |edge| edges << [edge.p1.x.to_f, edge.p1.y.to_f, edge.p2.x.to_f, edge.p2.y.to_f] }
+  edges
+end
+
+# Inside or on the boundary, by the winding number; within a thousandth of a
+# unit of an edge counts as on it.
+def covers?(edges, x, y)
+  winding = 0
+  edges.each do |x1, y1, x2, y2|
+    dx, dy = x2 - x1, y2 - y1
+    length = dx * dx + dy * dy
+    share = length > 0 ? (((x - x1) * dx + (y - y1) * dy) / length).clamp(0.0, 1.0) : 0.0
+    return true if Math.hypot(x1 + dx * share - x, y1 + dy * share - y) < 1e-3
+    side = dx * (y - y1) - dy * (x - x1)
+    if y1 <= y
+      winding += 1 if y2 > y && side > 0
+    elsif y2 <= y && side < 0
+      winding -= 1
+    end
+  end
+  winding != 0
+end
+
+# The straight line from a to b stays inside: it is cut where it meets an
+# edge, and the middle of each piece must be inside.
+def sees?(edges, ax, ay, bx, by)
+  dx, dy = bx - ax, by - ay
+  length = dx * dx + dy * dy
+  return covers?(edges, ax, ay) if length == 0
+  cuts = [0.0, 1.0]
+  edges.each do |x1, y1, x2, y2|
+    ex, ey = x2 - x1, y2 - y1
+    across = dx * ey - dy * ex
+    if across.abs < 1e-9 * Math.sqrt(length * (ex * ex + ey * ey))
+      next unless ((x1 - ax) * dy - (y1 - ay) * dx).abs < 1e-6 * Math.sqrt(length)
+      [[x1, y1], [x2, y2]].each { |x, y| cuts << ((x - ax) * dx + (y - ay) * dy) / length }
+    else
+      share = ((x1 - ax) * ey - (y1 - ay) * ex) / across
+      along = ((x1 - ax) * dy - (y1 - ay) * dx) / across
+      cuts << share if along >= -1e-9 && along <= 1 + 1e-9
+    end
+  end
+  cuts = cuts.select { |cut| cut >= 0 && cut <= 1 }.sort
+  cuts.each_cons(2).all? do |low, high|
+    high - low < 1e-9 || covers?(edges, ax + dx * (low + high) / 2, ay + dy * (low + high) / 2)
+  end
+end
+
+def nearest_point(x, y, box)
+  [x.clamp(box[0], box[2]), y.clamp(box[1], box[3])]
+end
+
+def through(polygon, boxes)
+  edges = edges_of(polygon)
+  corners = []
+  polygon.each_point_hull { |point| corners << [point.x.to_f, point.y.to_f] }
+  polygon.holes.times { |hole| polygon.each_point_hole(hole) { |point| corners << [point.x.to_f, point.y.to_f] } }
+  distances = corners.map do |x, y|
+    boxes.map do |box|
+      u, v = nearest_point(x, y, box)
+      sees?(edges, x, y, u, v) ? Math.hypot(u - x, v - y) : Float::INFINITY
+    end.min || Float::INFINITY
+  end
+  # Dijkstra over the corners.
+  done = Array.new(corners.size, false)
+  corners.size.times do
+    current = (0...corners.size).reject { |k| done[k] }.min_by { |k| distances[k] }
+    break if current.nil? || distances[current].infinite?
+    done[current] = true
+    x, y = corners[current]
+    corners.each_with_index do |(u, v), k|
+      next if done[k]
+      step = distances[current] + Math.hypot(u - x, v - y)
+      distances[k] = step if step < distances[k] && sees?(edges, x, y, u, v)
+    end
+  end
+  Through.new(edges, corners, distances, boxes)
+end
+
+def through_distance(x, y, way)
+  best = Float::INFINITY
+  way.ties.each do |box|
+    u, v = nearest_point(x, y, box)
+    distance = Math.hypot(u - x, v - y)
+    best = distance if distance < best && sees?(way.edges, x, y, u, v)
+  end
+  way.corners.each_with_index do |(u, v), k|
+    distance = way.distances[k] + Math.hypot(u - x, v - y)
+    best = distance if distance < best && sees?(way.edges, x, y, u, v)
+  end
+  best
+end
+
+# Greatest way through the well from the trapezoid to its nearest tie, to
+# within TOLERANCE. Inside a convex cell of the piece the way changes no
+# faster than the straight distance, so a cell is bounded by a point in it
+# and its diagonal.
+def farthest_through(trapezoid, frame, way)
+  bottom, top, left_low, left_high, right_low, right_high = trapezoid
+  best = [[left_low, bottom], [right_low, bottom], [left_high, top], [right_high, top]].map { |x, y| through_distance(x, y, way) }.max
+  return best if best.infinite?
+  cells = [frame]
+  until cells.empty?
+    cell = cells.pop
+    point = sample(trapezoid, cell)
+    next unless point
+    value = through_distance(point[0], point[1], way)
+    return value if value.infinite?
+    best = value if value > best
+    l, b, r, t = cell
+    next if value + Math.hypot(r - l, t - b) <= best + TOLERANCE
+    if r - l >= t - b
+      middle = (l + r) / 2.0
+      cells << [l, b, middle, t] << [middle, b, r, t]
+    else
+      middle = (b + t) / 2.0
+      cells << [l, b, r, middle] << [l, middle, r, t]
+    end
+  end
+  best
+end
+
+# The way is found inside the well clipped to a window round the piece. A way
+# no longer than the window's margin stays inside it, so the margin doubles
+# until the greatest way fits, or the window holds the whole well.
+def farthest_in_well(trapezoid, frame, well, index, margin)
+  loop do
+    window = RBA::Box.new(frame[0] - margin, frame[1] - margin, frame[2] + margin, frame[3] + margin)
+    whole = window.contains?(well.bbox.p1) && window.contains?(well.bbox.p2)
+    point = sample(trapezoid, frame)
+    clipped = whole ? [well] : (RBA::Region.new(well) & RBA::Region.new(window)).each.map { |polygon| RBA::Polygon.new(polygon) }
+    part = clipped.find { |polygon| covers?(edges_of(polygon), point[0], point[1]) }
+    boxes = ties_near(index, [window.left, window.bottom, window.right, window.top], 0).map do |tie|
+      box = tie.box
+      [[box[0], window.left].max, [box[1], window.bottom].max, [box[2], window.right].min, [box[3], window.top].min]
+    end
+    worst = part ? farthest_through(trapezoid, frame, through(part, boxes)) : Float::INFINITY
+    raise "rows.drc: no way found through the NWell at #{well.bbox} to a tie" if whole && worst.infinite?
+    return worst if whole || worst <= margin
+    margin *= 2
+  end
+end
+
 # A polygon of that many sides drawn round the circle: exact along the axes
 # and long between them by 1 / cos(pi / corners) - 1.
 def round_polygon(radius, corners)
@@ -358,11 +510,11 @@ def reach_inside(ties, well, radius, stride)
   grown
 end
 
-# Exact distances from the sizes in um to the 256-sided polygon: a point this
-# far inside the circle lies inside the polygon with its corners rounded to
-# the grid, and inside the growth through a well where the well holds the
-# straight line, which the growth can miss by 0.08 database units a step
-# between the axes.
+# Margins in database units inside the reach: a point this far inside the
+# circle lies inside the 256-sided polygon with its corners rounded to the
+# grid, and inside the growth through a well where the well holds the
+# straight line, which the growth can miss by 0.08 units a step between the
+# axes.
 STRAIGHT_MARGIN = 1
 GROWN_MARGIN = 10
 
@@ -523,11 +675,11 @@ def judge(layout, top, input_path)
   n_activ = (activ - psd - nwell).merged
 
   # TAP REACH
-  # Each P+ piece and each NWell tie is tagged with its NWell. A piece is
-  # cleared where its ties reach all of it by the exact distance, for
-  # ROW.TAP.a only through ties whose box and the piece's lie together inside
-  # the well. Any other piece is judged by the reach polygons of the ties
-  # near it, as a whole layout would be.
+  # Each P+ piece and each NWell tie is tagged with its NWell. A piece that
+  # its ties reach wholly by the exact distance, with a margin for the reach
+  # polygons' rounding, is clear; for ROW.TAP.a only ties in straight sight
+  # inside the well count. Reach polygons are drawn only round the ties near
+  # a piece that is not clear, and flag what they leave of it.
   bucket = to_dbu.call(5)
   stride = to_dbu.call(0.5)
   wells = []
@@ -668,11 +820,25 @@ def judge(layout, top, input_path)
         item.add_value("no working tie")
         next
       end
+      # ROW.TAP.a measures through the well where a nearest tie may lie out
+      # of straight sight: the way through lies between the straight
+      # distance to any tie and to the ties in sight.
       searches = []
-      parts.each do |_, list|
-        list.each { |trapezoid, part_frame, boxes| searches << [cell_bound(part_frame, boxes), trapezoid, part_frame, boxes] }
-      end
       worst = 0.0
+      parts.each do |piece, list|
+        list.each do |trapezoid, part_frame, boxes|
+          sighted = name == "ROW.TAP.a" ? boxes.select { |tie| visible.call(part_frame, tie) } : boxes
+          if sighted.size == boxes.size
+            searches << [cell_bound(part_frame, boxes), trapezoid, part_frame, boxes]
+            next
+          end
+          straight = farthest(trapezoid, part_frame, boxes, 0.0)
+          in_sight = farthest(trapezoid, part_frame, sighted, 0.0)
+          way = in_sight <= straight + TOLERANCE ? straight :
+            farthest_in_well(trapezoid, part_frame, wells[piece.well], well_index[piece.well], 2 * straight + row_height)
+          worst = [worst, way].max
+        end
+      end
       searches.sort_by { |bound, *| -bound }.each do |bound, trapezoid, part_frame, boxes|
         break if bound <= worst + TOLERANCE
         worst = farthest(trapezoid, part_frame, boxes, worst)

@@ -80,24 +80,37 @@ How the row deck measures
   channel does not work. Only the part of the tie within 6 um of such a
   Cont counts (SG13G2 Layout Rules, section 7.2.2, LU.d and LU.d1, the
   longest extension of tie Activ beyond Cont).
-- Reach is the straight distance from the working tie, drawn as a 256-sided
-  polygon round the circle, exact along the axes. ROW.TAP.a takes only the
-  ties of the NWell polygon that holds the P+ Activ, and only the part of
-  their straight reach that they also reach by growing inside that
-  polygon, 0.5 um at a time by a 16-sided polygon round the circle,
+- Reach is the straight distance from the working tie. ROW.TAP.a takes only
+  the ties of the NWell polygon that holds the P+ Activ. A piece of Activ
+  that its ties reach wholly by the exact distance, found as the worst
+  distance below and held a database unit inside the reach, is clear. For
+  ROW.TAP.a only ties in straight sight count for that: the box round the
+  piece and the part of the tie nearest to it lies inside the well.
+- A piece that is not clear is judged by the ties near it: their straight
+  reach drawn as a 256-sided polygon round the circle, exact along the axes,
+  and for ROW.TAP.a only the part of it that they also reach by growing
+  inside the well, 0.5 um at a time by a 16-sided polygon round the circle,
   clipped to the well after each step. In a convex well the reach stays the
   straight one. Where the well bends round, as when one NWell is bridged
   from a row pair into the next row, it flags P+ whose way through the well
   is too long.
 - An NWell with P+ Activ and no working tie is ROW.TAP.c alone, and its
   Activ is not flagged again under ROW.TAP.a.
-- The worst distance of each row is found by sampling the boundary and the
-  inside of each Activ piece about every 0.2 um. Where the nearest tie is
-  the same at both ends of an edge interval or at all corners of a grid
-  cell, its distance, convex, bounds the interval or cell by its ends.
-  Elsewhere the deck refines along the edge or climbs inside the piece, to
-  0.001 um. The figures group cells by their own edges, so cells placed
-  off the grid, which ROW.ABUT.a flags, give a row of figures of their own.
+- The worst distance of each row is the greatest distance from a point of
+  its Activ to the nearest working tie, found by branch and bound to within
+  a quarter of a database unit. Each piece is cut into cells, a cell is
+  bounded by the least over the ties of the distance to its farthest
+  corner, and a cell whose bound cannot beat the worst found is dropped.
+  Ties are kept in buckets of 5 um, and each piece meets only the ties that
+  can be nearest to some point of it.
+- For ROW.TAP.a the worst distance is the way through the well. Where a tie
+  that may be nearest is out of straight sight, and the ties in sight leave
+  a greater worst than all ties do, the deck finds the shortest way inside
+  the well polygon, which bends only at its corners. It is sought inside
+  the well clipped to a window round the piece, whose margin doubles until
+  the way fits inside it. The figures group cells by their own edges, so
+  cells placed off the grid, which ROW.ABUT.a flags, give a row of figures
+  of their own.
 - An uncovered piece of a rail band is ROW.RAIL.b when it lies wholly within
   one rail width of an abutment on its rail line, and ROW.RAIL.a otherwise.
 - ROW.ABUT.a flags every part of a row, from its first boundary to its last,
@@ -117,13 +130,12 @@ How the row deck measures
 Limits of the measure
 ~~~~~~~~~~~~~~~~~~~~~
 
-- The figures are straight distances. Where a well bends round, ROW.TAP.a
-  judges the way through the well, but the row's figure can be far shorter
-  than that way (case u_well, a listed miss on its figure).
-- Where the well bends, the growth inside it is up to 2% long between the
-  axes, a step may cut a corner of the well by up to 0.15 um, and a slot in
-  one well polygon narrower than 0.5 um can be crossed in one step. A way
-  through the well is then judged that much short.
+- ROW.TAP.b and its figures take the straight distance, as LU.b does.
+- ROW.TAP.a's figure is the way through the well, but its flag, where the
+  well bends, rests on the growth, which is up to 2% long between the axes,
+  may cut a corner of the well by up to 0.15 um in a step, and can cross a
+  slot narrower than 0.5 um in one step. Near the limit the flag and the
+  figure can then disagree by that much.
 
 Cell roles
 ----------

@@ -258,7 +258,13 @@ counts = { "ROW.ABUT.a" = 1, "ROW.ABUT.b" = 1 }
 # tiehi with the tap and the first spare, its spare with that spare and the
 # tiehi, its tap with the tiehi, five in all. Row 0's band is covered. Row
 # 1's three cells lie off the grid and abut, one ROW.ABUT.a piece.
-counts = { "ROW.ABUT.a" = 1, "ROW.ABUT.b" = 5 }
+# NWell in row 0's band: row 1's well reaches down to 0.39 left of x 6.48,
+# row 0's starts at 1.75 right of it. Along the top of row 0's second spare
+# P+ (y 3.30), the tap's tie (10.08, 3.63) and row 1's tap tie (6.45 to 6.48,
+# to 1.38), reached round the well's corner (6.48, 1.75), are equally far at
+# x 7.737: hypot(10.08 - 7.737, 0.33) = 2.366 and hypot(7.737 - 6.48, 1.55)
+# + 0.37 = 2.366. The straight line to the corner tie leaves the well.
+tap_nwell_um = 2.366
 
 [turned_end]
 # fill_8 turned by 270 degrees after the last tap: x 11.04 to 14.82, y 0 to
@@ -332,17 +338,20 @@ tap_substrate_um = 11.377
 # -0.40. NWell covers 1.16 of the line's 16.32, so the line is VSS and the
 # tie does not work. Row 1, flipped: diode at 0, eight fill_8, tap at 31.68
 # to 32.64 on the shared VDD line. One NWell holds both rows.
-# NWell: the spare's P+ (1.17 to 4.59, 2.12 to 3.30) to the tap's tie,
-# hypot(31.68 - 1.17, 3.63 - 2.12) = hypot(30.51, 1.51) = 30.547
+# NWell: the spare's P+ (1.17 to 4.59, 2.12 to 3.30) to the tap's tie. Row
+# 1's fills have no NWell below 3.39, so the straight line from (1.17, 2.12)
+# leaves the well at x 16.56 and the way bends round its corner (16.56,
+# 3.39): hypot(16.56 - 1.17, 3.39 - 2.12) + hypot(31.68 - 16.56, 3.63 - 3.39)
+# = hypot(15.39, 1.27) + hypot(15.12, 0.24) = 15.442 + 15.122 = 30.564
 # Substrate: the spare's N+ (to 4.59, from 0.48) to the diode's tie (to
 # 0.96, from 7.41), hypot(3.63, 6.93) = 7.823. The diode's own N+ (6.22 to
 # 6.86) lies 7.41 - 6.22 = 1.190 from its tie.
 # Counted, the copy's tie would leave hypot(4.59 - 0.87, 3.30 - 0.15) = 4.875.
 counts = { "ROW.TAP.a" = 1 }
-tap_nwell_um = 30.547
+tap_nwell_um = 30.564
 tap_substrate_um = 7.823
 rows = [
-  { y0_um = 0.0, y1_um = 3.78, tap_nwell_um = 30.547, tap_substrate_um = 7.823 },
+  { y0_um = 0.0, y1_um = 3.78, tap_nwell_um = 30.564, tap_substrate_um = 7.823 },
   { y0_um = 3.78, y1_um = 7.56, tap_nwell_um = "none", tap_substrate_um = 1.190 },
 ]
 
@@ -376,13 +385,12 @@ counts = { "ROW.PIN.b" = 1 }
 # 40.32), whose NWell runs up to 9.50 across the VSS line at 7.56 into row
 # 2's NWell (9.31 to 11.73). Row 2: spare at 0 (P+ 0.21 to 3.63, 9.68 to
 # 10.86), fill to 39.36, no tap.
-# Straight hypot(3.63 - 0.96, 10.86 - 3.93) = hypot(2.67, 6.93) = 7.427
-# Inside the NWell from (0.21, 10.86), round the corners (39.36, 9.31) and
+# Straight hypot(3.63 - 0.96, 10.86 - 3.93) = hypot(2.67, 6.93) = 7.427,
+# but that line leaves the well. Inside the NWell from (0.21, 10.86), round the corners (39.36, 9.31) and
 # (39.36, 5.81): hypot(39.15, 1.55) + 3.50 + hypot(38.40, 1.88) = 39.181 +
 # 3.500 + 38.446 = 81.127
 # Substrate: the spare's N+ (to 3.63, 8.94) to the tap's tie (to 0.96,
 # 0.15), hypot(2.67, 8.79) = 9.187
-miss = "ROW.TAP.a flags the spare's P+ by its reach inside the NWell, but the figure is the straight distance (7.427 um), not the 81.127 um inside the well"
 counts = { "ROW.TAP.a" = 1 }
 tap_nwell_um = 81.127
 tap_substrate_um = 9.187
@@ -392,8 +400,8 @@ tap_substrate_um = 9.187
 # to 5.76 and row 2 is the spare and one fill_2. Inside the NWell from
 # (0.21, 10.86) round (4.80, 9.31) and (4.80, 5.81): hypot(4.59, 1.55) + 3.50
 # + hypot(3.84, 1.88) = 4.845 + 3.500 + 4.275 = 12.620, within the reach.
-# The straight figures are u_well's.
-tap_nwell_um = 7.427
+# The substrate figure is u_well's.
+tap_nwell_um = 12.620
 tap_substrate_um = 9.187
 
 [interior_worst]
@@ -416,19 +424,19 @@ tap_substrate_um = 3.090
 # (2.20, 3.93) round the slot's corners (17.0, 5.30) and (17.6, 5.30) to the
 # strip's far corner (x, 1.85) is hypot(17.0 - 2.20, 5.30 - 3.93) + 0.60 +
 # hypot(x - 17.6, 5.30 - 1.85) = 14.863 + 0.600 + hypot(x - 17.6, 3.45).
-# The straight distance is hypot(x - 2.20, 3.63 - 1.85). The figures are
-# straight distances (u_well holds that miss).
+# The straight distance, hypot(x - 2.20, 3.63 - 1.85), crosses the slot.
+# The figures are the way through the well.
 [well_bend]
 # Strip to 21.8: through the well 15.463 + hypot(4.2, 3.45) = 15.463 +
 # 5.435 = 20.899, 0.899 past the reach; straight hypot(19.6, 1.78) = 19.681.
 counts = { "ROW.TAP.a" = 1 }
-tap_nwell_um = 19.681
+tap_nwell_um = 20.899
 tap_substrate_um = "none"
 
 [well_bend_clean]
 # Strip to 19.0: through the well 15.463 + hypot(1.4, 3.45) = 15.463 +
 # 3.723 = 19.187, 0.813 within the reach; straight hypot(16.8, 1.78) = 16.894.
-tap_nwell_um = 16.894
+tap_nwell_um = 19.187
 tap_substrate_um = "none"
 
 # TIE THROUGH A GATE: two copies of fill_8 without pSD (case_fill_8_no_psd),
