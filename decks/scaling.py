@@ -144,9 +144,11 @@ def run_deck(deck, line, core, run, label):
     except FileNotFoundError:
         raise ScalingError("taskset is not on PATH") from None
     seconds = time.perf_counter() - start
-    if result.returncode != 0:
+    # Our driver exits 1 on findings, which an array has at its seams.
+    allowed = (0, 1) if deck == "ours" else (0,)
+    if result.returncode not in allowed:
         raise ScalingError(f"{label}, {DECKS[deck]}: exited {result.returncode}; see {log}")
-    return seconds
+    return seconds, result.returncode
 
 
 def kit_result(run, label):
@@ -161,7 +163,7 @@ def seams(size):
     return size * (size - 1)
 
 
-def rows_result(run, label, size):
+def rows_result(run, label, size, status):
     """Worst tap figures of a run of our driver that gives the array's findings and no other."""
     path = run / "rows.json"
     try:
@@ -176,6 +178,8 @@ def rows_result(run, label, size):
     if len(ran) != RULE_COUNT or not all(ran.values()) or counts != expected:
         raise ScalingError(f"{label}, {DECKS['ours']}: {path} gives {counts} with {sum(ran.values())} of "
                            f"{len(ran)} rules run, not {expected} with all {RULE_COUNT}; see {run / 'output.log'}")
+    if status != (1 if expected else 0):
+        raise ScalingError(f"{label}, {DECKS['ours']}: exited {status} with {counts}; see {run / 'output.log'}")
     return figures
 
 
@@ -194,11 +198,11 @@ def benchmark(block_gds, sizes, out, core, runs=RUNS, gap=GAP, kit_command=KIT_C
                 template = kit_command if deck == "kit" else rows_command
                 line = command(template, gds=Path(layout["gds"]).resolve(), top=layout["top"], run=run.resolve(),
                                kit_drc=kit_drc, python=sys.executable)
-                seconds = run_deck(deck, line, core, run, label)
+                seconds, status = run_deck(deck, line, core, run, label)
                 if deck == "kit":
                     kit_result(run, label)
                 else:
-                    worst.append(rows_result(run, label, size))
+                    worst.append(rows_result(run, label, size, status))
                 times[deck].append(seconds)
                 print(f"{label} {DECKS[deck]} run {number}: {seconds:.2f} s", flush=True)
         if any(figures != worst[0] for figures in worst):

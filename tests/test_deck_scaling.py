@@ -22,10 +22,10 @@ deck, run, outcome = sys.argv[1], Path(sys.argv[2]), sys.argv[3]
 run.mkdir(parents=True, exist_ok=True)
 if outcome.startswith("exit"):
     sys.exit(int(outcome[4:]))
+size = int(run.parent.name.split("x")[0])
 if deck == "kit" and outcome != "no report":
     (run / "kit.lyrdb").write_text("")
 if deck == "ours":
-    size = int(run.parent.name.split("x")[0])
     rules = {name: {"ran": True, "count": 0} for name in (
         "ROW.TAP.a", "ROW.TAP.b", "ROW.TAP.c", "ROW.RAIL.a", "ROW.RAIL.b",
         "ROW.PIN.a", "ROW.PIN.b", "ROW.ABUT.a", "ROW.ABUT.b", "ROW.ABUT.c")}
@@ -38,6 +38,10 @@ if deck == "ours":
     worst = {"tap_nwell_um": 7.009, "tap_substrate_um": 5.625}
     text = "{" if outcome == "garbled" else json.dumps({"rules": rules, "worst": worst})
     (run / "rows.json").write_text(text)
+    findings = any(rule["count"] for rule in rules.values()) or outcome == "not run"
+    if outcome == "wrong status":
+        findings = not findings
+    sys.exit(1 if findings else 0)
 """
 
 
@@ -187,7 +191,8 @@ def test_fake_decks_give_the_table(block, tmp_path):
 @pytest.mark.parametrize("kit, ours, message", [
     ("exit3", "seams", "1x1, kit's main deck: exited 3"),
     ("no report", "seams", "1x1, kit's main deck: no report"),
-    ("ok", "exit1", "1x1, row deck: exited 1"),
+    ("ok", "exit2", "1x1, row deck: exited 2"),
+    ("ok", "wrong status", "1x1, row deck: exited 1 with {}"),
     ("ok", "extra", "1x1, row deck: .* gives {'ROW.TAP.a': 1} with 10 of 10 rules run, not {}"),
     ("ok", "not run", "1x1, row deck: .* with 9 of 10 rules run"),
     ("ok", "no seams", "2x2, row deck: .* gives {} with 10 of 10 rules run, not {'ROW.ABUT.a': 2}"),
