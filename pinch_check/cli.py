@@ -10,13 +10,15 @@ def parser():
     command = argparse.ArgumentParser(prog="pinch-check", description="Row rules of IHP SG13G2 cell libraries.")
     parts = command.add_subparsers(dest="command", required=True, metavar="COMMAND")
     rows = parts.add_parser("rows", help="run the row deck on a cell, a row or a block")
-    rows.add_argument("gds", metavar="GDS", help="layout to check")
+    rows.add_argument("gds", metavar="GDS", nargs="+", help="layouts to check, judged in one KLayout run")
     rows.add_argument("--library", metavar="TOML", default="pinch.toml",
                       help="library description (default: pinch.toml in the working folder)")
     rows.add_argument("--lef", metavar="FILE", nargs="+", action="extend", default=[],
                       help="LEF files beside the library's")
-    rows.add_argument("--top", metavar="CELL", help="top cell, where the GDS has several")
-    rows.add_argument("--out", metavar="DIR", help="output folder (default: build/pinch-check/rows/<GDS stem>)")
+    rows.add_argument("--top", metavar="CELL", help="top cell, where the one GDS has several")
+    rows.add_argument("--out", metavar="DIR",
+                      help="output folder (default: build/pinch-check/rows/<GDS stem>); with several GDS, "
+                           "the folder that holds one folder a GDS (default: build/pinch-check/rows)")
     rows.add_argument("--limits", metavar="TOML", default=rows_deck.LIMITS, type=Path,
                       help="limits file (default: the package's limits.toml)")
     return command
@@ -26,7 +28,10 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         library = load_library(arguments.library)
-        return rows_deck.run(arguments.gds, library, arguments.lef, arguments.top, arguments.out, arguments.limits)
+        options = (library, arguments.lef, arguments.top, arguments.out, arguments.limits)
+        if len(arguments.gds) == 1:
+            return rows_deck.run(arguments.gds[0], *options)
+        return rows_deck.run_batch(arguments.gds, *options)
     except InputError as error:
         print(f"pinch-check: {error}", file=sys.stderr)
         return 2

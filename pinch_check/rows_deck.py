@@ -22,6 +22,8 @@ RECT = re.compile(r"^\s*RECT\s+(MASK\s+\d+\s+)?(-?[\d.]+\s+){4};\s*$")
 # Figure sub-category, and the row key it fills.
 FIGURE_KEYS = {"ROW.TAP.a": "tap_nwell_um", "ROW.TAP.b": "tap_substrate_um"}
 NO_TIE = "no working tie"
+# The deck's error for one layout of a batch, before the layout's path.
+LAYOUT_ERROR = "ERROR: rows.drc: "
 
 
 class ReportError(Exception):
@@ -111,13 +113,12 @@ def check_lef(lef):
             raise InputError(f"{lef}:{number}: RECT without four coordinates")
 
 
-def command(gds, report, limits, top=None, lefs=(), spacers=()):
-    """The deck's command line, as the interface note gives it."""
+def _settings(limits, lefs, spacers, top=None):
     # The deck takes lists comma-separated.
     for item in list(lefs) + list(spacers):
         if "," in str(item):
             raise InputError(f"{item}: a comma in a LEF path or cell name cannot be passed to the deck")
-    line = ["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}"]
+    line = []
     for name, value in limits.items():
         line += ["-rd", f"{name}={value}"]
     if top is not None:
@@ -129,10 +130,31 @@ def command(gds, report, limits, top=None, lefs=(), spacers=()):
     return line
 
 
+def command(gds, report, limits, top=None, lefs=(), spacers=()):
+    """The deck's command line, as the interface note gives it."""
+    line = ["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}"]
+    return line + _settings(limits, lefs, spacers, top)
+
+
+def batch_command(batch, limits, lefs=(), spacers=()):
+    """The deck's command line for a batch list."""
+    return ["klayout", "-b", "-r", str(DECK), "-rd", f"batch={batch}", *_settings(limits, lefs, spacers)]
+
+
+def batch_list(pairs):
+    """The deck's batch list: input and report of each layout, tab-separated, one a line."""
+    lines = []
+    for pair in pairs:
+        for path in pair:
+            if re.search(r"[\t\n\r]", str(path)):
+                raise InputError(f"{path!r}: a tab or line break in a path cannot be passed to the deck")
+        lines.append("\t".join(str(path) for path in pair) + "\n")
+    return "".join(lines)
+
+
 # DECK RUN
-def run_deck(line, report, log):
-    """Run the deck; raise ReportError unless it ends cleanly and leaves its report."""
-    report = Path(report)
+def _deck(line, log):
+    """Run the deck with its output in the log; return its exit status and the log's lines."""
     if not DECK.is_file():
         raise ReportError(f"{DECK}: no row deck")
     try:
@@ -140,14 +162,41 @@ def run_deck(line, report, log):
             result = subprocess.run(line, stdout=output, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise ReportError("klayout is not on PATH") from None
-    if result.returncode != 0:
-        # klayout's first ERROR line holds the message; a traceback follows it.
-        lines = [text.strip() for text in Path(log).read_text(errors="replace").splitlines() if text.strip()]
-        errors = [text for text in lines if text.startswith("ERROR:")]
-        reason = errors[0] if errors else lines[-1] if lines else "no output"
-        raise ReportError(f"deck exited {result.returncode} ({reason}); see {log}")
+    lines = [text.strip() for text in Path(log).read_text(errors="replace").splitlines() if text.strip()]
+    return result.returncode, lines
+
+
+def _failure(returncode, lines, log):
+    # klayout's first ERROR line holds the message; a traceback follows it.
+    errors = [text for text in lines if text.startswith("ERROR:")]
+    reason = errors[0] if errors else lines[-1] if lines else "no output"
+    return ReportError(f"deck exited {returncode} ({reason}); see {log}")
+
+
+def run_deck(line, report, log):
+    """Run the deck; raise ReportError unless it ends cleanly and leaves its report."""
+    report = Path(report)
+    returncode, lines = _deck(line, log)
+    if returncode != 0:
+        raise _failure(returncode, lines, log)
     if not report.is_file():
         raise ReportError(f"{report}: the deck wrote no report")
+
+
+def batch_report(gds, report, returncode, lines, log):
+    """Raise ReportError unless the batch judged gds, named as in its list, and left its report."""
+    report = Path(report)
+    # Search within lines, as stdout and stderr share the log and a line may hold both.
+    named = f"{LAYOUT_ERROR}{gds}: "
+    for text in lines:
+        if named in text:
+            raise ReportError(f"{text[text.index(named):]}; see {log}")
+    if report.is_file():
+        return
+    if returncode != 0:
+        # Leave out the other layouts' errors.
+        raise _failure(returncode, [text for text in lines if LAYOUT_ERROR not in text], log)
+    raise ReportError(f"{report}: the deck wrote no report; see {log}")
 
 
 # REPORT
@@ -288,31 +337,101 @@ def summary(result):
 
 
 # DRIVER
+LOG = "rows.log"
+BATCH = "rows.batch"
+
+
+def _clear(out):
+    """Remove the last run's results, so that a failed run leaves none to be read."""
+    if out.exists() and not out.is_dir():
+        raise InputError(f"{out}: not a folder")
+    for name in ("rows.json", "rows.lyrdb"):
+        (out / name).unlink(missing_ok=True)
+
+
+def _lefs(library, lefs):
+    lef_list = list(dict.fromkeys([*library.lef, *(Path(lef) for lef in lefs)]))
+    for lef in lef_list:
+        check_lef(lef)
+    return lef_list
+
+
+def _finish(gds, top_name, result, out):
+    result = {"gds": str(gds), "top": top_name, **result}
+    result["status"] = status(result)
+    (out / "rows.json").write_text(json.dumps(result, indent=2) + "\n")
+    return result
+
+
 def run(gds, library, lefs=(), top=None, out=None, limits_path=LIMITS):
     """Run the row deck on a GDS; return the exit status."""
     gds = Path(gds)
     out = Path(out) if out is not None else Path("build", "pinch-check", "rows", gds.stem)
-    if out.exists() and not out.is_dir():
-        raise InputError(f"{out}: not a folder")
-    # Remove the last run's results, so that a failed run leaves none to be read.
-    for name in ("rows.json", "rows.lyrdb"):
-        (out / name).unlink(missing_ok=True)
+    _clear(out)
     limits = load_limits(limits_path)
     top_name = top_cell(gds, top, float(limits["row_height"]))
-    lef_list = list(dict.fromkeys([*library.lef, *(Path(lef) for lef in lefs)]))
-    for lef in lef_list:
-        check_lef(lef)
+    lef_list = _lefs(library, lefs)
     out.mkdir(parents=True, exist_ok=True)
     report = out / "rows.lyrdb"
     line = command(gds.resolve(), report.resolve(), limits, top, [lef.resolve() for lef in lef_list], library.spacers())
     try:
-        run_deck(line, report, out / "rows.log")
+        run_deck(line, report, out / LOG)
         result = read_report(report)
     except ReportError as error:
         result = not_run(str(error))
-    result = {"gds": str(gds), "top": top_name, **result}
-    result["status"] = status(result)
-    (out / "rows.json").write_text(json.dumps(result, indent=2) + "\n")
+    result = _finish(gds, top_name, result, out)
     print(summary(result))
     print(f"rows: {result['status']} ({out / 'rows.json'})")
     return 0 if result["status"] == "clean" else 1
+
+
+def run_batch(gdss, library, lefs=(), top=None, out=None, limits_path=LIMITS):
+    """Run the row deck once on several GDS, each into its own folder under out; return the exit status."""
+    gdss = [Path(gds) for gds in gdss]
+    parent = Path(out) if out is not None else Path("build", "pinch-check", "rows")
+    if parent.exists() and not parent.is_dir():
+        raise InputError(f"{parent}: not a folder")
+    outs = [parent / gds.stem for gds in gdss]
+    for folder in outs:
+        _clear(folder)
+    if top is not None:
+        raise InputError(f"--top {top}: a top cell can be named for one GDS only, and {len(gdss)} are given")
+    # The batch's own files lie beside the result folders.
+    taken = {LOG: parent / LOG, BATCH: parent / BATCH}
+    for gds in gdss:
+        if gds.stem in taken:
+            raise InputError(f"{gds}: its results would go to {parent / gds.stem}, as would those of {taken[gds.stem]}")
+        taken[gds.stem] = gds
+    limits = load_limits(limits_path)
+    tops = [top_cell(gds, None, float(limits["row_height"])) for gds in gdss]
+    lef_list = _lefs(library, lefs)
+    reports = [folder / "rows.lyrdb" for folder in outs]
+    inputs = [gds.resolve() for gds in gdss]
+    listing = batch_list(zip(inputs, [report.resolve() for report in reports]))
+    batch, log = parent / BATCH, parent / LOG
+    line = batch_command(batch.resolve(), limits, [lef.resolve() for lef in lef_list], library.spacers())
+    for folder in outs:
+        folder.mkdir(parents=True, exist_ok=True)
+    batch.write_text(listing)
+    try:
+        returncode, lines = _deck(line, log)
+        failure = None
+    except ReportError as error:
+        failure = str(error)
+    results = []
+    for gds, path, top_name, folder, report in zip(gdss, inputs, tops, outs, reports):
+        if failure is not None:
+            result = not_run(failure)
+        else:
+            try:
+                batch_report(path, report, returncode, lines, log)
+                result = read_report(report)
+            except ReportError as error:
+                result = not_run(str(error))
+        results.append((_finish(gds, top_name, result, folder), folder))
+    for result, folder in results:
+        print(result["gds"])
+        print("\n".join("  " + text for text in summary(result).splitlines()))
+    for result, folder in results:
+        print(f"rows: {result['gds']}: {result['status']} ({folder / 'rows.json'})")
+    return 0 if all(result["status"] == "clean" for result, _ in results) else 1

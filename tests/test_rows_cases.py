@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -18,8 +19,10 @@ RULES = ("ROW.TAP.a", "ROW.TAP.b", "ROW.TAP.c", "ROW.RAIL.a", "ROW.RAIL.b",
          "ROW.PIN.a", "ROW.PIN.b", "ROW.ABUT.a", "ROW.ABUT.b", "ROW.ABUT.c")
 FIGURES = {"ROW.TAP.a": "tap_nwell_um", "ROW.TAP.b": "tap_substrate_um"}
 TOLERANCE = 0.01
-# Deck runs at once; each is one KLayout process.
+# Batches at once; each is one KLayout process.
 WORKERS = 4
+# Most cases a batch; a library with more is split into near-equal batches.
+BATCH = 15
 
 FINDINGS = tomllib.loads((CASES / "findings.toml").read_text())
 
@@ -154,15 +157,41 @@ def test_unknown_case_fails():
 
 
 # DECK
-def run_deck(gds, library, out):
-    """The driver's JSON of one case, and its exit status."""
-    out.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, "-m", "pinch_check", "rows", str(gds), "--out", str(out)]
+def batches():
+    """Cases in batches of one library each, largest first; a GDS is judged once a batch."""
+    groups = {}
+    for name, entry in FINDINGS.items():
+        groups.setdefault(entry.get("library"), []).append(name)
+    found = []
+    for library, names in groups.items():
+        size = math.ceil(len(names) / math.ceil(len(names) / BATCH))
+        found += [(library, names[start:start + size]) for start in range(0, len(names), size)]
+    return sorted(found, key=lambda batch: -len(batch[1]))
+
+
+def run_batch(library, names, built, out):
+    """Each case of a batch: its JSON, the batch's exit status and the one its JSONs call for; or an error."""
+    stems = list(dict.fromkeys(FINDINGS[name].get("gds", name) for name in names))
+    # The driver writes one GDS into the folder that --out names, several into a folder each.
+    command = [sys.executable, "-m", "pinch_check", "rows", *(str(built / f"{stem}.gds") for stem in stems),
+               "--out", str(out / stems[0] if len(stems) == 1 else out)]
     if library:
         command += ["--library", str(ROOT / library)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode in (0, 1), result.stdout + result.stderr
-    return json.loads((out / "rows.json").read_text()), result.returncode
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if run.returncode not in (0, 1):
+        return dict.fromkeys(names, AssertionError(f"driver exited {run.returncode}\n{run.stdout}{run.stderr}"))
+    results = {}
+    for stem in stems:
+        try:
+            results[stem] = json.loads((out / stem / "rows.json").read_text())
+        except (OSError, ValueError) as error:
+            results[stem] = error
+    clean = all(not isinstance(result, Exception) and result["status"] == "clean" for result in results.values())
+    found = {}
+    for name in names:
+        result = results[FINDINGS[name].get("gds", name)]
+        found[name] = result if isinstance(result, Exception) else (result, run.returncode, 0 if clean else 1)
+    return found
 
 
 def same_figure(expected, actual):
@@ -198,21 +227,17 @@ def differences(entry, result):
     return found
 
 
-def run_case(name, built, out):
-    entry = FINDINGS[name]
-    try:
-        return run_deck(built / f"{entry.get('gds', name)}.gds", entry.get("library"), out / name)
-    except (AssertionError, OSError, RuntimeError) as error:
-        return error
-
-
 @pytest.fixture(scope="session")
 def deck_results(built, tmp_path_factory):
-    """Every case through the deck, a few runs at once."""
+    """Every case through the deck, in a few batches at once."""
     out = tmp_path_factory.mktemp("deck")
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = {name: pool.submit(run_case, name, built, out) for name in FINDINGS}
-    return {name: run.result() for name, run in runs.items()}
+        runs = [pool.submit(run_batch, library, names, built, out / f"batch_{number}")
+                for number, (library, names) in enumerate(batches())]
+    results = {}
+    for run in runs:
+        results.update(run.result())
+    return results
 
 
 def deck_case(name):
@@ -227,7 +252,8 @@ def test_deck_findings(name, deck_results):
     entry = FINDINGS[name]
     if isinstance(deck_results[name], Exception):
         raise deck_results[name]
-    result, status = deck_results[name]
+    result, status, batch_status = deck_results[name]
     found = differences(entry, result)
     assert not found, f"{name}: " + "; ".join(found)
-    assert status == (1 if entry.get("counts") or entry.get("not_run") else 0)
+    assert (result["status"] == "clean") == (not entry.get("counts") and not entry.get("not_run")), result["status"]
+    assert status == batch_status, f"{name}: the batch exited {status}, its JSONs call for {batch_status}"

@@ -143,14 +143,20 @@ def test_garbled_report_fails(tmp_path):
 
 
 # DRIVER WITH A STAND-IN DECK
-@pytest.fixture
-def inputs(tmp_path):
+def write_row(gds):
+    """One cell a row high, with nothing but its prBoundary."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("ROW")
     cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 960, 3780))
-    gds = tmp_path / "row.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
+    return gds
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    gds = write_row(tmp_path / "row.gds")
     library = tmp_path / "library.toml"
     library.write_text('name = "test"\n')
     return {"gds": gds, "library": library, "out": tmp_path / "out"}
@@ -228,6 +234,164 @@ def test_deck_gets_every_limit_and_the_roles(tmp_path):
         assert f"{name}={limits[name]}" in line
     assert limits["row_height"] == "3.78" and limits["tap_reach_nwell"] == "20"
     assert line[-6:] == ["-rd", "topcell=ROW", "-rd", "lef=a.lef,b.lef", "-rd", "spacers=fill_1"]
+
+
+def test_batch_gets_every_limit_and_the_roles():
+    limits = rows_deck.load_limits()
+    line = rows_deck.batch_command("rows.batch", limits, [Path("a.lef")], ["fill_1", "decap_1"])
+    assert line[4:6] == ["-rd", "batch=rows.batch"]
+    for name in rows_deck.LIMIT_NAMES:
+        assert f"{name}={limits[name]}" in line
+    assert line[-4:] == ["-rd", "lef=a.lef", "-rd", "spacers=fill_1,decap_1"]
+    assert not [item for item in line if item.startswith(("input=", "report=", "topcell="))]
+
+
+def test_batch_list_is_tab_separated():
+    assert rows_deck.batch_list([("a.gds", "a/rows.lyrdb"), ("b.gds", "b/rows.lyrdb")]) == (
+        "a.gds\ta/rows.lyrdb\nb.gds\tb/rows.lyrdb\n")
+    with pytest.raises(InputError, match="a tab or line break"):
+        rows_deck.batch_list([("a\tb.gds", "a/rows.lyrdb")])
+
+
+# SEVERAL GDS WITH A STAND-IN DECK
+CLEAN = {"figures": figures((LOWER, 1.0), (UPPER, 2.0))}
+FINDINGS = {"counts": {"ROW.RAIL.a": 1}, "figures": figures((LOWER, 1.0), (UPPER, 2.0))}
+
+
+@pytest.fixture
+def several(tmp_path, inputs):
+    """Two rows, the stand-in deck's reports by GDS stem, and the file where it logs each run."""
+    given = tmp_path / "given"
+    given.mkdir()
+    return {**inputs, "gds": [inputs["gds"], write_row(tmp_path / "second" / "row_b.gds")], "given": given,
+            "runs": tmp_path / "runs"}
+
+
+def batch_stand_in(monkeypatch, tmp_path, several, reports):
+    """A deck that copies each layout's given report, by stem, and exits 0; a stem not given gets none."""
+    for stem, options in reports.items():
+        write_report(several["given"] / f"{stem}.lyrdb", **options)
+    stand_in(monkeypatch, tmp_path, f"""require "fileutils"
+File.open("{several['runs']}", "a") {{ |file| file.puts($batch) }}
+File.foreach($batch) do |line|
+  input, report = line.chomp.split("\\t")
+  given = File.join("{several['given']}", File.basename(input, ".gds") + ".lyrdb")
+  FileUtils.cp(given, report) if File.file?(given)
+end
+""")
+
+
+def several_driver(several, *extra):
+    return main(["rows", *(str(gds) for gds in several["gds"]), "--library", str(several["library"]),
+                 "--out", str(several["out"]), *extra])
+
+
+def results(several):
+    return [json.loads((several["out"] / gds.stem / "rows.json").read_text()) for gds in several["gds"]]
+
+
+def test_several_clean_gds_exit_0_from_one_run(monkeypatch, tmp_path, several, capsys):
+    batch_stand_in(monkeypatch, tmp_path, several, {"row": CLEAN, "row_b": CLEAN})
+    assert several_driver(several) == 0
+    assert [(result["gds"], result["status"]) for result in results(several)] == [
+        (str(gds), "clean") for gds in several["gds"]]
+    assert several["runs"].read_text().splitlines() == [str((several["out"] / "rows.batch").resolve())]
+    assert (several["out"] / "rows.log").is_file()
+    output = capsys.readouterr().out.splitlines()
+    assert output[0] == str(several["gds"][0])
+    assert output[-2:] == [f"rows: {gds}: clean ({several['out'] / gds.stem / 'rows.json'})" for gds in several["gds"]]
+
+
+@pytest.mark.parametrize("statuses", [("findings", "clean"), ("clean", "findings")])
+def test_one_gds_with_findings_exits_1(monkeypatch, tmp_path, several, statuses):
+    given = {"clean": CLEAN, "findings": FINDINGS}
+    batch_stand_in(monkeypatch, tmp_path, several, {"row": given[statuses[0]], "row_b": given[statuses[1]]})
+    assert several_driver(several) == 1
+    assert tuple(result["status"] for result in results(several)) == statuses
+
+
+def test_gds_without_a_report_is_not_run(monkeypatch, tmp_path, several):
+    batch_stand_in(monkeypatch, tmp_path, several, {"row": CLEAN})
+    assert several_driver(several) == 1
+    first, second = results(several)
+    assert first["status"] == "clean" and second["status"] == "not run"
+    log = several["out"] / "rows.log"
+    assert {rule["reason"] for rule in second["rules"].values()} == {
+        f"{(several['out'] / 'row_b' / 'rows.lyrdb').resolve()}: the deck wrote no report; see {log}"}
+
+
+def test_deck_that_stops_leaves_every_gds_not_run(monkeypatch, tmp_path, several):
+    stand_in(monkeypatch, tmp_path, 'raise "rows.drc: a.lef: no such LEF file"\n')
+    assert several_driver(several) == 1
+    for result in results(several):
+        assert result["status"] == "not run"
+        assert all("a.lef: no such LEF file" in rule["reason"] for rule in result["rules"].values())
+
+
+def test_same_stem_twice_exits_2(monkeypatch, tmp_path, several, capsys):
+    batch_stand_in(monkeypatch, tmp_path, several, {"row": CLEAN})
+    several["gds"][1] = write_row(tmp_path / "second" / "row.gds")
+    assert several_driver(several) == 2
+    assert f"{several['gds'][1]}: its results would go to {several['out'] / 'row'}" in capsys.readouterr().err
+    assert not several["runs"].exists()
+
+
+def test_top_with_several_gds_exits_2(monkeypatch, tmp_path, several, capsys):
+    batch_stand_in(monkeypatch, tmp_path, several, {"row": CLEAN, "row_b": CLEAN})
+    assert several_driver(several, "--top", "ROW") == 2
+    assert "--top ROW: a top cell can be named for one GDS only, and 2 are given" in capsys.readouterr().err
+    assert not several["runs"].exists()
+
+
+def test_bad_second_gds_exits_2_before_any_run(monkeypatch, tmp_path, several, capsys):
+    batch_stand_in(monkeypatch, tmp_path, several, {"row": CLEAN, "row_b": CLEAN})
+    stale = several["out"] / "row" / "rows.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text('{"status": "clean"}\n')
+    several["gds"][1].write_bytes(b"not a stream\n")
+    assert several_driver(several) == 2
+    assert f"{several['gds'][1]}: klayout cannot read it" in capsys.readouterr().err
+    assert not several["runs"].exists()
+    assert not stale.exists()
+
+
+# SEVERAL GDS THROUGH THE ROW DECK
+def test_deck_judges_two_rows_in_one_run(tmp_path):
+    tap = tmp_path / "tap.gds"
+    tap.write_bytes((ROOT / "build" / "gds" / "pinch_tap_1.gds").read_bytes())
+    bare = write_row(tmp_path / "bare.gds")
+    line = [sys.executable, "-m", "pinch_check", "rows", str(tap), str(bare), "--out", str(tmp_path / "out")]
+    run = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1, run.stdout + run.stderr
+    first, second = (json.loads((tmp_path / "out" / name / "rows.json").read_text()) for name in ("tap", "bare"))
+    assert (first["status"], first["top"]) == ("clean", "pinch_tap_1")
+    assert second["status"] == "findings" and second["rules"]["ROW.RAIL.a"]["count"] == 2
+
+
+def test_layout_the_deck_fails_on_is_not_run(monkeypatch, tmp_path, capsys):
+    gdss = [tmp_path / "tap.gds", tmp_path / "spoilt.gds", tmp_path / "last.gds"]
+    for gds in gdss:
+        gds.write_bytes((ROOT / "build" / "gds" / "pinch_tap_1.gds").read_bytes())
+    checked = rows_deck.top_cell
+
+    # Spoil the second GDS once it has passed the driver's checks.
+    def top_cell(gds, *arguments):
+        top = checked(gds, *arguments)
+        if Path(gds) == gdss[1]:
+            gdss[1].write_bytes(b"not a stream\n")
+        return top
+
+    monkeypatch.setattr(rows_deck, "top_cell", top_cell)
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "out"
+    assert main(["rows", *(str(gds) for gds in gdss), "--out", str(out)]) == 1
+    first, spoilt, last = (json.loads((out / gds.stem / "rows.json").read_text()) for gds in gdss)
+    assert first["status"] == "clean" and last["status"] == "clean"
+    assert spoilt["status"] == "not run"
+    reasons = {rule["reason"] for rule in spoilt["rules"].values()}
+    assert len(reasons) == 1
+    assert reasons.pop().startswith(f"ERROR: rows.drc: {gdss[1].resolve()}: not a readable layout")
+    assert f"see {out / 'rows.log'}" in capsys.readouterr().out
 
 
 # BAD INPUT

@@ -264,6 +264,7 @@ counts = { "ROW.ABUT.a" = 1, "ROW.ABUT.b" = 1 }
 # to 1.38), reached round the well's corner (6.48, 1.75), are equally far at
 # x 7.737: hypot(10.08 - 7.737, 0.33) = 2.366 and hypot(7.737 - 6.48, 1.55)
 # + 0.37 = 2.366. The straight line to the corner tie leaves the well.
+counts = { "ROW.ABUT.a" = 1, "ROW.ABUT.b" = 5 }
 tap_nwell_um = 2.366
 
 [turned_end]
