@@ -286,6 +286,18 @@ def sample(trapezoid, cell)
   nil
 end
 
+# A cell cut in two across its longer side.
+def halves(cell)
+  l, b, r, t = cell
+  if r - l >= t - b
+    middle = (l + r) / 2.0
+    [[l, b, middle, t], [middle, b, r, t]]
+  else
+    middle = (b + t) / 2.0
+    [[l, b, r, middle], [l, middle, r, t]]
+  end
+end
+
 # Greatest distance from the trapezoid to its nearest box, where it exceeds
 # floor, found to within TOLERANCE, a quarter of a database unit, by branch
 # and bound on cells of its frame.
@@ -314,14 +326,7 @@ def farthest(trapezoid, frame, boxes, floor, stop = false)
       best = value
       return best if stop
     end
-    l, b, r, t = cell
-    if r - l >= t - b
-      middle = (l + r) / 2.0
-      cells << [l, b, middle, t] << [middle, b, r, t]
-    else
-      middle = (b + t) / 2.0
-      cells << [l, b, r, middle] << [l, middle, r, t]
-    end
+    cells.concat(halves(cell))
   end
   best
 end
@@ -443,15 +448,8 @@ def farthest_through(trapezoid, frame, way)
     value = through_distance(point[0], point[1], way)
     return value if value.infinite?
     best = value if value > best
-    l, b, r, t = cell
-    next if value + Math.hypot(r - l, t - b) <= best + TOLERANCE
-    if r - l >= t - b
-      middle = (l + r) / 2.0
-      cells << [l, b, middle, t] << [middle, b, r, t]
-    else
-      middle = (b + t) / 2.0
-      cells << [l, b, r, middle] << [l, middle, r, t]
-    end
+    next if value + Math.hypot(cell[2] - cell[0], cell[3] - cell[1]) <= best + TOLERANCE
+    cells.concat(halves(cell))
   end
   best
 end

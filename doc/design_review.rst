@@ -561,3 +561,64 @@ equal counts on and off the grid; every kit cell and ours over four rows in
 mixed orientations, with only the two listed findings on sg13g2_sdfbbp_1;
 the routed block moved and turned by 180 degrees, clean with the same
 figures; and the driver's exit codes for ten kinds of bad input.
+
+Review of the plan's next steps
+-------------------------------
+
+The bipolar audit, the connection deck, the readiness report and the row
+deck's cost were reviewed by one reviewer with no part in them, given the
+requirements, the plan and the four work orders. The findings and their
+severities are those of the Design review of the plan, third turn. Only T1
+has its part built now; the others are held by rows of ``signoff/pending``
+until their parts land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - T1
+     - A row deck that only saves the kit's fixed start costs as much per
+       area as the kit's whole deck, about 8 s per block either way, so it
+       loses on a block of about 1 mm2 even when it wins at 4 by 4.
+     - serious
+     - The row deck works per piece of Activ with the ties near it, found
+       in buckets, and ``make deck-scaling`` times it against the kit's
+       main deck on the block arrayed up to 8 by 8, three interleaved runs
+       each, and fits each deck's cost per unit area, which must be at most
+       half the kit's.
+     - ``make deck-scaling``, with the run that made the README's table
+   * - T2
+     - A report at the end of ``make`` runs before ``signoff run``: on a
+       clean clone there is no report.json, the report exits 1 and make
+       stops before pytest and signoff, so CI is always red.
+     - serious
+     - The report target depends on the signoff target; ``make`` builds,
+       signs off, then reports.
+     - ``pinch:report`` in ``signoff/pending``
+   * - T3
+     - The wiring rules on unwired rows flag every tie and antenna cell.
+     - serious
+     - TIE.b, TIE.c and ANT.a run only on layouts given as routed, and are
+       reported as not run elsewhere with the reason.
+     - ``pinch:deck:ties`` in ``signoff/pending``
+   * - T4
+     - The block ties id[3:0] straight to output ports, so it can be
+       neither clean nor honestly passed while a net on a pin is not
+       judged.
+     - serious
+     - Not judged counts as not run; the block buffers its constant outputs
+       so every tie reaches a gate; a tie on a pin is a test case.
+     - ``pinch:deck:ties`` and ``pinch:block:constant_outputs`` in
+       ``signoff/pending``
+   * - T5
+     - The kit's LVS merges eight parallel npn13G2 into one device with
+       m=8, so the audit would report seven as dropped.
+     - serious
+     - Compare with m expanded, or with --no_simplify, after measuring the
+       kit's behaviour.
+     - ``pinch:audit:bjt`` in ``signoff/pending``
