@@ -158,8 +158,8 @@ end
 
 # TAP REACH GEOMETRY
 # A tie is kept as its trapezoids, each with its bounding box [left, bottom,
-# right, top]. Distances are to the box, as a tie's Activ is drawn in boxes.
-Tie = Struct.new(:box, :shape)
+# right, top] and, where it is not a box, its corners for the exact distance.
+Tie = Struct.new(:box, :shape, :corners)
 
 def ties_of(polygons)
   ties = []
@@ -167,20 +167,12 @@ def ties_of(polygons)
     pieces = polygon.is_box? ? [polygon] : polygon.decompose_trapezoids
     pieces.each do |piece|
       frame = piece.bbox
-      ties << Tie.new([frame.left, frame.bottom, frame.right, frame.top], piece)
+      points = piece.is_a?(RBA::SimplePolygon) ? piece.each_point.to_a : piece.each_point_hull.to_a
+      corners = piece.is_box? ? nil : points.map { |point| [point.x.to_f, point.y.to_f] }
+      ties << Tie.new([frame.left, frame.bottom, frame.right, frame.top], piece, corners)
     end
   end
   ties
-end
-
-# Ties in square buckets, so that each piece of Activ meets only the ties near it.
-def tie_index(ties, bucket)
-  buckets = {}
-  ties.each do |tie|
-    l, b, r, t = tie.box
-    slots(l, r + 1, bucket).each { |i| slots(b, t + 1, bucket).each { |j| (buckets[[i, j]] ||= []) << tie } }
-  end
-  { ties: ties, bucket: bucket, buckets: buckets }
 end
 
 def gap(frame, box)
@@ -189,25 +181,51 @@ def gap(frame, box)
   Math.sqrt(dx * dx + dy * dy)
 end
 
-# Ties whose box lies within radius of the frame.
-def ties_near(index, frame, radius)
-  bucket = index[:bucket]
-  reach = radius.ceil
-  found = {}
-  slots(frame[0] - reach, frame[2] + reach + 1, bucket).each do |i|
-    slots(frame[1] - reach, frame[3] + reach + 1, bucket).each do |j|
-      (index[:buckets][[i, j]] || []).each { |tie| found[tie.object_id] = tie if gap(frame, tie.box) <= radius }
-    end
-  end
-  found.values
+def segment_distance(x, y, x1, y1, x2, y2)
+  dx, dy = x2 - x1, y2 - y1
+  length = dx * dx + dy * dy
+  share = length > 0 ? (((x - x1) * dx + (y - y1) * dy) / length).clamp(0.0, 1.0) : 0.0
+  Math.hypot(x1 + dx * share - x, y1 + dy * share - y)
 end
 
-# Greatest distance from any point of the frame to the box: the convex
-# distance peaks at a corner, and its x and y parts peak independently.
-def reach_bound(frame, box)
+# Distance to a tie: to its box, or to its convex trapezoid where it has
+# slanted sides.
+def tie_distance(x, y, tie)
+  l, b, r, t = tie.box
+  dx = l > x ? l - x : (x > r ? x - r : 0)
+  dy = b > y ? b - y : (y > t ? y - t : 0)
+  box_distance = Math.sqrt(dx * dx + dy * dy)
+  corners = tie.corners
+  return box_distance unless corners
+  inside = true
+  best = Float::INFINITY
+  corners.each_with_index do |(x1, y1), k|
+    x2, y2 = corners[(k + 1) % corners.size]
+    inside = false if (x2 - x1) * (y - y1) - (y2 - y1) * (x - x1) > 0
+    distance = segment_distance(x, y, x1, y1, x2, y2)
+    best = distance if distance < best
+  end
+  inside ? 0.0 : best
+end
+
+# Greatest distance from any point of the frame to the tie. The distance is
+# convex, so it peaks at a corner; to a box its x and y parts peak apart.
+def reach_bound(frame, tie)
+  if tie.corners
+    return [[frame[0], frame[1]], [frame[2], frame[1]], [frame[0], frame[3]], [frame[2], frame[3]]].map { |x, y| tie_distance(x, y, tie) }.max
+  end
+  box = tie.box
   dx = [box[0] - frame[0], frame[2] - box[2], 0].max
   dy = [box[1] - frame[1], frame[3] - box[3], 0].max
   Math.sqrt(dx * dx + dy * dy)
+end
+
+def cell_bound(frame, ties)
+  ties.map { |tie| reach_bound(frame, tie) }.min
+end
+
+def nearest(x, y, ties)
+  ties.map { |tie| tie_distance(x, y, tie) }.min || Float::INFINITY
 end
 
 # The frame with the part of the box that holds the nearest point to any
@@ -218,37 +236,59 @@ def joint_box(frame, box)
   [[frame[0], near[0]].min, [frame[1], near[1]].min, [frame[2], near[2]].max, [frame[3], near[3]].max]
 end
 
-def cell_bound(frame, boxes)
-  boxes.map { |tie| reach_bound(frame, tie.box) }.min
+# TIE TREE
+# Ties in a tree of boxes, each node with the box round its ties, so that a
+# search for the ties near a piece costs the depth of the tree, however far
+# the nearest tie lies.
+Node = Struct.new(:box, :ties, :low, :high)
+LEAF = 8
+
+def tie_tree(ties)
+  return nil if ties.empty?
+  box = [ties.map { |tie| tie.box[0] }.min, ties.map { |tie| tie.box[1] }.min,
+         ties.map { |tie| tie.box[2] }.max, ties.map { |tie| tie.box[3] }.max]
+  return Node.new(box, ties, nil, nil) if ties.size <= LEAF
+  across = box[2] - box[0] >= box[3] - box[1] ? [0, 2] : [1, 3]
+  sorted = ties.sort_by { |tie| tie.box[across[0]] + tie.box[across[1]] }
+  half = sorted.size / 2
+  Node.new(box, nil, tie_tree(sorted[0...half]), tie_tree(sorted[half..]))
 end
 
-def nearest(x, y, boxes)
-  best = Float::INFINITY
-  boxes.each do |tie|
-    l, b, r, t = tie.box
-    dx = l > x ? l - x : (x > r ? x - r : 0)
-    dy = b > y ? b - y : (y > t ? y - t : 0)
-    square = dx * dx + dy * dy
-    best = square if square < best
+# Ties whose box lies within radius of the frame.
+def ties_near(tree, frame, radius)
+  found = []
+  nodes = tree ? [tree] : []
+  until nodes.empty?
+    node = nodes.pop
+    next if gap(frame, node.box) > radius
+    if node.ties
+      node.ties.each { |tie| found << tie if gap(frame, tie.box) <= radius }
+    else
+      nodes << node.low << node.high
+    end
   end
-  Math.sqrt(best)
+  found
 end
 
 # Every tie that can be the nearest to some point of the frame: none lies
-# farther than the least reach bound.
-def candidates(index, frame)
-  return [] if index[:ties].empty?
-  radius = index[:bucket] / 2.0
-  loop do
-    near = ties_near(index, frame, radius)
-    unless near.empty?
-      bound = cell_bound(frame, near)
-      return bound <= radius ? near.select { |tie| gap(frame, tie.box) <= bound } : ties_near(index, frame, bound)
+# farther than the least reach bound, which a search nearest first finds.
+def candidates(tree, frame)
+  return [] unless tree
+  bound = Float::INFINITY
+  nodes = [tree]
+  until nodes.empty?
+    node = nodes.pop
+    next if gap(frame, node.box) >= bound
+    if node.ties
+      node.ties.each { |tie| bound = [bound, reach_bound(frame, tie)].min }
+    else
+      nodes.concat([node.low, node.high].sort_by { |child| -gap(frame, child.box) })
     end
-    radius *= 2
   end
+  ties_near(tree, frame, bound)
 end
 
+# PIECES OF ACTIV
 # A piece of Activ is kept as trapezoids [bottom, top, left at bottom, left
 # at top, right at bottom, right at top], each with its frame.
 def trapezoids(polygon)
@@ -286,6 +326,11 @@ def sample(trapezoid, cell)
   nil
 end
 
+def corners_of(trapezoid)
+  bottom, top, left_low, left_high, right_low, right_high = trapezoid
+  [[left_low, bottom], [right_low, bottom], [left_high, top], [right_high, top]]
+end
+
 # A cell cut in two across its longer side.
 def halves(cell)
   l, b, r, t = cell
@@ -298,44 +343,46 @@ def halves(cell)
   end
 end
 
-# Greatest distance from the trapezoid to its nearest box, where it exceeds
-# floor, found to within TOLERANCE, a quarter of a database unit, by branch
-# and bound on cells of its frame.
-# A cell's bound is the least of each box's reach bound over the cell, and
-# never lies more than the cell's diagonal above a point in it. With stop, the
-# search ends at the first point beyond floor.
-TOLERANCE = 0.25
-def farthest(trapezoid, frame, boxes, floor, stop = false)
-  return Float::INFINITY if boxes.empty?
+# Greatest distance from the trapezoid to its nearest tie, where it exceeds
+# floor, found to within tolerance by branch and bound on cells of its
+# frame. A cell's bound is the least reach bound of its ties, and never lies
+# more than the cell's diagonal above a point in it. Each cell keeps only the
+# ties that can be nearest inside it. With stop, the search ends at the first
+# point beyond floor.
+def farthest(trapezoid, frame, ties, floor, tolerance, stop = false)
+  return Float::INFINITY if ties.empty?
   best = floor
-  bottom, top, left_low, left_high, right_low, right_high = trapezoid
-  [[left_low, bottom], [right_low, bottom], [left_high, top], [right_high, top]].each do |x, y|
-    value = nearest(x, y, boxes)
+  corners_of(trapezoid).each do |x, y|
+    value = nearest(x, y, ties)
     next unless value > best
     best = value
     return best if stop
   end
-  cells = [frame]
+  cells = [[frame, ties]]
   until cells.empty?
-    cell = cells.pop
-    next if cell_bound(cell, boxes) <= best + TOLERANCE
+    cell, list = cells.pop
+    bound = cell_bound(cell, list)
+    next if bound <= best + tolerance
     point = sample(trapezoid, cell)
     next unless point
-    value = nearest(point[0], point[1], boxes)
+    near = list.select { |tie| gap(cell, tie.box) <= bound }
+    value = nearest(point[0], point[1], near)
     if value > best
       best = value
       return best if stop
     end
-    cells.concat(halves(cell))
+    halves(cell).each { |half| cells << [half, near] }
   end
   best
 end
 
 # THE WAY THROUGH A WELL
-# The shortest way inside a polygon bends only at its corners. Corners and
-# ties are joined wherever the straight line between them stays inside, and
-# each corner keeps its distance from the nearest tie along such lines.
-Through = Struct.new(:edges, :corners, :distances, :ties)
+# The shortest way inside a polygon bends only at its reflex corners.
+# Corners and ties are joined wherever the straight line between them stays
+# inside, and each corner keeps its distance from the nearest tie along such
+# lines. Edges and the polygon's trapezoids are kept in a grid, so that a
+# line or a point meets only those near it.
+Through = Struct.new(:edges, :grid, :pitch, :trapezoids, :pieces, :corners, :distances, :ties)
 
 def edges_of(polygon)
   edges = []
@@ -343,33 +390,49 @@ def edges_of(polygon)
   edges
 end
 
-# Inside or on the boundary, by the winding number; within a thousandth of a
-# unit of an edge counts as on it.
-def covers?(edges, x, y)
-  winding = 0
-  edges.each do |x1, y1, x2, y2|
-    dx, dy = x2 - x1, y2 - y1
-    length = dx * dx + dy * dy
-    share = length > 0 ? (((x - x1) * dx + (y - y1) * dy) / length).clamp(0.0, 1.0) : 0.0
-    return true if Math.hypot(x1 + dx * share - x, y1 + dy * share - y) < 1e-3
-    side = dx * (y - y1) - dy * (x - x1)
-    if y1 <= y
-      winding += 1 if y2 > y && side > 0
-    elsif y2 <= y && side < 0
-      winding -= 1
+def edge_grid(edges, pitch)
+  grid = {}
+  edges.each_with_index do |(x1, y1, x2, y2), index|
+    ([x1, x2].min.div(pitch)..[x1, x2].max.div(pitch)).each do |i|
+      ([y1, y2].min.div(pitch)..[y1, y2].max.div(pitch)).each { |j| (grid[[i, j]] ||= []) << index }
     end
   end
-  winding != 0
+  grid
+end
+
+# Edges whose grid cells meet the box, each once.
+def edges_near(way, left, bottom, right, top)
+  found = {}
+  pitch = way.pitch
+  ((left - 1).div(pitch)..(right + 1).div(pitch)).each do |i|
+    ((bottom - 1).div(pitch)..(top + 1).div(pitch)).each do |j|
+      (way.grid[[i, j]] || []).each { |index| found[index] = true }
+    end
+  end
+  found.keys.map { |index| way.edges[index] }
+end
+
+# Inside or on the boundary: in one of the polygon's trapezoids, with a
+# thousandth of a unit to spare.
+def covers?(way, x, y)
+  pitch = way.pitch
+  cell = (way.pieces[[x.floor.div(pitch), y.floor.div(pitch)]] || [])
+  cell.any? do |index|
+    bottom, top, left_low, left_high, right_low, right_high = way.trapezoids[index]
+    next false if y < bottom - 1e-3 || y > top + 1e-3
+    share = top > bottom ? ((y - bottom) / (top - bottom).to_f).clamp(0.0, 1.0) : 0.0
+    x >= left_low + (left_high - left_low) * share - 1e-3 && x <= right_low + (right_high - right_low) * share + 1e-3
+  end
 end
 
 # The straight line from a to b stays inside: it is cut where it meets an
 # edge, and the middle of each piece must be inside.
-def sees?(edges, ax, ay, bx, by)
+def sees?(way, ax, ay, bx, by)
   dx, dy = bx - ax, by - ay
   length = dx * dx + dy * dy
-  return covers?(edges, ax, ay) if length == 0
+  return covers?(way, ax, ay) if length == 0
   cuts = [0.0, 1.0]
-  edges.each do |x1, y1, x2, y2|
+  edges_near(way, [ax, bx].min, [ay, by].min, [ax, bx].max, [ay, by].max).each do |x1, y1, x2, y2|
     ex, ey = x2 - x1, y2 - y1
     across = dx * ey - dy * ex
     if across.abs < 1e-9 * Math.sqrt(length * (ex * ex + ey * ey))
@@ -383,7 +446,7 @@ def sees?(edges, ax, ay, bx, by)
   end
   cuts = cuts.select { |cut| cut >= 0 && cut <= 1 }.sort
   cuts.each_cons(2).all? do |low, high|
-    high - low < 1e-9 || covers?(edges, ax + dx * (low + high) / 2, ay + dy * (low + high) / 2)
+    high - low < 1e-9 || covers?(way, ax + dx * (low + high) / 2, ay + dy * (low + high) / 2)
   end
 end
 
@@ -391,54 +454,83 @@ def nearest_point(x, y, box)
   [x.clamp(box[0], box[2]), y.clamp(box[1], box[3])]
 end
 
+# Corners where the polygon turns away from its inside: on the hull those
+# that turn against the hull's sense, on a hole those that turn with it.
+def reflex_corners(polygon)
+  contours = [[polygon.each_point_hull.to_a, 1]]
+  polygon.holes.times { |hole| contours << [polygon.each_point_hole(hole).to_a, -1] }
+  corners = []
+  contours.each do |points, kind|
+    area = 0
+    points.each_with_index do |point, k|
+      following = points[(k + 1) % points.size]
+      area += point.x * following.y - following.x * point.y
+    end
+    points.each_with_index do |point, k|
+      before = points[k - 1]
+      after = points[(k + 1) % points.size]
+      turn = (point.x - before.x) * (after.y - point.y) - (point.y - before.y) * (after.x - point.x)
+      next if turn == 0
+      against = (turn > 0) != (area > 0)
+      corners << [point.x.to_f, point.y.to_f] if kind == 1 ? against : !against
+    end
+  end
+  corners
+end
+
 def through(polygon, boxes)
   edges = edges_of(polygon)
-  corners = []
-  polygon.each_point_hull { |point| corners << [point.x.to_f, point.y.to_f] }
-  polygon.holes.times { |hole| polygon.each_point_hole(hole) { |point| corners << [point.x.to_f, point.y.to_f] } }
-  distances = corners.map do |x, y|
+  frame = polygon.bbox
+  pitch = [[frame.width, frame.height].max / 32.0, 1.0].max
+  pieces = {}
+  shapes = trapezoids(polygon).map(&:first)
+  trapezoids(polygon).each_with_index do |(_, box), index|
+    ((box[0] - 1).div(pitch)..(box[2] + 1).div(pitch)).each do |i|
+      ((box[1] - 1).div(pitch)..(box[3] + 1).div(pitch)).each { |j| (pieces[[i.floor, j.floor]] ||= []) << index }
+    end
+  end
+  way = Through.new(edges, edge_grid(edges, pitch), pitch, shapes, pieces, reflex_corners(polygon), [], boxes)
+  way.distances = way.corners.map do |x, y|
     boxes.map do |box|
       u, v = nearest_point(x, y, box)
-      sees?(edges, x, y, u, v) ? Math.hypot(u - x, v - y) : Float::INFINITY
+      sees?(way, x, y, u, v) ? Math.hypot(u - x, v - y) : Float::INFINITY
     end.min || Float::INFINITY
   end
   # Dijkstra over the corners.
-  done = Array.new(corners.size, false)
-  corners.size.times do
-    current = (0...corners.size).reject { |k| done[k] }.min_by { |k| distances[k] }
-    break if current.nil? || distances[current].infinite?
+  done = Array.new(way.corners.size, false)
+  way.corners.size.times do
+    current = (0...way.corners.size).reject { |k| done[k] }.min_by { |k| way.distances[k] }
+    break if current.nil? || way.distances[current].infinite?
     done[current] = true
-    x, y = corners[current]
-    corners.each_with_index do |(u, v), k|
+    x, y = way.corners[current]
+    way.corners.each_with_index do |(u, v), k|
       next if done[k]
-      step = distances[current] + Math.hypot(u - x, v - y)
-      distances[k] = step if step < distances[k] && sees?(edges, x, y, u, v)
+      step = way.distances[current] + Math.hypot(u - x, v - y)
+      way.distances[k] = step if step < way.distances[k] && sees?(way, x, y, u, v)
     end
   end
-  Through.new(edges, corners, distances, boxes)
+  way
 end
 
+# The shortest of the ways from a point: straight to a tie in sight, or to a
+# corner in sight and on from it. Ways are tried shortest first, so the
+# first in sight is the answer.
 def through_distance(x, y, way)
-  best = Float::INFINITY
-  way.ties.each do |box|
-    u, v = nearest_point(x, y, box)
-    distance = Math.hypot(u - x, v - y)
-    best = distance if distance < best && sees?(way.edges, x, y, u, v)
+  ways = way.ties.map { |box| u, v = nearest_point(x, y, box); [Math.hypot(u - x, v - y), u, v] }
+  way.corners.each_with_index { |(u, v), k| ways << [way.distances[k] + Math.hypot(u - x, v - y), u, v] }
+  ways.sort_by(&:first).each do |distance, u, v|
+    return Float::INFINITY if distance.infinite?
+    return distance if sees?(way, x, y, u, v)
   end
-  way.corners.each_with_index do |(u, v), k|
-    distance = way.distances[k] + Math.hypot(u - x, v - y)
-    best = distance if distance < best && sees?(way.edges, x, y, u, v)
-  end
-  best
+  Float::INFINITY
 end
 
 # Greatest way through the well from the trapezoid to its nearest tie, to
-# within TOLERANCE. Inside a convex cell of the piece the way changes no
+# within tolerance. Inside a convex cell of the piece the way changes no
 # faster than the straight distance, so a cell is bounded by a point in it
 # and its diagonal.
-def farthest_through(trapezoid, frame, way)
-  bottom, top, left_low, left_high, right_low, right_high = trapezoid
-  best = [[left_low, bottom], [right_low, bottom], [left_high, top], [right_high, top]].map { |x, y| through_distance(x, y, way) }.max
+def farthest_through(trapezoid, frame, way, tolerance)
+  best = corners_of(trapezoid).map { |x, y| through_distance(x, y, way) }.max
   return best if best.infinite?
   cells = [frame]
   until cells.empty?
@@ -448,33 +540,43 @@ def farthest_through(trapezoid, frame, way)
     value = through_distance(point[0], point[1], way)
     return value if value.infinite?
     best = value if value > best
-    next if value + Math.hypot(cell[2] - cell[0], cell[3] - cell[1]) <= best + TOLERANCE
+    next if value + Math.hypot(cell[2] - cell[0], cell[3] - cell[1]) <= best + tolerance
     cells.concat(halves(cell))
   end
   best
 end
 
-# The way is found inside the well clipped to a window round the piece. A way
-# no longer than the window's margin stays inside it, so the margin doubles
-# until the greatest way fits, or the window holds the whole well.
-def farthest_in_well(trapezoid, frame, well, index, margin)
+# The way is found inside the well clipped to a window round the piece, on a
+# coarse grid so that pieces near each other share it. A way no longer than
+# the window's margin stays inside it, so the margin doubles until the
+# greatest way fits, or the window holds the whole well.
+def farthest_in_well(trapezoid, frame, well, tree, margin, tolerance, ways)
   loop do
-    window = RBA::Box.new(frame[0] - margin, frame[1] - margin, frame[2] + margin, frame[3] + margin)
+    step = margin.ceil
+    window = RBA::Box.new((frame[0] - margin).floor.div(step) * step, (frame[1] - margin).floor.div(step) * step,
+                          -((-(frame[2] + margin)).floor.div(step)) * step, -((-(frame[3] + margin)).floor.div(step)) * step)
     whole = window.contains?(well.bbox.p1) && window.contains?(well.bbox.p2)
     point = sample(trapezoid, frame)
-    clipped = whole ? [well] : (RBA::Region.new(well) & RBA::Region.new(window)).each.map { |polygon| RBA::Polygon.new(polygon) }
-    part = clipped.find { |polygon| covers?(edges_of(polygon), point[0], point[1]) }
-    boxes = ties_near(index, [window.left, window.bottom, window.right, window.top], 0).map do |tie|
-      box = tie.box
-      [[box[0], window.left].max, [box[1], window.bottom].max, [box[2], window.right].min, [box[3], window.top].min]
+    parts = ways[whole ? well.bbox.to_s : [well.bbox.to_s, window.to_s]] ||= begin
+      clipped = whole ? [well] : (RBA::Region.new(well) & RBA::Region.new(window)).each.map { |polygon| RBA::Polygon.new(polygon) }
+      clipped.map do |polygon|
+        frame_of = polygon.bbox
+        boxes = ties_near(tree, [frame_of.left, frame_of.bottom, frame_of.right, frame_of.top], 0).map do |tie|
+          box = tie.box
+          [[box[0], window.left].max, [box[1], window.bottom].max, [box[2], window.right].min, [box[3], window.top].min]
+        end
+        through(polygon, boxes)
+      end
     end
-    worst = part ? farthest_through(trapezoid, frame, through(part, boxes)) : Float::INFINITY
+    part = parts.find { |candidate| covers?(candidate, point[0], point[1]) }
+    worst = part ? farthest_through(trapezoid, frame, part, tolerance) : Float::INFINITY
     raise "rows.drc: no way found through the NWell at #{well.bbox} to a tie" if whole && worst.infinite?
     return worst if whole || worst <= margin
     margin *= 2
   end
 end
 
+# REACH POLYGONS
 # A polygon of that many sides drawn round the circle: exact along the axes
 # and long between them by 1 / cos(pi / corners) - 1.
 def round_polygon(radius, corners)
@@ -483,6 +585,17 @@ def round_polygon(radius, corners)
     angle = (k + 0.5) * 2 * Math::PI / corners
     RBA::Point.new((outer * Math.cos(angle)).round, (outer * Math.sin(angle)).round)
   end)
+end
+
+# How far the polygon with its corners rounded to the grid falls inside its
+# circle: the radius less the least distance from the centre to an edge.
+def shortfall(polygon, radius)
+  least = Float::INFINITY
+  polygon.each_edge do |edge|
+    length = Math.hypot(edge.dx, edge.dy)
+    least = [least, (edge.p1.x * edge.p2.y - edge.p2.x * edge.p1.y).abs / length].min
+  end
+  radius - least
 end
 
 def tie_region(ties)
@@ -498,23 +611,19 @@ end
 
 # Reach inside a well: grown 0.5 um at a time by 16 sides, and clipped to the
 # well after each step. ROW.TAP.a takes the part of the straight reach that
-# this growth also covers, so in a convex well the reach stays the straight
-# one. Where the well bends, the growth is up to 2% long between the axes,
-# and a step may cut a corner of the well by at most 0.15 um.
-def reach_inside(ties, well, radius, stride)
-  grown = tie_region(ties)
-  strides = [stride] * (radius / stride) + [radius % stride].reject(&:zero?)
-  strides.each { |step| grown = (grown.minkowski_sum(round_polygon(step, 16)) & well).merged }
-  grown
+# this growth also covers, so in a convex well the reach is the straight one
+# to within the growth's shortfall. Where the well bends, the growth is up to
+# 2% long between the axes, and a step may cut a corner of the well by at
+# most 0.15 um.
+def strides(radius, stride)
+  [stride] * (radius / stride) + [radius % stride].reject(&:zero?)
 end
 
-# Margins in database units inside the reach: a point this far inside the
-# circle lies inside the 256-sided polygon with its corners rounded to the
-# grid, and inside the growth through a well where the well holds the
-# straight line, which the growth can miss by 0.08 units a step between the
-# axes.
-STRAIGHT_MARGIN = 1
-GROWN_MARGIN = 10
+def reach_inside(ties, well, radius, stride)
+  grown = tie_region(ties)
+  strides(radius, stride).each { |step| grown = (grown.minkowski_sum(round_polygon(step, 16)) & well).merged }
+  grown
+end
 
 # ROW CELLS
 # A row cell is one whose own prBoundary is a row high. The block's top cell
@@ -648,8 +757,8 @@ def judge(layout, top, input_path)
   rail_bands = RBA::Region.new
   vdd_bands = RBA::Region.new
   line_bands.each_with_index do |band, line|
-    rail_bands += band
-    vdd_bands += band if covered[line] * 2 > band.area
+    rail_bands.join_with(band)
+    vdd_bands.join_with(band) if covered[line] * 2 > band.area
   end
   rail_bands.merge
   vss_bands = rail_bands - vdd_bands
@@ -678,8 +787,10 @@ def judge(layout, top, input_path)
   # polygons' rounding, is clear; for ROW.TAP.a only ties in straight sight
   # inside the well count. Reach polygons are drawn only round the ties near
   # a piece that is not clear, and flag what they leave of it.
-  bucket = to_dbu.call(5)
   stride = to_dbu.call(0.5)
+  # Distances are found to a tenth of a nanometre or a quarter unit,
+  # whichever is finer, so that figures hold to 0.001 um at any unit.
+  tolerance = [0.25, 0.0001 / dbu].min
   wells = []
   nwell.each { |polygon| wells << polygon }
   well_region = tagged(wells)
@@ -693,10 +804,10 @@ def judge(layout, top, input_path)
   end
   well_ties = by_tag(well_region.and(working_nwell_ties, RBA::Region::NoPropertyConstraint))
   well_index = {}
-  well_ties.each { |well, polygons| well_index[well] = tie_index(ties_of(polygons), bucket) }
+  well_ties.each { |well, polygons| well_index[well] = tie_tree(ties_of(polygons)) }
   n_pieces = []
   n_activ.each { |polygon| n_pieces << make_piece.call(polygon, nil) }
-  substrate_index = tie_index(ties_of(working_substrate_ties.each.to_a), bucket)
+  substrate_index = tie_tree(ties_of(working_substrate_ties.each.to_a))
 
   # Each trapezoid keeps the ties that can be nearest to it.
   p_pieces.each do |piece|
@@ -712,13 +823,19 @@ def judge(layout, top, input_path)
   tapless.each { |well| tapless_region.insert(wells[well]) }
   mark(rdb, rdb_top, category["ROW.TAP.c"], to_um, tapless_region)
 
-  # Clear pieces by the exact distance first.
+  # Clear pieces by the exact distance first, held inside the reach by how
+  # far the rounded reach polygons fall short of their circles: the
+  # straight one, and for ROW.TAP.a the sum over the steps of the growth.
   reach_nwell = to_dbu.call(LIMIT["tap_reach_nwell"])
   reach_substrate = to_dbu.call(LIMIT["tap_reach_substrate"])
+  straight_short = lambda { |radius| radius > 0 ? shortfall(round_polygon(radius, 256), radius) : 0.0 }
+  grown_short = strides(reach_nwell, stride).sum { |step| shortfall(round_polygon(step, 16), step) }
+  clear_nwell = reach_nwell - [straight_short.call(reach_nwell), grown_short].max - 2 * tolerance
+  clear_substrate = reach_substrate - straight_short.call(reach_substrate) - 2 * tolerance
   unclear = lambda do |piece, limit, visible|
     piece.trapezoids.any? do |trapezoid, frame, boxes|
       boxes = boxes.select { |tie| visible.call(frame, tie) } if visible
-      farthest(trapezoid, frame, boxes, limit, true) > limit
+      farthest(trapezoid, frame, boxes, limit, tolerance, true) > limit
     end
   end
 
@@ -748,29 +865,26 @@ def judge(layout, top, input_path)
   flagged_nwell = RBA::Region.new
   unclear_nwell = p_pieces.select do |piece|
     well_index.key?(piece.well) &&
-      unclear.call(piece, reach_nwell - GROWN_MARGIN, visible)
+      unclear.call(piece, clear_nwell, visible)
   end
+  # The growth runs through the whole well from all its ties, as a growth
+  # clipped to a window would cut holes of the well open.
   unclear_nwell.group_by(&:well).each do |well, pieces|
     region = RBA::Region.new
     pieces.each { |piece| region.insert(piece.polygon) }
     frame = region.bbox
     window = [frame.left, frame.bottom, frame.right, frame.top]
-    grown_radius = (reach_nwell / Math.cos(Math::PI / 16)).ceil + 2
-    ties = ties_near(well_index[well], window, grown_radius)
-    ties_frame = RBA::Box.new
-    ties.each { |tie| ties_frame += RBA::Box.new(*tie.box) }
-    clip = ties_frame.enlarged(grown_radius, grown_radius)
-    well_part = RBA::Region.new(wells[well]) & RBA::Region.new(clip)
+    ties = ties_near(well_index[well], window, Float::INFINITY)
     straight = reach(ties_near(well_index[well], window, (reach_nwell / Math.cos(Math::PI / 256)).ceil + 2), reach_nwell)
-    flagged_nwell += region - (straight & reach_inside(ties, well_part, reach_nwell, stride))
+    flagged_nwell.join_with(region - (straight & reach_inside(ties, RBA::Region.new(wells[well]), reach_nwell, stride)))
   end
   mark(rdb, rdb_top, category["ROW.TAP.a"], to_um, flagged_nwell.merged)
 
   flagged_substrate = RBA::Region.new
   n_pieces.each do |piece|
-    next unless unclear.call(piece, reach_substrate - STRAIGHT_MARGIN, nil)
+    next unless unclear.call(piece, clear_substrate, nil)
     ties = ties_near(substrate_index, piece.frame, (reach_substrate / Math.cos(Math::PI / 256)).ceil + 2)
-    flagged_substrate += RBA::Region.new(piece.polygon) - reach(ties, reach_substrate)
+    flagged_substrate.join_with(ties.empty? ? RBA::Region.new(piece.polygon) : RBA::Region.new(piece.polygon) - reach(ties, reach_substrate))
   end
   mark(rdb, rdb_top, category["ROW.TAP.b"], to_um, flagged_substrate.merged)
 
@@ -787,7 +901,8 @@ def judge(layout, top, input_path)
     slots(piece.frame[1], piece.frame[3], row_height).each { |slot| (n_by_slot[slot] ||= []) << index }
   end
   tapless_wells = tapless.to_h { |well| [well, true] }
-  substrate_tieless = substrate_index[:ties].empty?
+  ways = {}
+  substrate_tieless = substrate_index.nil?
   rows.keys.sort.each do |bottom, top_edge|
     cells = rows[[bottom, top_edge]]
     frame = RBA::Box.new(cells.map { |cell| cell.box.left }.min, bottom, cells.map { |cell| cell.box.right }.max, top_edge)
@@ -830,16 +945,16 @@ def judge(layout, top, input_path)
             searches << [cell_bound(part_frame, boxes), trapezoid, part_frame, boxes]
             next
           end
-          straight = farthest(trapezoid, part_frame, boxes, 0.0)
-          in_sight = farthest(trapezoid, part_frame, sighted, 0.0)
-          way = in_sight <= straight + TOLERANCE ? straight :
-            farthest_in_well(trapezoid, part_frame, wells[piece.well], well_index[piece.well], 2 * straight + row_height)
+          straight = farthest(trapezoid, part_frame, boxes, 0.0, tolerance)
+          in_sight = farthest(trapezoid, part_frame, sighted, 0.0, tolerance)
+          way = in_sight <= straight + tolerance ? straight :
+            farthest_in_well(trapezoid, part_frame, wells[piece.well], well_index[piece.well], 2 * straight + row_height, tolerance, ways)
           worst = [worst, way].max
         end
       end
       searches.sort_by { |bound, *| -bound }.each do |bound, trapezoid, part_frame, boxes|
-        break if bound <= worst + TOLERANCE
-        worst = farthest(trapezoid, part_frame, boxes, worst)
+        break if bound <= worst + tolerance
+        worst = farthest(trapezoid, part_frame, boxes, worst, tolerance)
       end
       item.add_value((worst * dbu).round(3))
     end
@@ -957,7 +1072,7 @@ def judge(layout, top, input_path)
           inside.decompose_trapezoids_to_region.each do |piece|
             across.insert(RBA::Box.new(frame.left, piece.bbox.bottom, frame.right, piece.bbox.top))
           end
-          breaks += across - inside
+          breaks.join_with(across - inside)
         end
       end
     end

@@ -417,6 +417,17 @@ tap_substrate_um = 9.187
 tap_nwell_um = "none"
 tap_substrate_um = 3.090
 
+[slanted_tie]
+# Six copies of fill_8 without a role. The substrate tie is the triangle
+# (0.30, -0.15), (1.50, -0.15), (0.30, 1.05), contacted at its corner under
+# the VSS rail. The N+ strip's far corner (21.46, 1.30) is nearest to the
+# triangle's corner (1.50, -0.15): hypot(19.96, 1.45) = 20.013, past the
+# reach. Its distance to the triangle's bounding box, hypot(19.96, 0.25) =
+# 19.962, would be within it.
+counts = { "ROW.TAP.b" = 1 }
+tap_nwell_um = "none"
+tap_substrate_um = 20.013
+
 # BENT WELL: rows 0 and 1 of case_fill_8_bare (fill_8 without NWell or pSD,
 # no role), 0 to 23.04, under one NWell y 1.75 to 5.81 with a slot at x 17.0
 # to 17.6 from its bottom up to 5.30. One NWell tie, x 1.90 to 2.20 and y

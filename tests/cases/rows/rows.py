@@ -636,6 +636,19 @@ def interior_worst(rows):
     rows.box(rows.top, tech.ACTIV, 2000, 500, 12000, 1300)
 
 
+def slanted_tie(rows):
+    """A substrate tie drawn as a right triangle, (0.30, -0.15), (1.50,
+    -0.15) and (0.30, 1.05), contacted under the VSS rail, and an N+ strip out
+    to x 21.46 at y 1.20 to 1.30, over copies of fill_8 without a role."""
+    tech = rows.tech
+    rows.row(0, [rows.copy(FILL_8, "case_fill_8_probe")] * 6)
+    rows.top.shapes(rows.layer(tech.ACTIV)).insert(
+        db.Polygon([db.Point(300, -150), db.Point(1500, -150), db.Point(300, 1050)]))
+    rows.box(rows.top, tech.PSD, 270, -180, 1530, 1080)
+    rows.box(rows.top, tech.CONT, 400, -80, 560, 80)
+    rows.box(rows.top, tech.ACTIV, 20000, 1200, 21460, 1300)
+
+
 # Placement: rows of cells that are no fill or decap, so that no spacer
 # abutment is judged.
 TIED = [TAP, SPARE, TIEHI, SPARE, TAP]
@@ -799,7 +812,7 @@ CASES = {
         abut_shift, abut_next_row, abut_row_low, turned_end, turned_inside, short_cells,
         tie_extension_in, tie_extension_out, tie_strip, butted_tie, nwell_tie_on_vss,
         rail_notch_near, rail_notch_far, pin_layer_child, pin_label_two,
-        u_well, u_well_near, interior_worst,
+        u_well, u_well_near, interior_worst, slanted_tie,
         well_bend, well_bend_clean, gate_tie, gate_tie_control, macro_over, double_height,
         magnified, isolated_off_grid, only_turned,
     )
