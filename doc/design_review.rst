@@ -622,3 +622,104 @@ until their parts land.
      - Compare with m expanded, or with --no_simplify, after measuring the
        kit's behaviour.
      - ``pinch:audit:bjt`` in ``signoff/pending``
+
+Review of the row deck's new measure
+------------------------------------
+
+Before this version of the row deck landed, an independent review with no
+part in it was given the requirements, the rule notes and the deck at commit
+f9bec1b, with the deck before the rewrite to compare. It drew about 50
+layouts of its own with klayout.db, ran both decks and the kit's main deck
+on them, and worked each figure by hand. It found F1 to F9. The layouts are
+scratch files of the review and are not committed; the times below are
+single runs on the 8-core machine while other work ran, so they can move by
+half.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - id
+     - failing case
+     - severity
+     - what we did
+     - covered by
+   * - F1
+     - A substrate or NWell tie drawn as a triangle cleared Activ 21.26 um
+       from it, because distances ran to the box round each tie piece; the
+       deck before the rewrite flagged it, with the same box error in its
+       figure only.
+     - serious
+     - Distances run to the tie's trapezoids where it has slanted sides, for
+       clearing and for the figures.
+     - slanted_tie (ROW.TAP.b, 20.013 um, where the box gives 19.962 um)
+   * - F2
+     - With one tap for a whole layout, the search for the nearest tie
+       visited every 5 um bucket round each piece: 1338 s at 492 by 484 um,
+       against 67 s for the kit's deck.
+     - serious
+     - Ties beyond 10 um are found in a tree of boxes, and the reach
+       polygons of pieces not clear are added to the findings in place, not
+       copied each time.
+     - the same layout, 19.4 s after the mends
+   * - F3
+     - An NWell edge with 93 notches and the tie out of sight took 286 s for
+       the way through the well (kit 14.6 s).
+     - serious
+     - The way is built once for each window, from reflex corners only, and
+       lines and points meet only the edges and trapezoids near them.
+     - the same layout, 7.4 s after the mends, the same 39.435 um
+   * - F4
+     - Clipping a well with a hole to a window cut the hole open, so the
+       growth took 76 to 107 s and cleared P+ that the deck before flagged.
+     - medium
+     - The growth runs through the whole well from all its ties, as before
+       the rewrite.
+     - the same layouts, 4.4 s and the old deck's findings
+   * - F5
+     - The clearing margins were fixed in database units, so on a 0.01 um
+       grid the deck cleared P+ that the growth, 0.2 um short there, did
+       not reach.
+     - low to medium
+     - The margins are how far the rounded reach polygons fall short of
+       their circles, measured on the layout's own grid.
+     - the same layout, flagged as before the rewrite
+   * - F6
+     - The figures' tolerance was a quarter of a database unit, 2.5 nm on a
+       0.01 um grid.
+     - low
+     - The tolerance is 0.0001 um or a quarter unit, whichever is finer.
+     - the same layout, 10.291 and 11.096 um by hand and by the deck
+   * - F7
+     - A P+ piece between two rows of 100 ties took 44.8 s (kit 15.3 s),
+       every search cell checking all 200 ties.
+     - medium
+     - Each search cell keeps only the ties that can be nearest inside it.
+     - the same layout, 6.6 s after the mends
+   * - F8
+     - In a convex well the growth falls 0.003 um short between the axes,
+       so P+ 19.998 um from its tie is flagged. The deck before the rewrite
+       does the same.
+     - low
+     - Not mended: the flags keep the reach polygons of the deck before,
+       so that its findings hold. The rule notes give the limit.
+     - doc/rules.rst, Limits of the measure
+   * - F9
+     - The 256-sided reach polygon is 0.0015 um long at its corners, so N+
+       20.002 um from its tie is not flagged while the figure says 20.002.
+       The deck before the rewrite does the same.
+     - low
+     - Not mended, as F8.
+     - doc/rules.rst, Limits of the measure
+
+The review also tried and found held, with the figure worked by hand where
+there is one: 16 probes from 19.995 to 20.005 um at three angles, with the
+same findings before and after the rewrite; the way through an L-shaped
+well, a zigzag well, a ring round a hole and a 0.2 um neck; a piece across
+two rows; a slanted P+ piece; ties on the bucket grid; a convex well that is
+no rectangle; empty wells, a well of ties only, wells touching at a corner,
+overlapping Conts; and the routed block, clean with its figures. We ran the
+mended deck on all of the review's layouts that the deck before the rewrite
+had judged (43 of them): every count and every marker is the same, and the
+figures differ only where the way through the well or the slanted tie
+changes them.

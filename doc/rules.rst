@@ -80,35 +80,40 @@ How the row deck measures
   channel does not work. Only the part of the tie within 6 um of such a
   Cont counts (SG13G2 Layout Rules, section 7.2.2, LU.d and LU.d1, the
   longest extension of tie Activ beyond Cont).
-- Reach is the straight distance from the working tie. ROW.TAP.a takes only
-  the ties of the NWell polygon that holds the P+ Activ. A piece of Activ
-  that its ties reach wholly by the exact distance, found as the worst
-  distance below and held a database unit inside the reach, is clear. For
-  ROW.TAP.a only ties in straight sight count for that: the box round the
-  piece and the part of the tie nearest to it lies inside the well.
+- Reach is the straight distance from the working tie, to its box or, where
+  the tie has slanted sides, to its trapezoids. ROW.TAP.a takes only the
+  ties of the NWell polygon that holds the P+ Activ. A piece of Activ that
+  its ties reach wholly by the exact distance, found as the worst distance
+  below, is clear. The distance is held inside the reach by as much as the
+  reach polygons below, with their corners rounded to the grid, fall short
+  of their circles, so a clear piece is one the polygons would also cover.
+  For ROW.TAP.a only ties in straight sight count for that: the box round
+  the piece and the part of the tie nearest to it lies inside the well.
 - A piece that is not clear is judged by the ties near it: their straight
   reach drawn as a 256-sided polygon round the circle, exact along the axes,
   and for ROW.TAP.a only the part of it that they also reach by growing
-  inside the well, 0.5 um at a time by a 16-sided polygon round the circle,
-  clipped to the well after each step. In a convex well the reach stays the
-  straight one. Where the well bends round, as when one NWell is bridged
-  from a row pair into the next row, it flags P+ whose way through the well
-  is too long.
+  inside the whole well, 0.5 um at a time by a 16-sided polygon round the
+  circle, clipped to the well after each step. In a convex well the reach
+  is the straight one, to within the growth's shortfall below. Where the
+  well bends round, as when one NWell is bridged from a row pair into the
+  next row, it flags P+ whose way through the well is too long.
 - An NWell with P+ Activ and no working tie is ROW.TAP.c alone, and its
   Activ is not flagged again under ROW.TAP.a.
 - The worst distance of each row is the greatest distance from a point of
   its Activ to the nearest working tie, found by branch and bound to within
-  a quarter of a database unit. Each piece is cut into cells, a cell is
-  bounded by the least over the ties of the distance to its farthest
-  corner, and a cell whose bound cannot beat the worst found is dropped.
-  Ties are kept in buckets of 5 um, and each piece meets only the ties that
-  can be nearest to some point of it.
+  0.0001 um or a quarter of a database unit, whichever is finer. Each piece
+  is cut into cells, a cell is bounded by the least over the ties of the
+  distance to its farthest corner, and a cell whose bound cannot beat the
+  worst found is dropped. Ties are kept in buckets of 5 um, and those beyond
+  10 um in a tree of boxes. Each piece meets only the ties that can be
+  nearest to some point of it, and each cell only those that can be nearest
+  inside it.
 - For ROW.TAP.a the worst distance is the way through the well. Where a tie
   that may be nearest is out of straight sight, and the ties in sight leave
   a greater worst than all ties do, the deck finds the shortest way inside
-  the well polygon, which bends only at its corners. It is sought inside
-  the well clipped to a window round the piece, whose margin doubles until
-  the way fits inside it. The figures group cells by their own edges, so
+  the well polygon, which bends only at its reflex corners. It is sought
+  inside the well clipped to a window round the piece, whose margin doubles
+  until the way fits inside it, and each window is built once. The figures group cells by their own edges, so
   cells placed off the grid, which ROW.ABUT.a flags, give a row of figures
   of their own.
 - An uncovered piece of a rail band is ROW.RAIL.b when it lies wholly within
@@ -131,6 +136,12 @@ Limits of the measure
 ~~~~~~~~~~~~~~~~~~~~~
 
 - ROW.TAP.b and its figures take the straight distance, as LU.b does.
+- The flags rest on the reach polygons. The 256-sided polygon is up to
+  0.0015 um long at its corners at 20 um, so Activ that far past the reach
+  between the axes is not flagged while its figure shows it. The growth
+  falls up to 0.003 um short between the axes in a convex well, so P+ that
+  far inside the reach can be flagged. On a coarser grid both errors grow:
+  on a 0.01 um grid the growth falls 0.2 um short.
 - ROW.TAP.a's figure is the way through the well, but its flag, where the
   well bends, rests on the growth, which is up to 2% long between the axes,
   may cut a corner of the well by up to 0.15 um in a step, and can cross a
