@@ -11,7 +11,7 @@ We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg1
 | `make` | builds the library and its routed block: every cell's GDS, LEF and extracted netlist, the Liberty of each corner under `build/lib`, the Verilog models under `build/verilog`, pinch_block under `build/block`, the row deck's test rows under `build/rows`, and runs the row deck on the block |
 | `make test` | rebuilds every cell and view and the routed block (beside the characterisation under `make -j`), runs pytest, then `signoff run signoff/pinch_cells.toml` |
 
-`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed. `make extract` writes the extracted netlists under `build/extracted`, `make block` runs the flow alone, and `make deck-timing` times the row deck against the kit's DRC on the block. `.venv/bin/pinch-check rows GDS` runs the row deck on any cell, row or block.
+`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed. `make extract` writes the extracted netlists under `build/extracted`, `make block` runs the flow alone, and `make deck-scaling` times the row deck against the kit's DRC on the block arrayed up to 8 by 8. `.venv/bin/pinch-check rows GDS [GDS ...]` runs the row deck on any cell, row or block.
 
 ## What it needs
 
@@ -64,7 +64,7 @@ The row constants are written once, in `tech/sg13g2_rows.py`, which is also lcla
 - Activ starts 0.48 um from each rail, so that every PFET gate lies 0.3 um inside pSD and every NFET gate 0.3 um from it (pSD.i and pSD.j).
 - Horizontal Metal1 tracks at 0.5, 0.88, 1.26, 1.76, 2.26, 2.64 and 3.02 um, and lclayout adds one on each row of diffusion contacts. Each gate contact lands on a track between the NFET and PFET rows, 0.14 um clear of Activ (Cnt.e): at 1.26 um in pinch_tiehi_1 and at 2.26 um in pinch_tielo_1.
 - `cells/finish.py` pads each lclayout cell to a multiple of 0.48 um (1.28 um becomes 1.44 um, centred), redraws NWell and pSD to the kit's extent, draws the boundary and full-width rails, and removes the net names that lclayout writes on drawing layers.
-- It grows each signal pin along its column, up to 1 um each way and 0.18 um clear of other Metal1, and keeps the pin one Metal1.pin rectangle, because Magic makes a label a port only inside a pin rectangle. It fills Metal1 notches under 0.18 um and grows any Metal1 piece under 0.09 um2 (M1.d) on one free side. lclayout's own minimum-area step ends unsatisfiable on the tie cells, and its log says so. The kit's DRC in `signoff` judges the finished cell.
+- It grows each signal pin along its column, up to 1 um each way and 0.18 um clear of other Metal1, and keeps the pin one Metal1.pin rectangle, because Magic makes a label a port only inside a pin rectangle. The column is 0.26 um wide, but a side stays on the edge of the Metal1 under the label where widening would come within 0.18 um of another net, so on a 0.16 um strap a side widens only where the neighbour is 0.23 um or more away. Where the pin would still come within 0.18 um of another net, the step stops and names the cell and the pin. It fills Metal1 notches under 0.18 um and grows any Metal1 piece under 0.09 um2 (M1.d) on one free side. lclayout's own minimum-area step ends unsatisfiable on the tie cells, and its log says so. The kit's DRC in `signoff` judges the finished cell.
 - Every cell carries a pSD strip on the VSS rail, as the kit's cells do. Without it a kit cell's strip between two of our cells stands alone at 0.22 um2, under pSD.k, which `signoff`'s abutment check found.
 - pinch_tap_1 is two sites wide for the same rule. On one site its own strip is 0.22 um2.
 
@@ -82,6 +82,7 @@ Magic writes the LEF (`lef/write_lef.tcl`). Each pin is its Metal1.pin shape, an
 - The input edge is a straight ramp from rail to rail whose 20% to 80% time is the index slew, with the solver settings of `signoff`'s arc decks. Delays run from 50% to 50%, and slews from 20% to 80%.
 - The tables are 7 by 7 on the index of the kit's Liberty of the same corner (`TIMING_DELAY_7x7ds1`), in ns and pF. Internal energy is in pJ and leakage in pW.
 - Each ngspice process takes one input, one side state and one input slew, and steps both edges through the seven loads. It runs in its own folder under `build/characterise` with one thread (`set num_threads=1` in its `.spiceinit`), and a pool runs as many processes at once as the process may use cores.
+- Every ngspice run is bounded by counts that ngspice enforces, not by seconds. Each deck carries `stop after 10000`, so a transient stops at 10,000 time points, where an edge of ours takes at most 315, and an operating point or an AC run is held to ngspice's own iteration limits. A stalled run fails and names its deck and what ngspice said, such as `ramp.sp: ngspice says '1 : condition met: stop after 10000', 'tran simulation interrupted'`. The bound changes no result: both Liberty files rebuilt with it are byte-identical to `lib/`.
 - Same input, same bytes out: the Liberty holds no date or host, and `tests/test_liberty.py` and the rebuilt check hold it to that.
 
 The cells are listed in `characterise/cells.toml` with their function or their role. What each kind gives:
@@ -96,7 +97,7 @@ The cells are listed in `characterise/cells.toml` with their function or their r
 - Internal energy is the energy drawn from VDD less leakage, and less the load's C V^2 where the supply charges the load (a rising output). Rise plus fall is what a whole pulse costs beyond leakage and C V^2.
 - Pin capacitance is the input charge over the swing, from every transient of that input; `capacitance` is the mean, and the ranges are the least and greatest.
 - Leakage is the power of all sources at the operating point, every input state its own copy of the cell.
-- The diode's A has no arc. Its capacitance is the charge over the swing taken as the integral of its small-signal capacitance at 13 biases from 0 V to the supply. A ramp on the kit's dantenna model makes ngspice take sub-picosecond steps, so that a 4 ns ramp had not finished after 20 minutes.
+- The diode's A has no arc. Its capacitance is the charge over the swing taken as the integral of its small-signal capacitance at 13 biases from 0 V to the supply. A ramp on the kit's dantenna model makes ngspice take steps under a femtosecond from about 0.5 ns on.
 
 At each corner the characterisation is 54 ngspice processes: 42 for the spare gate's arcs, 11 for leakage and one for the diode's capacitance.
 
@@ -163,30 +164,90 @@ pinch_block (`block/`) is a small pattern generator and checker in kit cells, 1,
 - A tie counts only where a Cont on its Activ, outside any gate, lies in the Metal1 of its own rail, VDD over NWell or VSS outside it, only within 6 um of that Cont (LU.d), and an NWell tie only for its own NWell, measured through that well.
 - Every limit is passed in as a variable from `pinch_check/limits.toml`, which gives its source, and the deck stops when one is missing.
 - Fill and decap roles come from LEF CLASS CORE SPACER or the `[roles]` lists of the library's TOML. Without either, ROW.ABUT.c is reported as not run.
-- Each message cites its source. The deck writes a KLayout report database, with the worst tap distance of each row as a figure.
+- Each message cites its source. The deck writes a KLayout report database, with the worst tap distance of each row as a figure: the straight distance for ROW.TAP.b, the way through the well for ROW.TAP.a.
+
+### How the deck measures tap reach
+
+The deck works on each piece of Activ with the ties near it, so that its time grows with the area.
+
+- Ties are kept in buckets of 5 um, and those beyond 10 um in a tree of boxes. Each trapezoid of a piece of Activ takes only the ties that can be nearest to some point of it, and each cell of the search only those that can be nearest inside it.
+- The farthest point of a piece from its nearest tie is found by branch and bound to within 0.0001 um. Distances run to the tie's box, or to its trapezoids where it has slanted sides. A cell of the piece is bounded by the least over its ties of the distance to the cell's farthest corner, and dropped when that cannot beat the worst found.
+- A piece that its ties reach wholly, by that exact distance less the shortfall of the rounded reach polygons on the layout's grid, is clear and costs nothing more. For ROW.TAP.a only ties in straight sight inside the well count. Only a piece that is not clear gets the reach polygons of the deck before this rewrite, drawn round the ties near it: the 256-sided straight reach, and for ROW.TAP.a the growth through the well.
+- Where a tie that may be nearest to a P+ piece is out of straight sight, ROW.TAP.a's figure is the shortest way inside the well, which bends only at the well's corners.
+- Many small layouts share one KLayout process: `pinch-check rows A.gds B.gds ...` passes them to the deck as a batch list (`-rd batch=LIST`).
 
 `pinch-check rows GDS` runs the deck through the library TOML (`pinch.toml`, our library, by default) and writes `rows.lyrdb` and `rows.json` under `build/pinch-check/rows/<GDS name>` or `--out`. It exits 0 when every rule ran clean, 1 on findings or a rule that did not run, and 2 on bad input, with a message that names the file.
 
-We prove the deck on 58 test rows that `tests/cases/rows/rows.py` writes from the built cells at test time, run as 60 cases (two rows are run again with other library files). `tests/cases/rows/findings.toml` holds the findings each must give, with its tap distances calculated by hand, and `tests/test_rows_cases.py` runs them all. One case, u_well, is a listed miss on its figure: ROW.TAP.a flags P+ that lies 81 um from its tie through a bridged NWell, but the row's figure is the 7.4 um straight distance (`doc/rules.rst`).
+With several GDS, every input is checked first, and bad input exits 2 before the deck runs: an unreadable GDS or one without a row cell, a bad LEF, limits or library file, two GDS with the same stem, or `--top` with more than one GDS. `--out` then names a parent folder (default `build/pinch-check/rows`). Each GDS gets `rows.json` and `rows.lyrdb` in `<parent>/<GDS stem>`, and the run leaves its batch list and KLayout log in `<parent>/rows.batch` and `<parent>/rows.log`. Where the deck fails on one GDS, every rule of that GDS is not run with the deck's error as the reason, and the others are still judged. The driver prints a summary for each GDS and exits 0 when every GDS is clean, 1 otherwise.
+
+We prove the deck on 59 test rows that `tests/cases/rows/rows.py` writes from the built cells at test time, run as 61 cases (two rows are run again with other library files). `tests/cases/rows/findings.toml` holds the findings each must give, with its tap distances calculated by hand, and `tests/test_rows_cases.py` runs them in batches of at most 15 cases of one library, four batches at a time.
 
 - A row of every row cell at a tap pitch of 30.24 um (63 sites, the nearest to 30 um on the grid) is clean. Its worst distance is 14.724 um in NWell and 14.687 um in the substrate, as calculated from the cell geometry.
 - The same row with its middle tap removed gives ROW.TAP.a and ROW.TAP.b at 29.109 um. The `[[fault]]` removed_tap of `signoff` does the same to `build/rows/tap_pitch_30.gds` with `tests/faults/remove_tap.py`, and the deck says ROW.TAP.
 - A tie without its Cont or its Metal1 to the rail is not counted (uncontacted_ties), and of three rows the third, with its own NWell and no tap, gives ROW.TAP.c (three_rows).
 - Each limit has a case just inside and just past it: a reach of 20.000 and 20.001 um, a tie Activ reaching 6.000 and 6.001 um beyond its Cont before that reach, a rail of 0.44 and 0.439 um, a gap and an overlap of 0 and 0.001 um, a pin on Metal1 and on Metal2, NWell and pSD over fills that do and do not join.
-- Cases from the deck's two reviews place cells off the row grid, across rows, turned by 90 degrees, magnified and under a two-row cell, tie a well to the wrong rail or through a channel, butt a tie, bend a well round a slot, notch a rail near an abutment and hide a pin in a sub-cell (`doc/design_review.rst`).
-- `make` runs the deck on pinch_block, which is clean. In the run at commit d9cd76d its worst distance was 7.009 um in NWell and 5.625 um in the substrate. The kit's cells carry their own ties, so the block's worst distances are shorter than the tap cell's 15 um spacing.
+- Cases from the deck's reviews place cells off the row grid, across rows, turned by 90 degrees, magnified and under a two-row cell, tie a well to the wrong rail or through a channel, butt a tie, draw a tie as a triangle, bend a well round a slot, notch a rail near an abutment and hide a pin in a sub-cell (`doc/design_review.rst`).
+- `make` runs the deck on pinch_block, which is clean, with a worst distance of 7.009 um in NWell and 5.625 um in the substrate. The kit's cells carry their own ties, so the block's worst distances are shorter than the tap cell's 15 um spacing.
 - On one row of every sg13g2_stdcell cell the deck gives two findings, both on pin D of sg13g2_sdfbbp_1 (`doc/kit_findings.rst`).
 
-`make deck-timing` runs the kit's main DRC deck (`ihp-sg13g2.drc`, deep mode, one thread) and then `pinch-check rows` on the routed block's GDS, and times each. We ran it four times in a row at commit 6ff1b1b on the 8-core machine, with nothing else running:
+We ran the deck before this rewrite (commit 2112ba4) and after it (commit 4a2ed96) on the 60 cases that both know, on the block, on the block arrayed 2 by 2 and 4 by 4, and on the 43 layouts of the review that both decks judged, and compared each report's rule counts, marker shapes and row figures (a scratch script, not committed). Every count and marker is the same, and every figure is the same to 0.001 um but six ROW.TAP.a figures, which now measure the way through the well where the straight line leaves it. Each new figure is the hand calculation of its case in `findings.toml`:
 
-| run | kit's main deck | row deck | ratio |
-| --- | --- | --- | --- |
-| 1 | 26.80 s | 13.36 s | 0.50 |
-| 2 | 25.80 s | 13.84 s | 0.54 |
-| 3 | 25.84 s | 12.95 s | 0.50 |
-| 4 | 20.86 s | 11.33 s | 0.54 |
+| case | straight, before | through the well, now |
+| --- | --- | --- |
+| u_well | 7.427 um | 81.127 um |
+| u_well_near | 7.427 um | 12.620 um |
+| well_bend | 19.681 um | 20.899 um |
+| well_bend_clean | 16.894 um | 19.187 um |
+| nwell_tie_on_vss | 30.547 um | 30.564 um |
+| abut_row_low | 2.320 um | 2.366 um |
 
-The row deck takes about half of the kit's main deck's time on the block. The same machine gave the kit's deck 14 to 20 s in runs of earlier commits, so a single time can move by a third from one hour to the next, and the two decks are best compared within one run. About 2.5 s of each KLayout run is KLayout's own start.
+u_well was a listed miss on its figure and is one no longer. In nwell_tie_on_vss and abut_row_low the straight line to the nearest tie crosses a step in the NWell, which the earlier hand calculation had not seen. On the review's layouts the figures also change where a tie is drawn as a triangle, now measured to the triangle: the new case slanted_tie gives 20.013 um, and 19.962 um to the triangle's box.
+
+### Cost against the kit's deck
+
+`make deck-scaling` (`decks/scaling.py`) times the row deck against the kit's main DRC deck (`ihp-sg13g2.drc`, deep mode, one thread) on the routed block arrayed 1 by 1, 2 by 2, 4 by 4 and 8 by 8. Each array has one top cell, into which the copies of pinch_block are flattened with their routing, die boundaries and instances, so that neither deck can reuse a copy through hierarchy, while the standard cells stay cells. The copies lie at least 20 um apart on a pitch of whole sites and whole rows, so all their rows lie on one row grid. The row deck must find ROW.ABUT.a at each seam between copies side by side, N x (N - 1) in all, and nothing else. At each size the two decks run three times, interleaved kit, row, kit, row, kit, row, each pinned to one core, and a run that exits badly or finds anything else stops the benchmark. The table lands in `build/decks/scaling/scaling.md` and `scaling.json`.
+
+We ran it at commit 4a2ed96 on the 8-core machine, each run on core 7, from `decks/scaling.py` in a clean checkout of that commit on the block built by `make`. The sizes 1 by 1 to 4 by 4 ran beside a CI run on two other cores and the first 8 by 8 pair beside a pytest run, so the small sizes are slower than on an idle machine; the kit's deck took about 22 s on the block alone in earlier runs. The table is the script's own, with the die 146.4 by 146.4 um on a pitch of 166.56 by 170.1 um:
+
+| size | area mm2 | kit's deck runs s | kit's deck median s | row deck runs s | row deck median s | ratio |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1x1 | 0.0214 | 39.62 37.59 43.03 | 39.62 | 8.26 6.67 7.60 | 7.60 | 0.19 |
+| 2x2 | 0.0857 | 70.40 76.70 67.20 | 70.40 | 9.78 12.73 10.20 | 10.20 | 0.14 |
+| 4x4 | 0.3429 | 194.27 145.67 160.28 | 160.28 | 27.66 22.20 24.76 | 24.76 | 0.15 |
+| 8x8 | 1.3717 | 624.12 633.42 694.60 | 633.42 | 92.84 79.88 77.52 | 79.88 | 0.13 |
+
+The row deck found 7.009 um in NWell and 5.625 um in the substrate at every size. Fitted over the four medians by least squares, time = start + cost x area:
+
+| deck | start | cost |
+| --- | --- | --- |
+| kit's main deck | 25.10 s | 440.96 s/mm2 |
+| row deck | 6.10 s | 53.80 s/mm2 |
+
+The row deck costs 0.12 of the kit's deck per unit of area, against the half that we require and the tenth that we aim for, and it is below the kit's deck at every size. At the review, before this rewrite, it took 3.2 times the kit's deck at 4 by 4.
+
+Before the rewrite, timers in a copy of the deck at commit 2112ba4 gave these five largest costs, on the block and on the block arrayed 4 by 4, one run each on the 8-core machine. The search that bounds every piece against every tie grows with the square of the area:
+
+| cost before, commit 2112ba4 | block (s) | 4 by 4 (s) |
+| --- | --- | --- |
+| bounding every Activ piece against every tie box | 0.39 | 105.56 |
+| sampling the edges and insides of the pieces | 1.11 | 87.18 |
+| climbing from inside samples in 32 directions | 2.86 | 56.52 |
+| growth through each well, 40 steps of a 16-sided polygon | 2.10 | 34.34 |
+| straight reach, a 256-sided polygon round every tie | 1.31 | 21.18 |
+| whole script, from reading the layout | 8.93 | 331.37 |
+
+The same timers in a copy of the deck at commit 4a2ed96, second of two runs on one core while CI ran on two others, give these. The boolean operations of KLayout on the flat layers now cost the most, and all grow with the area:
+
+| cost after, commit 4a2ed96 | block (s) | 4 by 4 (s) |
+| --- | --- | --- |
+| rails and working ties, boolean operations | 0.50 | 10.66 |
+| tap reach: pieces, the ties near them, clearing | 0.23 | 4.13 |
+| flattening and merging the layers | 0.23 | 3.88 |
+| worst distance in each row | 0.59 | 2.82 |
+| fill and decap abutment | 0.10 | 2.10 |
+| whole script, from reading the layout | 1.77 | 24.83 |
+
+About 2.5 s of each KLayout run is KLayout's own start, which `pinch-check rows` pays once for all the GDS it is given.
 
 We have not run the deck in KLayout's GUI on this machine. Its GUI path judges the layout of the current view and shows the report there, but KLayout 0.30.8 under Xvfb crashed before the script wrote its report, and under the offscreen platform it never started the script. The row `pinch:deck:rows:gui` in `signoff/pending` holds it.
 
