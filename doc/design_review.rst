@@ -21,7 +21,8 @@ These parts exist now:
 - the routed block ``block/``, placed and routed by the OpenROAD flow with
   every row cell, and its check ``pinch_check/block.py``
 - the row deck ``decks/rows.drc`` with its driver ``pinch-check rows``, its
-  test rows ``tests/cases/rows/`` and the findings on the kit's cells
+  test rows ``tests/cases/rows/`` and the findings on the kit's cells, and
+  its scaling benchmark against the kit's main deck, ``decks/scaling.py``
 - ``signoff run signoff/pinch_cells.toml`` passing whole, routed check
   included, with the faults stale_lef, stale_liberty and removed_tap
 

@@ -273,26 +273,25 @@ In the CI runs of this landing, every check passes for all eleven cells at tt an
 
 ## Stage times
 
-We timed `bash .ci/run` of commit 343fa27 on clean clones with HOME empty, beside a copy of shared/, once on this machine's 8 cores and once under `taskset -c 0,1` for 2 cores, one after the other on an otherwise idle machine. Only documents changed after that commit. The stage times are wall-clock seconds from the start of each run, read from the times of the files each stage writes, and the flow's stage times from its own log. `make -j` runs the block beside the characterisation, so the block's end decides when pytest starts.
+We timed `bash .ci/run` of commit 5d29cd5 on clean clones with HOME empty, beside a copy of shared/, once on this machine's 8 cores and once under `taskset -c 0,1` for 2 cores, one after the other on an otherwise idle machine. The stage times are wall-clock seconds from the start of each run, read from the times of the files each stage writes, and the flow's stage times from its own log. `make -j` runs the block beside the characterisation, so the block's end decides when pytest starts.
 
 | stage | 8 cores | 2 cores |
 | --- | --- | --- |
-| venv with klayout, lclayout, liberty-parser and pytest from PyPI | 45 | 41 |
-| layout, LEF and extraction of the eleven cells | 5 | 11 |
-| characterisation, tt and ss, 108 ngspice processes, as the characteriser counts it | 13.5 | 68.2 |
-| Verilog from the typical Liberty | 1 | 2 |
-| routed block, `make block` from synthesis to the row-cell check | 210 | 433 |
-| of which the flow's detailed routing | 135 | 289 |
-| of which the flow's global routing | 15 | 52 |
-| pytest, 229 tests | 44.1 | 82.6 |
-| signoff run, whole, from pytest's end | about 22 | about 51 |
-| signoff routed (the kit's DRC and LVS of the block) | 17.7 | 45.8 |
-| signoff spec, arcs, logic, abutment and drc, each | 9 to 17 | 37 to 46 |
-| whole CI | 326 | 618 |
+| venv with klayout, lclayout, liberty-parser and pytest from PyPI | 67 | 69 |
+| layout, LEF and extraction of the eleven cells | 7 | 15 |
+| characterisation, tt and ss, 108 ngspice processes, as the characteriser counts it | 19.6 | 72.6 |
+| Verilog from the typical Liberty | 2 | 1 |
+| routed block, `make block` from synthesis to the row-cell check | 368 | 686 |
+| of which the flow's detailed routing | 252 | 479 |
+| of which the flow's global routing | 30 | 89 |
+| pytest, 435 tests | 190.2 | 244.0 |
+| signoff run, whole, from pytest's end | about 42 | about 78 |
+| signoff routed (the kit's DRC and LVS of the block) | 28 | 64 |
+| whole CI | 676 | 1091 |
 
-`signoff` runs its checks side by side, so their times overlap and do not add up to the whole run. The detailed router spends most of its time on two or three spacing faults on Metal3 between VDD and the input pins on the east edge, which it clears at its 27th iteration in the 8-core run. The flow placed the same number of each cell on 8 and on 2 cores.
+Both runs ended in SIGNOFF PASS. `signoff` runs its checks side by side, so their times overlap and do not add up to the whole run. The detailed router spends most of its time on two or three spacing faults on Metal3 between VDD and the input pins on the east edge, which it clears after 25 iterations in the 8-core run. Its time moves from run to run on the same inputs: the previous landing's runs gave it 135 s and 289 s.
 
-This landing's CI runs, with the row deck, were commit 0b9a67a on 8 cores in 493 s and commit 4a54533 under `taskset -c 0,1` in 741 s, both SIGNOFF PASS. Only the README changed between the two. pytest, now 359 tests with the row deck's 60 cases and its driver tests, took 154 s and 210 s.
+pytest took 154 s on 8 cores and 210 s on 2 in the previous landing's CI runs (commits 0b9a67a and 4a54533, 359 tests). The row cases now run in batches: `tests/test_rows_cases.py` alone took 56 and 70 s on 8 cores and 134 and 152 s on 2 before the batches, and 16 and 17 s and 22 and 27 s after, two runs each in frozen copies of commit f9bec1b with other work on the machine. The whole of pytest still grew, by 76 tests, of which about 40 each start KLayout for a deck or driver case of their own (the deck's batch mode, its limits and bad inputs), at about 3 s a start.
 
 ## Budget of the finished library
 
@@ -300,14 +299,14 @@ The finished library adds the connection deck, the bipolar audit, the readiness 
 
 | stage | basis | 2 cores |
 | --- | --- | --- |
-| this landing's CI, the routed block and the row deck included | the 2-core run of commit 4a54533 | 12.4 min |
+| this landing's CI, the routed block and the row deck included | the 2-core run of commit 5d29cd5 | 18.2 min |
 | spare flip-flop at tt, ss and ff (about 200 processes) | 1.3 s of one core for each of this landing's processes, five times that for the larger netlist and the searches, an estimate | 11 min |
-| ff corner of the other cells (54 processes) | this landing's rate | 0.6 min |
+| ff corner of the other cells (54 processes) | this landing's rate | 0.7 min |
 | the flip-flop's arcs and spec rows in `signoff` | as the spare gate's at this landing's rate, three corners, an estimate | 2 min |
-| connection deck, bipolar audit and readiness report, with their cases | twice the row deck's share of the run above, in which pytest grew from 83 s to 210 s, an estimate | 4.5 min |
-| total | | about 31 min |
+| connection deck, bipolar audit and readiness report, with their cases | twice the row deck's share of pytest, about 2.3 min on 2 cores in this landing's run, an estimate | 4.5 min |
+| total | | about 36 min |
 
-The flip-flop, its sign-off, the connection deck, the audit and the report are estimates, and the row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and are measured.
+The flip-flop, its sign-off, the connection deck, the audit and the report are estimates, and the row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and are measured. The routed block's detailed routing is the largest single stage and moves the most from run to run.
 
 ## Layout of the repository
 
@@ -322,7 +321,7 @@ The flip-flop, its sign-off, the connection deck, the audit and the report are e
 | `verilog/` | committed Verilog models and the script that writes them |
 | `benches/` | ngspice decks for the spec rows |
 | `signoff/` | `signoff` configuration, locked limits, pending list |
-| `decks/` | the row deck |
+| `decks/` | the row deck and its scaling benchmark against the kit's main deck |
 | `pinch_check/` | Python package: the `pinch-check` driver, the library and limit files it reads, row constants, the kit's row and the block's row-cell check |
 | `tests/` | pytest, the test rows (`cases/rows/`) and the planted faults |
 | `doc/` | design review record, rule notes, the routed block and the findings on the kit's cells |
