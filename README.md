@@ -201,7 +201,7 @@ We ran the deck before this rewrite (commit 2112ba4) and after it (commit 4a2ed9
 | nwell_tie_on_vss | 30.547 um | 30.564 um |
 | abut_row_low | 2.320 um | 2.366 um |
 
-u_well was a listed miss on its figure and is one no longer. In nwell_tie_on_vss and abut_row_low the straight line to the nearest tie crosses a step in the NWell, which the earlier hand calculation had not seen. On the review's layouts the figures also change where a tie is drawn as a triangle, now measured to the triangle: the new case slanted_tie gives 20.013 um, and 19.962 um to the triangle's box.
+u_well was a listed miss on its figure and is one no longer. In nwell_tie_on_vss the straight line to the nearest tie crosses a step in the NWell, which the earlier hand calculation had not seen, and abut_row_low, whose case gave no figure before, now gives its hand calculation for the same reason. On the review's layouts the figures also change where a tie is drawn as a triangle, now measured to the triangle: the new case slanted_tie gives 20.013 um, and 19.962 um to the triangle's box.
 
 ### Cost against the kit's deck
 
