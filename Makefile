@@ -38,8 +38,8 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in toml
 LIB := $(CORNERS:%=build/lib/pinch_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv cells lef lib verilog views extract block rows decks deck-scaling pytest signoff test clean
-all: cells lef lib verilog block rows decks
+.PHONY: all venv cells lef lib verilog views extract block rows decks bjt deck-scaling pytest signoff test clean
+all: cells lef lib verilog block rows decks bjt
 
 # ENVIRONMENT
 venv: $(VENV)/installed
@@ -145,6 +145,15 @@ build/rows/done: $(GDS) tests/cases/rows/rows.py | $(VENV)/installed
 decks: build/decks/pinch_block/rows.json
 build/decks/pinch_block/rows.json: $(BLOCK) $(DECK_SOURCES) $(CELLS:%=lef/%.lef) | $(VENV)/installed
 	$(PY) -m pinch_check rows build/block/pinch_block.gds --out $(@D) || { rm -f $@; exit 1; }
+
+# BIPOLAR AUDIT
+# The npn cases are placed from the kit's PCells at build time; the le faults
+# write the legal ones again with one length changed.
+bjt: build/bjt/done
+build/bjt/done: tests/cases/bjt/place.py
+	rm -rf build/bjt && mkdir -p build/bjt
+	klayout -b -r $< -rd out=build/bjt > build/bjt/place.log 2>&1 || { cat build/bjt/place.log; exit 1; }
+	touch $@
 
 # The row deck against the kit's main deck on the routed block arrayed 1x1,
 # 2x2, 4x4 and 8x8, each run on one core; the table lands in build/decks/scaling.

@@ -2,12 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from pinch_check import rows_deck
+from pinch_check import bjt, rows_deck
 from pinch_check.library import InputError, load_library
 
 
 def parser():
-    command = argparse.ArgumentParser(prog="pinch-check", description="Row rules of IHP SG13G2 cell libraries.")
+    command = argparse.ArgumentParser(prog="pinch-check", description="Row rules and the bipolar audit of IHP SG13G2 cell libraries.")
     parts = command.add_subparsers(dest="command", required=True, metavar="COMMAND")
     rows = parts.add_parser("rows", help="run the row deck on a cell, a row or a block")
     rows.add_argument("gds", metavar="GDS", nargs="+", help="layouts to check, judged in one KLayout run")
@@ -21,11 +21,26 @@ def parser():
                            "the folder that holds one folder a GDS (default: build/pinch-check/rows)")
     rows.add_argument("--limits", metavar="TOML", default=rows_deck.LIMITS, type=Path,
                       help="limits file (default: the package's limits.toml)")
+    audit = parts.add_parser("bjt", help="audit the npn devices of a layout, netlists or both")
+    audit.add_argument("--gds", metavar="GDS", help="layout whose npn devices are judged, every top cell")
+    audit.add_argument("--top", metavar="CELL", help="judge this cell of the GDS alone")
+    audit.add_argument("--netlist", metavar="FILE", nargs="+", action="extend", default=[],
+                       help="netlists in the kit's syntax, read together")
+    audit.add_argument("--out", metavar="DIR",
+                       help="output folder (default: build/pinch-check/bjt/<GDS or first netlist stem>)")
+    audit.add_argument("--table", metavar="TOML", default=bjt.TABLE, type=Path,
+                       help="allowed table (default: the package's bjt.toml)")
     return command
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    if arguments.command == "bjt":
+        try:
+            return bjt.run(arguments.gds, arguments.netlist, arguments.top, arguments.out, arguments.table)
+        except InputError as error:
+            print(f"pinch-check: {error}", file=sys.stderr)
+            return 2
     try:
         library = load_library(arguments.library)
         options = (library, arguments.lef, arguments.top, arguments.out, arguments.limits)

@@ -1,0 +1,2 @@
+* A netlist of comments alone.
+* Q1 C B E sub! npn13G2 le=900n we=70n

@@ -1,0 +1,1 @@
+.include include_bad_line.cir

@@ -1,0 +1,3 @@
+.SUBCKT parallel_8
+Q1 C B E sub! npn13G2 le=900.0n we=70.00n m=8
+.ENDS

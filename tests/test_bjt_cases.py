@@ -1,0 +1,173 @@
+import importlib.util
+import json
+import os
+import subprocess
+import sys
+import tomllib
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "bjt"
+PLACE = CASES / "place.py"
+TABLE = tomllib.loads((CASES / "cases.toml").read_text())
+SIDES = {"layout": "layout", "netlist_findings": "netlist", "both": "both"}
+KEYS = {"gds", "netlist", "exit", "not_run", "miss", *SIDES}
+RULES = ("BJT.MODEL", "BJT.WE", "BJT.LE", "BJT.TURN", "BJT.NX", "BJT.EMITTERS", "BJT.REGION", "BJT.DROP",
+         "BJT.MULT", "BJT.AREA", "BJT.EL", "BJT.DEFAULT", "BJT.COUNT")
+# Audits at once; each runs KLayout and the kit's LVS on one core.
+WORKERS = 4
+
+
+def load_place():
+    spec = importlib.util.spec_from_file_location("case_place", PLACE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+PLACED = load_place()
+
+
+def place(out):
+    result = subprocess.run(["klayout", "-b", "-r", str(PLACE), "-rd", f"out={out}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out
+
+
+def audit(name, entry, built, out):
+    line = [sys.executable, "-m", "pinch_check", "bjt", "--out", str(out / name)]
+    if "gds" in entry:
+        line += ["--gds", str(built / f"{entry['gds']}.gds")]
+    if "netlist" in entry:
+        line += ["--netlist", *(str(CASES / path) for path in entry["netlist"])]
+    result = subprocess.run(line, capture_output=True, text=True, cwd=ROOT)
+    report = out / name / "bjt.json"
+    data = json.loads(report.read_text()) if report.is_file() and result.returncode != 2 else None
+    return result, data
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    return place(tmp_path_factory.mktemp("bjt_cases"))
+
+
+@pytest.fixture(scope="session")
+def results(built, tmp_path_factory):
+    out = tmp_path_factory.mktemp("bjt_results")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(audit, name, entry, built, out) for name, entry in TABLE.items()}
+    return {name: job.result() for name, job in jobs.items()}
+
+
+# TABLE
+def test_every_case_has_a_valid_entry():
+    for name, entry in TABLE.items():
+        assert set(entry) <= KEYS, name
+        assert "gds" in entry or "netlist" in entry, name
+        if "gds" in entry:
+            assert entry["gds"] in PLACED.CASES, name
+        for side in SIDES:
+            assert set(entry.get(side, {})) <= set(RULES), name
+            assert all(isinstance(count, int) and count > 0 for count in entry.get(side, {}).values()), name
+        assert set(entry.get("not_run", [])) <= set(RULES), name
+
+
+def test_every_placed_case_is_judged():
+    judged = {entry["gds"] for entry in TABLE.values() if "gds" in entry}
+    assert judged == set(PLACED.CASES)
+
+
+def test_every_netlist_is_a_case():
+    named = {path for entry in TABLE.values() for path in entry.get("netlist", [])}
+    included = {"include_cell.cir", "include_bad_line.cir"}
+    present = {path.name for path in CASES.glob("*.cir")}
+    assert present - included <= named
+    assert named - present == {"absent.cir"}
+
+
+# CASES
+@pytest.mark.parametrize("name", sorted(TABLE))
+def test_case(name, results):
+    entry = TABLE[name]
+    result, data = results[name]
+    if "miss" in entry:
+        pytest.xfail(entry["miss"])
+    if entry.get("exit") == 2:
+        assert result.returncode == 2, result.stdout + result.stderr
+        assert result.stderr.startswith("pinch-check: "), result.stderr
+        return
+    assert data is not None, result.stdout + result.stderr
+    found = {side: Counter() for side in SIDES.values()}
+    for finding in data["findings"]:
+        found[finding["side"]][finding["rule"]] += 1
+    for key, side in SIDES.items():
+        assert dict(found[side]) == entry.get(key, {}), (side, result.stdout)
+    not_run = sorted(rule for rule, value in data["rules"].items() if value["status"] == "not run")
+    assert not_run == sorted(entry.get("not_run", [])), result.stdout
+    expected = 0 if data["status"] == "clean" else 1
+    assert result.returncode == expected
+    assert (data["status"] == "clean") == (not data["findings"] and not not_run)
+
+
+# SECOND TOOL
+def legal_placed(name, entry):
+    devices = PLACED.CASES.get(entry.get("gds"), [])
+    return (name == entry.get("gds") and not entry.get("layout") and devices
+            and all(device.orientation != "R90" for device in devices) and name not in PLACED.EDITS)
+
+
+LEGAL = ["emitters_3", "mirrored", "npn13G2L_le_1000n", "npn13G2L_le_2500n", "npn13G2V_le_1000n",
+         "npn13G2V_le_5000n", "npn13G2V_nx_4", "npn13G2_le_900n", "parallel_8", "report_npn13G2L_nx4",
+         "report_nx2_m2"]
+
+
+def test_sizes_equal_the_kit_extraction_of_every_legal_case(results):
+    judged = 0
+    names = sorted(name for name, entry in TABLE.items() if legal_placed(name, entry))
+    assert names == LEGAL
+    for name in names:
+        _, data = results[name]
+        for device in data["layout_devices"]:
+            assert len(device["kit"]) == 1, name
+            kit = device["kit"][0]
+            for emitter in device["emitters"]:
+                assert round(emitter["we"] * 1000) == round(kit["we"] * 1000), name
+                assert round(emitter["le"] * 1000) == round(kit["le"] * 1000), name
+            assert kit["nx"] == len(device["emitters"]), name
+            judged += 1
+    assert judged == 18
+
+
+def test_turned_case_is_extracted_exchanged_by_the_kit(results):
+    _, data = results["turned"]
+    (device,) = data["layout_devices"]
+    (kit,) = device["kit"]
+    emitter = device["emitters"][0]
+    assert (emitter["we"], emitter["le"]) == (0.07, 0.9)
+    assert (round(kit["we"], 3), round(kit["le"], 3)) == (0.9, 0.07)
+
+
+# RUNS THAT CANNOT JUDGE
+def test_audit_without_the_kit_lvs_does_not_pass(built, tmp_path):
+    line = [sys.executable, "-m", "pinch_check", "bjt", "--gds", str(built / "npn13G2_le_900n.gds"),
+            "--out", str(tmp_path / "out")]
+    result = subprocess.run(line, capture_output=True, text=True, cwd=ROOT,
+                            env={**os.environ, "PDK_ROOT": str(tmp_path / "nokit")})
+    assert result.returncode == 1, result.stdout
+    data = json.loads((tmp_path / "out" / "bjt.json").read_text())
+    assert data["rules"]["BJT.DROP"]["status"] == "not run"
+    assert "no kit LVS runner" in data["rules"]["BJT.DROP"]["reason"]
+
+
+def test_audit_without_its_deck_does_not_pass(built, tmp_path, monkeypatch):
+    from pinch_check import bjt
+
+    monkeypatch.setattr(bjt, "DECK", tmp_path / "absent.lvs")
+    result, _ = bjt.audit(built / "npn13G2_le_900n.gds", out=tmp_path / "out")
+    assert result["status"] == "not run"
+    assert result["rules"]["BJT.LE"]["status"] == "not run"
+    assert "no bipolar deck" in result["rules"]["BJT.LE"]["reason"]
