@@ -23,8 +23,13 @@ These parts exist now:
 - the row deck ``decks/rows.drc`` with its driver ``pinch-check rows``, its
   test rows ``tests/cases/rows/`` and the findings on the kit's cells, and
   its scaling benchmark against the kit's main deck, ``decks/scaling.py``
+- the bipolar audit: its deck ``decks/bjt.lvs``, ``pinch-check bjt`` with
+  its netlist reader (``pinch_check/bjt.py``, ``pinch_check/netlist.py``),
+  the allowed table ``pinch_check/bjt.toml``, its cases ``tests/cases/bjt/``
+  and its run on the kit's libraries
 - ``signoff run signoff/pinch_cells.toml`` passing whole, routed check
-  included, with the faults stale_lef, stale_liberty and removed_tap
+  included, with the faults stale_lef, stale_liberty and removed_tap and the
+  five le faults of the audit
 
 Every other part is not built yet. Each is held by a row of
 ``signoff/pending`` under one of our own keys, so a test is named below only
@@ -105,9 +110,13 @@ plan. The fixes are all in the plan, so no finding is left without one.
        unseen.
      - serious
      - Recognition follows the drawn layers, as the kit's LVS derives them.
-     - Pending rows ``pinch:audit:bjt`` for the legal PCell cases with their
-       we and le, and the five ``pinch:fault:npn13G2*_le_*`` rows for the le
-       faults.
+     - ``tests/test_bjt_cases.py``: every legal PCell case is found with the
+       we and le of the kit's own extraction
+       (``test_sizes_equal_the_kit_extraction_of_every_legal_case``), and the
+       limit cases with their findings; ``tests/test_bjt_kit.py`` finds the
+       three npn cells of sg13g2_pr. The five ``[[fault]]`` entries
+       npn13G2_le_0.91u to npn13G2V_le_5.01u of ``signoff/pinch_cells.toml``,
+       each caught by BJT.LE.
    * - R7
      - Plain distance counts a tie of one NWell for the P+ of a neighbouring
        row with its own NWell. In three rows with no tap in the third, the
@@ -169,8 +178,8 @@ plan. The fixes are all in the plan, so no finding is left without one.
        would be reported as not in the table.
      - minor
      - Model names are compared without regard to case.
-     - Pending row ``pinch:audit:bjt``, which holds a netlist case in upper,
-       lower and mixed case.
+     - The case model_case of ``tests/cases/bjt/cases.toml``, with NPN13G2,
+       npn13g2, Npn13G2L and NPN13G2v, clean, and model_unknown beside it.
    * - R13
      - The removed-tap fault is caught only with a tap pitch over 20.24 um,
        and a clean row needs one under 40.48 um.
@@ -622,7 +631,12 @@ until their parts land.
      - serious
      - Compare with m expanded, or with --no_simplify, after measuring the
        kit's behaviour.
-     - ``pinch:audit:bjt`` in ``signoff/pending``
+     - We measured the merge (``doc/kit_findings.rst``). The audit runs the
+       kit's LVS with --no_simplify and expands a merged device by its m and
+       its combined places. The cases parallel_8 (clean) and
+       parallel_8_one_long (BJT.LE and BJT.DROP on the one device alone),
+       and ``test_emitter_count_that_matches_is_clean_and_parallel_devices_are_not_emitters``
+       of ``tests/test_bjt.py``.
 
 Review of the row deck's new measure
 ------------------------------------
@@ -724,3 +738,133 @@ mended deck on all of the review's layouts that the deck before the rewrite
 had judged (43 of them): every count and every marker is the same, and the
 figures differ only where the way through the well or the slanted tie
 changes them.
+
+Review of the bipolar audit's plan
+----------------------------------
+
+Before any code of the audit was written, an independent review with no part
+in it was given the requirements, the plan and our measurements of the kit's
+LVS. It worked cases through the plan, ran the kit's LVS, KLayout's SPICE
+reader and ngspice on inputs of its own, and found B1 to B16. Its files are
+scratch and are not committed. Where the last column names a case, it is a
+case of ``tests/cases/bjt/cases.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - id
+     - failing case
+     - severity
+     - what we did
+     - covered by
+   * - B1
+     - The plan's empty schematic was a circuit named TOP. For a top cell of
+       any other name, the kit's runner exits 1 and writes no database, so
+       BJT.DROP could run on no user layout and on no npn cell of sg13g2_pr.
+     - serious
+     - The empty schematic is a circuit of the top cell's name.
+     - every PCell case (each top cell is named after its case), and the
+       three npn cells of sg13g2_pr in ``tests/test_bjt_kit.py``
+   * - B2
+     - The kit's database is named after the GDS, so in a shared folder a
+       failed run leaves the last one's database to be read.
+     - minor
+     - Each top cell gets an emptied folder. The database must be the only
+       one written since the run started, and hold that top cell.
+     - ``read_kit_devices`` checks the cell; the kit runner missing case
+       ``test_audit_without_the_kit_lvs_does_not_pass``
+   * - B3
+     - The stock reader rejects the kit's LVS form of resistors, capacitors
+       and diodes, so a real netlist is bad input.
+     - serious
+     - A scan before the reader keeps only subcircuits, parameters and Q and
+       X elements, and counts the others as not judged.
+     - other_devices
+   * - B4
+     - The simulation netlist that xschem writes, with model libraries, a
+       control block and sources, is bad input.
+     - serious
+     - The scan skips control blocks, model libraries and the kit's files,
+       and lists them as not read.
+     - xschem_simulation
+   * - B5
+     - A call to npn13G2l_5t, npn13G2v_5t or a misspelt npn13G2lv passes as
+       an empty subcircuit.
+     - serious
+     - A call that no netlist defines, named npn or pnp and not in the table,
+       is BJT.MODEL; other undefined calls are listed as not judged.
+     - model_unknown_x
+   * - B6
+     - ngspice takes El before le, so XQ1 with le=2.5u El=2.6 passed.
+     - serious
+     - The simulation form takes El, then le; the LVS form le, as the kit's
+       reader does; both given and different is BJT.EL.
+     - length_twice
+   * - B7
+     - The recognition took about 8 minutes on sg13g2_sram flat, which holds
+       no emitter window.
+     - serious
+     - The deck skips a top cell with no EmWind and no EmWiHV before any
+       derivation: about 3 s a macro, most of it KLayout's start.
+     - ``tests/test_bjt_kit.py``, README table of times
+   * - B8
+     - The fault's says text named only the rule, which a clean summary also
+       printed, and every le fault is also BJT.DROP.
+     - serious
+     - A clean summary names no rule, and each fault says the finding's own
+       text, such as ``BJT.LE npn13G2l le 2.510 um``.
+     - the five le faults; ``test_clean_summary_names_no_rule``
+   * - B9
+     - BJT.COUNT on a library GDS with one netlist would be not run for every
+       top cell; a netlist in BJT Devices' one-line form has no circuit.
+     - minor
+     - BJT.COUNT judges only top cells that hold an npn, and is not run,
+       naming the cell, where no circuit has its name. A circuit defined twice
+       is bad input.
+     - top_not_circuit, same_circuit_twice
+   * - B10
+     - The kit's reader ignores AE and PE and reads we 0 and le 0, and AE
+       alone passed unjudged.
+     - minor
+     - AE or PE alone are judged against the fixed width; AE and PE alone
+       give a note on the device. The kit's behaviour is a kit finding.
+     - area_alone, area_perimeter
+   * - B11
+     - No input at all, or an empty netlist, exited 0.
+     - minor
+     - Both are bad input.
+     - ``test_command_without_input_is_bad_input``, netlist_empty,
+       netlist_comments_only
+   * - B12
+     - The scan did not follow includes, so a line the reader drops in an
+       included file went unseen.
+     - minor
+     - The scan follows includes.
+     - include, include_garbled, include_missing
+   * - B13
+     - Element names lost their letter, and m on a subcircuit call was
+       dropped with a warning.
+     - minor
+     - Devices keep their whole names and paths; m on a call is judged and
+       multiplies the devices below it.
+     - call_multiplier, ``test_netlist_keeps_names_paths_and_multipliers``
+   * - B14
+     - Nx past the model card's valid numbers passed; the kit's npn13G2V
+       PCell draws up to 8.
+     - minor
+     - BJT.NX, with the model cards' limits in the table.
+     - emitter_limits, npn13G2V_nx_4, npn13G2V_nx_5
+   * - B15
+     - The kit's extracted netlist was bad input for every npn13G2L and
+       npn13G2V.
+     - minor
+     - A line whose name starts with a digit and whose model is an npn is
+       read as a Q element.
+     - kit_writer_prefix
+   * - B16
+     - Emitters of two sizes in one device: the kit's extractor takes the
+       first one's.
+     - minor
+     - BJT.EMITTERS.
+     - unequal_emitters

@@ -1,12 +1,14 @@
 Rule notes
 ==========
 
-These are the rules of the decks and the report. The row deck is built
-(``decks/rows.drc``). The connection deck and the readiness report are not,
-and each of their rules is a row of ``signoff/pending`` until its part and
-its tests land. The limits are the specification's, taken from the SG13G2
-Layout Rules and the kit's LEF, and ``pinch_check/limits.toml`` holds each
-once.
+These are the rules of the decks and the report. The row deck
+(``decks/rows.drc``) and the bipolar audit (``decks/bjt.lvs`` and
+``pinch_check/bjt.py``) are built. The connection deck and the readiness
+report are not, and each of their rules is a row of ``signoff/pending`` until
+its part and its tests land. The limits are the specification's, taken from
+the SG13G2 Layout Rules, the kit's LEF and BJT Devices (section 4.3 of the
+SG13G2 KLayout LVS documentation). ``pinch_check/limits.toml`` holds the row
+deck's once, and ``pinch_check/bjt.toml`` the allowed npn table.
 
 Row deck
 --------
@@ -147,6 +149,138 @@ Limits of the measure
   may cut a corner of the well by up to 0.15 um in a step, and can cross a
   slot narrower than 0.5 um in one step. Near the limit the flag and the
   figure can then disagree by that much.
+
+Bipolar audit
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - rule
+     - input
+     - what is flagged
+   * - BJT.MODEL
+     - layout, netlist
+     - an emitter window on layers of no npn model, or of two models in one
+       device; a Q element, or a subcircuit call named npn or pnp that the
+       netlists do not define, whose model is not in the table
+   * - BJT.WE
+     - layout, netlist
+     - we other than the table's, to 1 nm
+   * - BJT.LE
+     - layout, netlist
+     - le outside the table's range, to 1 nm
+   * - BJT.TURN
+     - layout, netlist
+     - a layout emitter whose long side runs along x, which the kit's
+       extractor reads with we and le exchanged; netlist sizes that fit the
+       table only exchanged, as Magic's extraction writes them
+   * - BJT.NX
+     - layout, netlist
+     - more emitters than the model card's valid numbers
+   * - BJT.EMITTERS
+     - layout
+     - emitters of two sizes in one device; the kit's extractor gives every
+       emitter the first one's size
+   * - BJT.REGION
+     - layout
+     - an emitter window outside every npn device region
+   * - BJT.DROP
+     - layout
+     - an npn that the kit's LVS did not extract, or extracted as another
+       model or emitter count
+   * - BJT.MULT
+     - netlist
+     - m, NE or Nx that is not a positive integer, and m on a subcircuit call
+   * - BJT.AREA
+     - netlist
+     - AE or PE that disagree with we and le by more than 1 nm on each side,
+       or AE and PE of no rectangle
+   * - BJT.EL
+     - netlist
+     - El and le both given and different
+   * - BJT.DEFAULT
+     - netlist
+     - npn13G2l or npn13G2v with neither le, El, AE nor PE
+   * - BJT.COUNT
+     - both
+     - a netlist device that gives the layout's emitter count under m or NE
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 14 38
+
+   * - model
+     - we
+     - le
+     - Nx
+     - source
+   * - npn13G2
+     - 0.07 um
+     - 0.9 um
+     - 1 to 10
+     - BJT Devices, section 4.3.1; HBT model library, npn13G2 model card
+   * - npn13G2l
+     - 0.07 um
+     - 1 um to 2.5 um
+     - 1 to 4
+     - BJT Devices, section 4.3.2; npn13G2l model card
+   * - npn13G2v
+     - 0.12 um
+     - 1 um to 5 um
+     - 1 to 4
+     - BJT Devices, section 4.3.3; npn13G2v model card
+
+How the audit measures
+~~~~~~~~~~~~~~~~~~~~~~
+
+- The deck follows the drawn layers as the kit's LVS derives them, with no
+  size filter and without the kit's exclusion layers. A device region is
+  TRANS in PWell inside a hole of the ring of Activ AND pSD. An npn13G2
+  emitter is EmWind AND Activ.mask AND nSD.block, an npn13G2l emitter EmWind
+  AND Activ outside both, an npn13G2v emitter EmWiHV AND Activ. Any other
+  emitter window in a region makes the device unclassified.
+- Every top cell is judged flat. A top cell with no EmWind and no EmWiHV is
+  skipped before the derivations, so a memory macro costs its read alone.
+- we is the short side of an emitter's box and le the long side, so a turned
+  device is measured right, and its orientation is reported apart.
+- For each top cell that holds a device, the kit's LVS runs in flat mode with
+  --no_simplify against an empty schematic of the cell's name, in a folder of
+  its own. A kit device belongs to our device whose region holds the kit
+  device's place. A device merged by the kit's combiner is expanded by its m
+  and its combined places. A kit device in no region of ours, a database of
+  another cell or a run that writes none leaves BJT.DROP not run.
+- Netlists are read by KLayout's SPICE reader with a delegate that keeps the
+  parameters of Q elements, and of subcircuit calls to the table's models,
+  which the simulation form uses. Before reading, a scan follows includes,
+  skips control blocks, model libraries and files of the kit, keeps only
+  subcircuits, parameters and Q and X elements, and counts the other elements
+  as not judged. A line the reader would drop (a name that does not start
+  with a letter) is bad input, but the kit's own extracted lines with a device
+  id for a name are read as Q elements where their model is an npn.
+- Sizes of a Q element come from le and we, as the kit's LVS reader takes
+  them. In the simulation form El, in um, comes before le, because the
+  simulator takes El (HBT model library). Where only AE and PE are given, we
+  and le are the rectangle's sides. npn13G2 without sizes takes its fixed
+  size.
+- BJT.COUNT compares the layout's top cell with the netlist circuit of its
+  name, both flat, for each model, we and le. The kit's LVS reads a netlist
+  device as m devices of Nx emitters and ignores NE. Where that reading
+  differs from the layout but reading m, or NE, as the emitter count matches
+  it, the device is flagged. A top cell holding an npn without a circuit of
+  its name leaves BJT.COUNT not run.
+
+Limits of the audit
+~~~~~~~~~~~~~~~~~~~
+
+- An emitter that is not a rectangle is measured by its box.
+- KLayout's reader makes a circuit of its own for each parameter set of a
+  subcircuit, and the audit judges each at its own values. m on a call
+  multiplies the devices below it for BJT.COUNT.
+- The audit does not judge whether the kit's LVS matched. BJT.COUNT names a
+  cause of a mismatch that we measured, and where layout and netlist differ
+  otherwise the audit says nothing.
 
 Cell roles
 ----------

@@ -2,16 +2,16 @@
 
 pinch-check is a set of KLayout decks and a Python driver that tell a shuttle participant whether an IHP SG13G2 cell library is ready to submit. The decks check the row rules that the kit's decks leave open (tap reach, tie and antenna-diode connection, fill and decap abutment, rails, pins on Metal1), audit npn13G2, npn13G2L and npn13G2V parameters on the LVS side, and write one readiness report that names every check run and not run.
 
-We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg13g2_stdcell. The library now holds its eleven central cells with their LEF, their Liberty at tt and ss from our own ngspice runs, and Verilog models written from that Liberty, and a block of our own that the OpenROAD flow places and routes with every one of those cells. `signoff run signoff/pinch_cells.toml` ends in SIGNOFF PASS. The row deck is built and runs on test rows of our cells, on the routed block and on a row of the kit's cells. The connection deck, the bipolar audit and the readiness report are not built yet, and `signoff/pending` lists them.
+We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg13g2_stdcell. The library now holds its eleven central cells with their LEF, their Liberty at tt and ss from our own ngspice runs, and Verilog models written from that Liberty, and a block of our own that the OpenROAD flow places and routes with every one of those cells. `signoff run signoff/pinch_cells.toml` ends in SIGNOFF PASS. The row deck is built and runs on test rows of our cells, on the routed block and on a row of the kit's cells. The bipolar audit is built and runs on its npn cases and on the kit's libraries. The connection deck and the readiness report are not built yet, and `signoff/pending` lists them.
 
 ## Set-up
 
 | command | does |
 | --- | --- |
-| `make` | builds the library and its routed block: every cell's GDS, LEF and extracted netlist, the Liberty of each corner under `build/lib`, the Verilog models under `build/verilog`, pinch_block under `build/block`, the row deck's test rows under `build/rows`, and runs the row deck on the block |
+| `make` | builds the library and its routed block: every cell's GDS, LEF and extracted netlist, the Liberty of each corner under `build/lib`, the Verilog models under `build/verilog`, pinch_block under `build/block`, the row deck's test rows under `build/rows`, the npn cases of the bipolar audit under `build/bjt`, and runs the row deck on the block |
 | `make test` | rebuilds every cell and view and the routed block (beside the characterisation under `make -j`), runs pytest, then `signoff run signoff/pinch_cells.toml` |
 
-`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed. `make extract` writes the extracted netlists under `build/extracted`, `make block` runs the flow alone, and `make deck-scaling` times the row deck against the kit's DRC on the block arrayed up to 8 by 8. `.venv/bin/pinch-check rows GDS [GDS ...]` runs the row deck on any cell, row or block.
+`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed. `make extract` writes the extracted netlists under `build/extracted`, `make block` runs the flow alone, and `make deck-scaling` times the row deck against the kit's DRC on the block arrayed up to 8 by 8. `.venv/bin/pinch-check rows GDS [GDS ...]` runs the row deck on any cell, row or block, and `.venv/bin/pinch-check bjt [--gds GDS] [--netlist FILE ...]` the bipolar audit on a layout, netlists or both.
 
 ## What it needs
 
@@ -251,6 +251,42 @@ About 2.5 s of each KLayout run is KLayout's own start, which `pinch-check rows`
 
 We have not run the deck in KLayout's GUI on this machine. Its GUI path judges the layout of the current view and shows the report there, but KLayout 0.30.8 under Xvfb crashed before the script wrote its report, and under the offscreen platform it never started the script. The row `pinch:deck:rows:gui` in `signoff/pending` holds it.
 
+## Bipolar audit
+
+`decks/bjt.lvs` is a KLayout LVS script that finds every npn of a GDS by its recognition layers, whatever its size, and reports each device's model, place, emitter count and each emitter's we (short side), le (long side) and orientation, with a marker on each. `pinch-check bjt` runs it, runs the kit's LVS on every top cell that holds an npn, reads netlists in the kit's syntax, and judges all of it against one allowed table, `pinch_check/bjt.toml`. `doc/rules.rst` lists the rules and how each is measured.
+
+| model | we | le | Nx | source |
+| --- | --- | --- | --- | --- |
+| npn13G2 | 0.07 um | 0.9 um | 1 to 10 | BJT Devices, section 4.3.1, and the HBT model library |
+| npn13G2l | 0.07 um | 1 um to 2.5 um | 1 to 4 | BJT Devices, section 4.3.2 |
+| npn13G2v | 0.12 um | 1 um to 5 um | 1 to 4 | BJT Devices, section 4.3.3 |
+
+| rule | input | flags |
+| --- | --- | --- |
+| BJT.WE, BJT.LE | layout, netlist | we or le outside the table, to 1 nm |
+| BJT.TURN | layout, netlist | a layout emitter turned by 90 degrees, which the kit's LVS extracts with we and le exchanged; netlist sizes that fit only exchanged |
+| BJT.MODEL | layout, netlist | emitter windows of no model or of two; a netlist model not in the table, names compared without regard to case |
+| BJT.NX | layout, netlist | more emitters than the model card's valid numbers |
+| BJT.DROP | layout | an npn that the kit's LVS did not extract |
+| BJT.EMITTERS, BJT.REGION | layout | emitters of two sizes in one device; an emitter window outside every device region |
+| BJT.MULT | netlist | m, NE or Nx that is not a positive integer |
+| BJT.AREA | netlist | AE or PE that disagree with we and le |
+| BJT.EL, BJT.DEFAULT | netlist | El and le that differ; npn13G2l or npn13G2v with no length, which simulates at the model card's 2.5 um |
+| BJT.COUNT | both | the layout's emitter count given in the netlist as m or NE, which the kit's LVS reports as a mismatch |
+
+- The kit's LVS runs in flat mode with --no_simplify against an empty schematic of the cell's name, one run per top cell holding an npn, each in its own folder under `--out`. The audit reads the devices it extracted from its `.lvsdb`, expanding any device that the kit's combiner merged.
+- Netlists may be in the LVS form of BJT Devices (le, we, m), the AE and PE form, the simulation form of the kit's symbols (Nx and El in um, as `XQ1` calls), or the kit's extracted form. A scan first follows includes, skips control blocks and model libraries, and counts elements that are not bipolar as not judged. Each finding names the file, line and instance path.
+- `pinch-check bjt` writes `bjt.json` and the deck's `bjt.lyrdb` under `build/pinch-check/bjt/<GDS or netlist name>` or `--out`, and exits 0 when every rule that its inputs allow ran clean, 1 on a finding or a rule that could not run (the deck or the kit's LVS failed), and 2 on bad input, with a message naming the file and line. A rule whose input was not given is not applicable and does not fail the run. The summary names a rule only where it has findings or did not run.
+
+We prove the audit on 59 cases in `tests/cases/bjt/cases.toml`: netlists of our own in the kit's syntax, and 27 layouts that `tests/cases/bjt/place.py` places from the kit's PCells at test time (`make` places them under `build/bjt`). Every limit has a device at it and just past it in both forms, and the cases hold a turned, a mirrored and a three-emitter device, two devices with one out of range in both orders, eight in parallel with and without one at le 0.91 um, the three netlist forms, m of 0, 1.5 and -1, model names in three cases, four spellings of 0.9 um, a subcircuit used twice, each user report of the kit's issue tracker, and missing, empty and garbled netlists. `tests/test_bjt_cases.py` runs them four at a time and holds each to its findings exactly. `tests/test_bjt.py` holds the table, the rounding at each limit, AE and PE against numbers worked by hand, BJT.COUNT in both orders, and every bad input.
+
+- For each of the eleven legal PCell cases, our we, le and emitter count equal the kit's LVS extraction of the same GDS, device by device. The turned case is extracted by the kit with we and le exchanged, which is what BJT.TURN reports.
+- AE and PE solve to 0.07 by 0.9 um for AE 0.063 um2 and PE 1.94 um, and to 0.12 by 5 um for 0.6 um2 and 10.24 um, as worked by hand.
+- Five `[[fault]]` entries of `signoff` write a legal case again under `build/bjt` with one le outside the table (`tests/faults/npn_le.py`): npn13G2 at 0.91 um, npn13G2L at 0.99 and 2.51 um, npn13G2V at 0.99 and 5.01 um. Each is caught by BJT.LE, and says its finding, such as `BJT.LE npn13G2l le 2.510 um`.
+- On the kit's sg13g2_pr the audit finds the three npn cells, clean, and none in sg13g2_stdcell, sg13g2_io or sg13g2_sram (`doc/kit_findings.rst`, `tests/test_bjt_kit.py`). What we measured of the kit's LVS and model cards is there too.
+
+We have not run the deck in KLayout's GUI, for the reason given under the row deck.
+
 ## Sign-off
 
 `signoff/pinch_cells.toml` configures `signoff` for the library, and includes `signoff/pinch_cells.limits.toml`, copied unchanged from the project's lock. Benches of our own give the spec rows: `benches/tap.sp`, `benches/fill.sp`, `benches/decap4.sp`, `benches/diode.sp` and `benches/spare.sp`.
@@ -321,7 +357,7 @@ The flip-flop, its sign-off, the connection deck, the audit and the report are e
 | `verilog/` | committed Verilog models and the script that writes them |
 | `benches/` | ngspice decks for the spec rows |
 | `signoff/` | `signoff` configuration, locked limits, pending list |
-| `decks/` | the row deck and its scaling benchmark against the kit's main deck |
-| `pinch_check/` | Python package: the `pinch-check` driver, the library and limit files it reads, row constants, the kit's row and the block's row-cell check |
-| `tests/` | pytest, the test rows (`cases/rows/`) and the planted faults |
+| `decks/` | the row deck and its scaling benchmark against the kit's main deck, and the bipolar deck |
+| `pinch_check/` | Python package: the `pinch-check` driver, the library and limit files it reads, the bipolar audit with its netlist reader and allowed table, and the block's row-cell check |
+| `tests/` | pytest, the test rows (`cases/rows/`), the npn cases (`cases/bjt/`) and the planted faults |
 | `doc/` | design review record, rule notes, the routed block and the findings on the kit's cells |
