@@ -13,6 +13,7 @@ from pathlib import Path
 
 from pinch_check import netlist as spice
 from pinch_check.library import InputError
+from pinch_check.rows_deck import ReportError, load_database, read_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "decks" / "bjt.lvs"
@@ -40,10 +41,6 @@ PNP = "pnpmpa"
 # Lengths are judged on the nanometre.
 NM = 1e-3
 SUBSTRATE_TERMINALS = 4
-
-
-class ReportError(Exception):
-    """A deck or the kit's LVS ran badly or left nothing to read; its rules count as not run."""
 
 
 # TABLE
@@ -204,14 +201,9 @@ def _box(value):
 def read_deck_report(path):
     """Cells with their device counts, devices and stray emitters of a bipolar deck report."""
     import klayout.db  # noqa: F401 (binds the box type of report values)
-    import klayout.rdb as rdb
 
     path = Path(path)
-    database = rdb.ReportDatabase("")
-    try:
-        database.load(str(path))
-    except RuntimeError as error:
-        raise ReportError(f"{path}: cannot read the report ({str(error).splitlines()[0]})") from None
+    database = load_database(path)
     categories = {category.name(): category for category in database.each_category()}
     missing = [name for name in ("cells", "devices", "stray emitters") if name not in categories]
     if missing:
@@ -283,16 +275,7 @@ def run_deck(gds, report, log, top=None):
 
 
 def check_gds(gds, top):
-    import klayout.db as db
-
-    gds = Path(gds)
-    if not gds.is_file():
-        raise InputError(f"{gds}: no GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise InputError(f"{gds}: klayout cannot read it ({str(error).splitlines()[0]})") from None
+    layout = read_gds(gds)
     if top is not None and layout.cell(top) is None:
         raise InputError(f"{gds}: no cell {top}")
     if not layout.top_cells():
@@ -665,7 +648,9 @@ def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE):
     out = Path(out) if out is not None else Path("build", "pinch-check", "bjt", name)
     if out.exists() and not out.is_dir():
         raise InputError(f"{out}: not a folder")
-    (out / "bjt.json").unlink(missing_ok=True)
+    # Clear the last run's results, so that a failed run leaves none to be read.
+    for stale in ("bjt.json", "bjt.lyrdb", "netlists.cir"):
+        (out / stale).unlink(missing_ok=True)
     table = load_table(table_path)
     if gds is not None:
         check_gds(gds, top)

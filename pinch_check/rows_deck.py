@@ -61,8 +61,8 @@ def load_limits(path=LIMITS):
     return limits
 
 
-def top_cell(gds, top=None, row_height=None):
-    """Top cell of a GDS that klayout.db can read, holding a row cell when row_height is given."""
+def read_gds(gds):
+    """A GDS that klayout.db can read, as a layout."""
     import klayout.db as db
 
     gds = Path(gds)
@@ -73,6 +73,12 @@ def top_cell(gds, top=None, row_height=None):
         layout.read(str(gds))
     except RuntimeError as error:
         raise InputError(f"{gds}: klayout cannot read it ({str(error).splitlines()[0]})") from None
+    return layout
+
+
+def top_cell(gds, top=None, row_height=None):
+    """Top cell of a GDS that klayout.db can read, holding a row cell when row_height is given."""
+    layout = read_gds(gds)
     if top is not None:
         if layout.cell(top) is None:
             raise InputError(f"{gds}: no cell {top}")
@@ -229,16 +235,22 @@ def worst(figures):
     return max(numbers) if numbers else None
 
 
-def read_report(path):
-    """Rules, row figures and worst figures of a row deck report."""
+def load_database(path):
+    """A KLayout report database, or ReportError."""
     import klayout.rdb as rdb
 
-    path = Path(path)
     database = rdb.ReportDatabase("")
     try:
         database.load(str(path))
     except RuntimeError as error:
         raise ReportError(f"{path}: cannot read the report ({str(error).splitlines()[0]})") from None
+    return database
+
+
+def read_report(path):
+    """Rules, row figures and worst figures of a row deck report."""
+    path = Path(path)
+    database = load_database(path)
     found, reasons, figures = {}, {}, {}
     not_judged = None
     for name, category in _categories(database.each_category()):

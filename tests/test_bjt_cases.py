@@ -171,3 +171,17 @@ def test_audit_without_its_deck_does_not_pass(built, tmp_path, monkeypatch):
     assert result["status"] == "not run"
     assert result["rules"]["BJT.LE"]["status"] == "not run"
     assert "no bipolar deck" in result["rules"]["BJT.LE"]["reason"]
+
+
+def test_deck_that_writes_no_report_does_not_pass_on_the_last_one(built, tmp_path, monkeypatch):
+    from pinch_check import bjt
+
+    gds = built / "npn13G2_le_900n.gds"
+    result, _ = bjt.audit(gds, out=tmp_path / "out")
+    assert result["status"] == "clean"
+    silent = tmp_path / "silent.lvs"
+    silent.write_text('puts "no report"\n')
+    monkeypatch.setattr(bjt, "DECK", silent)
+    result, _ = bjt.audit(gds, out=tmp_path / "out")
+    assert result["status"] == "not run"
+    assert "wrote no report" in result["rules"]["BJT.WE"]["reason"]
