@@ -6,13 +6,12 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from collections import Counter
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from pinch_check import netlist as spice
-from pinch_check.library import InputError
+from pinch_check.library import InputError, read_toml
 from pinch_check.rows_deck import ReportError, load_database, read_gds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,13 +60,7 @@ class Model:
 def load_table(path=TABLE):
     """The allowed table, one entry a model, keyed by the model name in lower case."""
     path = Path(path)
-    try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except OSError as error:
-        raise InputError(f"{path}: cannot read the table ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "table")
     if not data:
         raise InputError(f"{path}: the table names no model")
     table = {}

@@ -60,18 +60,23 @@ def lef_files(patterns, root, path):
     return list(dict.fromkeys(found))
 
 
+def read_toml(path, what):
+    """A TOML file as a dictionary; what names the file in messages."""
+    try:
+        with open(path, "rb") as file:
+            return tomllib.load(file)
+    except FileNotFoundError:
+        raise InputError(f"{path}: no {what}") from None
+    except OSError as error:
+        raise InputError(f"{path}: cannot read the {what} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: not valid TOML ({error})") from None
+
+
 def load_library(path):
     """Read a library TOML; paths in it are relative to its folder."""
     path = Path(path)
-    try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except FileNotFoundError:
-        raise InputError(f"{path}: no library file") from None
-    except OSError as error:
-        raise InputError(f"{path}: cannot read the library file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "library file")
     unknown = sorted(data.keys() - KEYS)
     if unknown:
         raise InputError(f"{path}: unknown key {unknown[0]}")

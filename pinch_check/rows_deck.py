@@ -2,10 +2,9 @@ import json
 import math
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
-from pinch_check.library import InputError
+from pinch_check.library import InputError, read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "decks" / "rows.drc"
@@ -34,13 +33,7 @@ class ReportError(Exception):
 def load_limits(path=LIMITS):
     """Limits of the row deck as -rd values, from the one table [rows]."""
     path = Path(path)
-    try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except OSError as error:
-        raise InputError(f"{path}: cannot read the limits file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "limits file")
     if set(data) != {"rows"} or not isinstance(data["rows"], dict):
         raise InputError(f"{path}: the limits file must hold the one table [rows]")
     table = data["rows"]

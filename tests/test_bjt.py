@@ -49,7 +49,7 @@ def test_table_that_is_garbled_is_bad_input(tmp_path, text, message):
 
 
 def test_table_that_is_missing_is_bad_input(tmp_path):
-    with pytest.raises(InputError, match="cannot read the table"):
+    with pytest.raises(InputError, match="no table"):
         bjt.load_table(tmp_path / "absent.toml")
 
 
