@@ -247,7 +247,9 @@ How the audit measures
   device is measured right, and its orientation is reported apart.
 - For each top cell that holds a device, the kit's LVS runs in flat mode with
   --no_simplify against an empty schematic of the cell's name, in a folder of
-  its own. A kit device belongs to our device whose region holds the kit
+  its own. We do not pass the user's netlist: the extraction does not depend
+  on the schematic, and the kit's reader makes no device of the simulation
+  form. A kit device belongs to our device whose region holds the kit
   device's place. A device merged by the kit's combiner is expanded by its m
   and its combined places. A kit device in no region of ours, a database of
   another cell or a run that writes none leaves BJT.DROP not run.
