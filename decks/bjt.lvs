@@ -2,6 +2,11 @@
 #
 #   klayout -b -r decks/bjt.lvs -rd input=LAYOUT.gds -rd report=BJT.lyrdb [-rd topcell=NAME]
 #
+# With -rd batch=LIST in place of input, report and topcell, the deck judges
+# every layout that LIST names, one a line: input and report separated by a
+# tab. A layout that fails is named on standard error, the others are still
+# judged, and the deck then stops with an error.
+#
 # Without topcell the deck judges every top cell of the layout, each flat. It
 # reports each device's model, place, emitter count and each emitter's short
 # side (we), long side (le) and orientation, and judges no size: pinch-check
@@ -153,9 +158,38 @@ end
 
 # RUN
 gui = RBA::Application.instance && RBA::Application.instance.main_window
+batch_path = variable("batch")
 input_path = variable("input")
 report_path = variable("report")
-if input_path
+if batch_path
+  raise "bjt.lvs: pass batch or input, not both" if input_path || report_path || variable("topcell")
+  raise "bjt.lvs: #{batch_path}: no such batch file" unless File.file?(batch_path)
+  jobs = []
+  File.foreach(batch_path).with_index(1) do |line, number|
+    next if line.strip.empty?
+    fields = line.chomp.split("\t", -1)
+    unless fields.size == 2 && fields.none? { |field| field.strip.empty? }
+      raise "bjt.lvs: #{batch_path}:#{number}: needs input and report, separated by a tab"
+    end
+    jobs << fields
+  end
+  raise "bjt.lvs: #{batch_path}: no layout" if jobs.empty?
+  failed = 0
+  jobs.each do |path, report|
+    begin
+      layout = read_layout(path)
+      tops = top_cells(layout, path, nil)
+      raise "bjt.lvs: #{path}: no top cell" if tops.empty?
+      judge(layout, tops, path).save(report)
+    rescue => error
+      message = error.message.lines.first.to_s.strip
+      message = "bjt.lvs: #{path}: #{message}" unless message.include?(path)
+      $stderr.puts "ERROR: #{message}"
+      failed += 1
+    end
+  end
+  raise "bjt.lvs: #{failed} of #{jobs.size} layouts failed" if failed > 0
+elsif input_path
   layout = read_layout(input_path)
   tops = top_cells(layout, input_path, variable("topcell"))
 elsif gui && RBA::CellView.active.is_valid?
@@ -164,11 +198,13 @@ elsif gui && RBA::CellView.active.is_valid?
 else
   raise "bjt.lvs: input is not set (pass -rd input=FILE)"
 end
-raise "bjt.lvs: report is not set (pass -rd report=FILE.lyrdb)" unless report_path || gui
-raise "bjt.lvs: #{input_path}: no top cell" if tops.empty?
-rdb = judge(layout, tops, input_path)
-rdb.save(report_path) if report_path
-if gui
-  view = RBA::LayoutView.current
-  view.show_rdb(view.add_rdb(rdb), view.active_cellview_index) if view
+unless batch_path
+  raise "bjt.lvs: report is not set (pass -rd report=FILE.lyrdb)" unless report_path || gui
+  raise "bjt.lvs: #{input_path}: no top cell" if tops.empty?
+  rdb = judge(layout, tops, input_path)
+  rdb.save(report_path) if report_path
+  if gui
+    view = RBA::LayoutView.current
+    view.show_rdb(view.add_rdb(rdb), view.active_cellview_index) if view
+  end
 end

@@ -7,6 +7,7 @@ import subprocess
 import sys
 import time
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -20,6 +21,8 @@ TABLE = Path(__file__).resolve().parent / "bjt.toml"
 KIT_LVS = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 TABLE_KEYS = {"we", "le_min", "le_max", "nx_max", "le_default"}
 LAYOUT, NETLIST, BOTH = "layout", "netlist", "both"
+# The deck's error for one layout of a batch, before the layout's path.
+DECK_ERROR = "ERROR: bjt.lvs: "
 RULES = {
     "BJT.MODEL": (LAYOUT, NETLIST),
     "BJT.WE": (LAYOUT, NETLIST),
@@ -248,10 +251,16 @@ def read_deck_report(path):
     return cells, devices, stray
 
 
-def run_deck(gds, report, log, top=None):
-    line = ["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}"]
-    if top:
-        line += ["-rd", f"topcell={top}"]
+def deck_line(gds=None, report=None, top=None, batch=None):
+    line = ["klayout", "-b", "-r", str(DECK)]
+    if batch is not None:
+        return line + ["-rd", f"batch={batch}"]
+    line += ["-rd", f"input={gds}", "-rd", f"report={report}"]
+    return line + (["-rd", f"topcell={top}"] if top else [])
+
+
+def run_deck(line, log):
+    """Run the deck with its output in the log; return its exit status and the log's lines."""
     if not DECK.is_file():
         raise ReportError(f"{DECK}: no bipolar deck")
     try:
@@ -259,12 +268,24 @@ def run_deck(gds, report, log, top=None):
             result = subprocess.run(line, stdout=output, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise ReportError("klayout is not on PATH") from None
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0:
-        errors = [row.strip() for row in text.splitlines() if row.strip().startswith("ERROR:")]
-        raise ReportError(f"deck exited {result.returncode} ({errors[0] if errors else 'no message'}); see {log}")
-    if not Path(report).is_file():
-        raise ReportError(f"{report}: the deck wrote no report; see {log}")
+    lines = [row.strip() for row in Path(log).read_text(errors="replace").splitlines() if row.strip()]
+    return result.returncode, lines
+
+
+def deck_result(gds, report, returncode, lines, log):
+    """Raise ReportError unless the deck judged gds and left its report."""
+    named = f"{DECK_ERROR}{gds}: "
+    for text in lines:
+        if named in text:
+            raise ReportError(f"{text[text.index(named):]}; see {log}")
+    # A batch exits badly when any layout failed; the reports of the others stand.
+    if Path(report).is_file():
+        return
+    if returncode != 0:
+        errors = [text for text in lines if text.startswith("ERROR:") and DECK_ERROR not in text] \
+            or [text for text in lines if text.startswith("ERROR:")]
+        raise ReportError(f"deck exited {returncode} ({errors[0] if errors else 'no message'}); see {log}")
+    raise ReportError(f"{report}: the deck wrote no report; see {log}")
 
 
 def check_gds(gds, top):
@@ -362,6 +383,73 @@ def match_kit(devices, kit_devices):
         else:
             left.append(kit)
     return left
+
+
+# LAYOUT RUNS
+@dataclass
+class LayoutPart:
+    """What the deck and the kit's LVS found in one GDS; an error leaves its rules not run."""
+    gds: str
+    cells: dict = field(default_factory=dict)
+    devices: list = field(default_factory=list)
+    stray: list = field(default_factory=list)
+    kit_devices: list = field(default_factory=list)
+    deck_error: str = None
+    kit_error: str = None
+
+
+def kit_devices_of(gds, cell, folder):
+    return read_kit_devices(run_kit_lvs(gds, cell, folder), cell)
+
+
+def layout_parts(gdss, outs, top=None, jobs=1):
+    """Run the deck once on every GDS, then the kit's LVS on each top cell holding an npn, jobs at a time."""
+    parts = [LayoutPart(str(gds)) for gds in gdss]
+    reports = [Path(out) / "bjt.lyrdb" for out in outs]
+    for out, report in zip(outs, reports):
+        Path(out).mkdir(parents=True, exist_ok=True)
+        report.unlink(missing_ok=True)
+    inputs = [Path(gds).resolve() for gds in gdss]
+    if len(gdss) == 1:
+        log = Path(outs[0]) / "deck.log"
+        line = deck_line(inputs[0], reports[0].resolve(), top)
+    else:
+        for path in [*inputs, *reports]:
+            if re.search(r"[\t\n\r]", str(path.resolve())):
+                raise InputError(f"{path}: a tab or line break in a path cannot be passed to the deck")
+        parent = Path(outs[0]).parent
+        log, batch = parent / "deck.log", parent / "bjt.batch"
+        batch.write_text("".join(f"{gds}\t{report.resolve()}\n" for gds, report in zip(inputs, reports)))
+        line = deck_line(batch=batch.resolve())
+    try:
+        returncode, lines = run_deck(line, log)
+    except ReportError as error:
+        for part in parts:
+            part.deck_error = str(error)
+        return parts
+    for part, path, report in zip(parts, inputs, reports):
+        try:
+            deck_result(path, report, returncode, lines, log)
+            part.cells, part.devices, part.stray = read_deck_report(report)
+        except ReportError as error:
+            part.deck_error = str(error)
+    tasks = [(index, cell) for index, part in enumerate(parts) if part.deck_error is None
+             for cell in sorted({device.cell for device in part.devices})]
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        futures = [pool.submit(kit_devices_of, gdss[index], cell, Path(outs[index]) / "kit" / cell)
+                   for index, cell in tasks]
+    for (index, cell), future in zip(tasks, futures):
+        try:
+            parts[index].kit_devices += future.result()
+        except ReportError as error:
+            parts[index].kit_error = parts[index].kit_error or str(error)
+    for part in parts:
+        if part.deck_error is None and part.kit_error is None:
+            for kit in match_kit(part.devices, part.kit_devices):
+                part.kit_error = (f"the kit's LVS extracted {kit.model} in {kit.cell} at "
+                                  f"({kit.x:.3f}, {kit.y:.3f}), where the deck found no device")
+                break
+    return parts
 
 
 # LAYOUT RULES
@@ -633,8 +721,8 @@ def status(rules):
     return "clean"
 
 
-def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE):
-    """Run the audit; return the result, written to bjt.json under out."""
+def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE, layout=None):
+    """Run the audit, or judge a layout part already run; return the result, written to bjt.json under out."""
     if gds is None and not netlists:
         raise InputError("give a GDS (--gds) or a netlist (--netlist), or both")
     name = Path(gds).stem if gds is not None else Path(netlists[0]).stem
@@ -645,7 +733,7 @@ def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE):
     for stale in ("bjt.json", "bjt.lyrdb", "netlists.cir"):
         (out / stale).unlink(missing_ok=True)
     table = load_table(table_path)
-    if gds is not None:
+    if gds is not None and layout is None:
         check_gds(gds, top)
     read = None
     if netlists:
@@ -667,28 +755,15 @@ def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE):
         rules[rule] = {"status": "not run", "count": 0, "reason": reason}
 
     if gds is not None:
-        report = out / "bjt.lyrdb"
-        try:
-            run_deck(Path(gds).resolve(), report.resolve(), out / "deck.log", top)
-            cells, devices, stray = read_deck_report(report)
-        except ReportError as error:
+        part = layout if layout is not None else layout_parts([gds], [out], top)[0]
+        if part.deck_error is not None:
             for rule, sides in RULES.items():
                 if LAYOUT in sides or BOTH in sides:
-                    not_run(rule, str(error))
-            stray = []
-        holding = sorted({device.cell for device in devices})
-        kit_ran = bool(devices)
-        try:
-            for cell in holding:
-                database = run_kit_lvs(gds, cell, out / "kit" / cell)
-                kit_devices += read_kit_devices(database, cell)
-            for kit in match_kit(devices, kit_devices):
-                raise ReportError(f"the kit's LVS extracted {kit.model} in {kit.cell} at "
-                                  f"({kit.x:.3f}, {kit.y:.3f}), where the deck found no device")
-        except ReportError as error:
-            kit_ran = False
-            not_run("BJT.DROP", str(error))
-        findings += layout_findings(devices, stray, table, kit_ran)
+                    not_run(rule, part.deck_error)
+        elif part.kit_error is not None:
+            not_run("BJT.DROP", part.kit_error)
+        cells, devices, kit_devices = part.cells, part.devices, part.kit_devices
+        findings += layout_findings(devices, part.stray, table, part.kit_error is None)
     if read is not None:
         found, judged, skipped = netlist_findings(read, table)
         findings += found
@@ -751,9 +826,43 @@ def summary(result):
     return "\n".join(lines)
 
 
-def run(gds=None, netlists=(), top=None, out=None, table_path=TABLE):
+def run(gds=None, netlists=(), top=None, out=None, table_path=TABLE, jobs=1):
     """Run the audit and print its summary; return the exit status."""
-    result, out = audit(gds, netlists, top, out, table_path)
+    result, out = audit(gds, netlists, top, out, table_path, layout_jobs(gds, top, out, jobs))
     print(summary(result))
     print(f"bjt: {result['status']} ({out / 'bjt.json'})")
     return 0 if result["status"] == "clean" else 1
+
+
+def layout_jobs(gds, top, out, jobs):
+    """The layout part of one GDS run with jobs kit runs at a time, or None to let the audit run it."""
+    if gds is None or jobs == 1:
+        return None
+    check_gds(gds, top)
+    out = Path(out) if out is not None else Path("build", "pinch-check", "bjt", Path(gds).stem)
+    return layout_parts([gds], [out], top, jobs)[0]
+
+
+def run_batch(gdss, out=None, table_path=TABLE, jobs=1):
+    """Audit several GDS, the deck once for all, each into its own folder under out; return the exit status."""
+    parent = Path(out) if out is not None else Path("build", "pinch-check", "bjt")
+    if parent.exists() and not parent.is_dir():
+        raise InputError(f"{parent}: not a folder")
+    taken = {}
+    for gds in gdss:
+        stem = Path(gds).stem
+        if stem in taken or stem in ("deck", "bjt"):
+            raise InputError(f"{gds}: its results would go to {parent / stem}, as would those of "
+                             f"{taken.get(stem, 'the batch itself')}")
+        taken[stem] = gds
+        check_gds(gds, None)
+    load_table(table_path)
+    outs = [parent / Path(gds).stem for gds in gdss]
+    parts = layout_parts(gdss, outs, None, jobs)
+    results = [audit(gds, (), None, folder, table_path, part)[0] for gds, folder, part in zip(gdss, outs, parts)]
+    for result in results:
+        print(result["gds"])
+        print("\n".join("  " + text for text in summary(result).splitlines()))
+    for result, folder in zip(results, outs):
+        print(f"bjt: {result['gds']}: {result['status']} ({folder / 'bjt.json'})")
+    return 0 if all(result["status"] == "clean" for result in results) else 1

@@ -22,12 +22,16 @@ def parser():
     rows.add_argument("--limits", metavar="TOML", default=rows_deck.LIMITS, type=Path,
                       help="limits file (default: the package's limits.toml)")
     audit = parts.add_parser("bjt", help="audit the npn devices of a layout, netlists or both")
-    audit.add_argument("--gds", metavar="GDS", help="layout whose npn devices are judged, every top cell")
+    audit.add_argument("--gds", metavar="GDS", nargs="+", default=[],
+                       help="layouts whose npn devices are judged, every top cell; several run the deck once")
     audit.add_argument("--top", metavar="CELL", help="judge this cell of the GDS alone")
     audit.add_argument("--netlist", metavar="FILE", nargs="+", action="extend", default=[],
                        help="netlists in the kit's syntax, read together")
     audit.add_argument("--out", metavar="DIR",
-                       help="output folder (default: build/pinch-check/bjt/<GDS or first netlist stem>)")
+                       help="output folder (default: build/pinch-check/bjt/<GDS or first netlist stem>); with "
+                            "several GDS, the folder that holds one folder a GDS (default: build/pinch-check/bjt)")
+    audit.add_argument("--jobs", metavar="N", type=int, default=1,
+                       help="runs of the kit's LVS at a time, one thread each (default: 1)")
     audit.add_argument("--table", metavar="TOML", default=bjt.TABLE, type=Path,
                        help="allowed table (default: the package's bjt.toml)")
     return command
@@ -37,7 +41,15 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     if arguments.command == "bjt":
         try:
-            return bjt.run(arguments.gds, arguments.netlist, arguments.top, arguments.out, arguments.table)
+            if arguments.jobs < 1:
+                raise InputError(f"--jobs {arguments.jobs}: at least one run at a time")
+            if len(arguments.gds) > 1:
+                if arguments.netlist or arguments.top:
+                    raise InputError("--netlist and --top go with one GDS, and "
+                                     f"{len(arguments.gds)} are given")
+                return bjt.run_batch(arguments.gds, arguments.out, arguments.table, arguments.jobs)
+            gds = arguments.gds[0] if arguments.gds else None
+            return bjt.run(gds, arguments.netlist, arguments.top, arguments.out, arguments.table, arguments.jobs)
         except InputError as error:
             print(f"pinch-check: {error}", file=sys.stderr)
             return 2

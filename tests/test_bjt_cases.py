@@ -5,10 +5,12 @@ import subprocess
 import sys
 import tomllib
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from pinch_check import bjt
+from pinch_check.library import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bjt"
@@ -18,8 +20,8 @@ SIDES = {"layout": "layout", "netlist_findings": "netlist", "both": "both"}
 KEYS = {"gds", "netlist", "exit", "not_run", "miss", *SIDES}
 RULES = ("BJT.MODEL", "BJT.WE", "BJT.LE", "BJT.TURN", "BJT.NX", "BJT.EMITTERS", "BJT.REGION", "BJT.DROP",
          "BJT.MULT", "BJT.AREA", "BJT.EL", "BJT.DEFAULT", "BJT.COUNT")
-# Audits at once; each runs KLayout and the kit's LVS on one core.
-WORKERS = 4
+# Runs of the kit's LVS at a time, each on one core.
+JOBS = 4
 
 
 def load_place():
@@ -38,16 +40,15 @@ def place(out):
     return out
 
 
-def audit(name, entry, built, out):
-    line = [sys.executable, "-m", "pinch_check", "bjt", "--out", str(out / name)]
-    if "gds" in entry:
-        line += ["--gds", str(built / f"{entry['gds']}.gds")]
-    if "netlist" in entry:
-        line += ["--netlist", *(str(CASES / path) for path in entry["netlist"])]
-    result = subprocess.run(line, capture_output=True, text=True, cwd=ROOT)
-    report = out / name / "bjt.json"
-    data = json.loads(report.read_text()) if report.is_file() and result.returncode != 2 else None
-    return result, data
+def audit(name, entry, built, parts, out):
+    """Exit status, summary or error, and result of one case, on the layout run once for its GDS."""
+    gds = built / f"{entry['gds']}.gds" if "gds" in entry else None
+    netlists = [CASES / path for path in entry.get("netlist", [])]
+    try:
+        data, _ = bjt.audit(gds, netlists, None, out / name, layout=parts.get(entry.get("gds")))
+    except InputError as error:
+        return 2, str(error), None
+    return (0 if data["status"] == "clean" else 1), bjt.summary(data), data
 
 
 @pytest.fixture(scope="session")
@@ -56,11 +57,18 @@ def built(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def results(built, tmp_path_factory):
+def parts(built, tmp_path_factory):
+    """The deck once on every PCell case, and the kit's LVS on each, JOBS at a time."""
+    out = tmp_path_factory.mktemp("bjt_layouts")
+    names = sorted(PLACED.CASES)
+    found = bjt.layout_parts([built / f"{name}.gds" for name in names], [out / name for name in names], None, JOBS)
+    return dict(zip(names, found))
+
+
+@pytest.fixture(scope="session")
+def results(built, parts, tmp_path_factory):
     out = tmp_path_factory.mktemp("bjt_results")
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(audit, name, entry, built, out) for name, entry in TABLE.items()}
-    return {name: job.result() for name, job in jobs.items()}
+    return {name: audit(name, entry, built, parts, out) for name, entry in TABLE.items()}
 
 
 # TABLE
@@ -93,24 +101,22 @@ def test_every_netlist_is_a_case():
 @pytest.mark.parametrize("name", sorted(TABLE))
 def test_case(name, results):
     entry = TABLE[name]
-    result, data = results[name]
+    status, text, data = results[name]
     if "miss" in entry:
         pytest.xfail(entry["miss"])
     if entry.get("exit") == 2:
-        assert result.returncode == 2, result.stdout + result.stderr
-        assert result.stderr.startswith("pinch-check: "), result.stderr
+        assert status == 2, text
+        assert ".cir" in text, text
         return
-    assert data is not None, result.stdout + result.stderr
+    assert data is not None, text
     found = {side: Counter() for side in SIDES.values()}
     for finding in data["findings"]:
         found[finding["side"]][finding["rule"]] += 1
     for key, side in SIDES.items():
-        assert dict(found[side]) == entry.get(key, {}), (side, result.stdout)
+        assert dict(found[side]) == entry.get(key, {}), (side, text)
     not_run = sorted(rule for rule, value in data["rules"].items() if value["status"] == "not run")
-    assert not_run == sorted(entry.get("not_run", [])), result.stdout
-    expected = 0 if data["status"] == "clean" else 1
-    assert result.returncode == expected
-    assert (data["status"] == "clean") == (not data["findings"] and not not_run)
+    assert not_run == sorted(entry.get("not_run", [])), text
+    assert (status == 0) == (not data["findings"] and not not_run)
 
 
 # SECOND TOOL
@@ -130,7 +136,7 @@ def test_sizes_equal_the_kit_extraction_of_every_legal_case(results):
     names = sorted(name for name, entry in TABLE.items() if legal_placed(name, entry))
     assert names == LEGAL
     for name in names:
-        _, data = results[name]
+        _, _, data = results[name]
         for device in data["layout_devices"]:
             assert len(device["kit"]) == 1, name
             kit = device["kit"][0]
@@ -143,7 +149,7 @@ def test_sizes_equal_the_kit_extraction_of_every_legal_case(results):
 
 
 def test_turned_case_is_extracted_exchanged_by_the_kit(results):
-    _, data = results["turned"]
+    _, _, data = results["turned"]
     (device,) = data["layout_devices"]
     (kit,) = device["kit"]
     emitter = device["emitters"][0]
@@ -164,8 +170,6 @@ def test_audit_without_the_kit_lvs_does_not_pass(built, tmp_path):
 
 
 def test_audit_without_its_deck_does_not_pass(built, tmp_path, monkeypatch):
-    from pinch_check import bjt
-
     monkeypatch.setattr(bjt, "DECK", tmp_path / "absent.lvs")
     result, _ = bjt.audit(built / "npn13G2_le_900n.gds", out=tmp_path / "out")
     assert result["status"] == "not run"
@@ -174,8 +178,6 @@ def test_audit_without_its_deck_does_not_pass(built, tmp_path, monkeypatch):
 
 
 def test_deck_that_writes_no_report_does_not_pass_on_the_last_one(built, tmp_path, monkeypatch):
-    from pinch_check import bjt
-
     gds = built / "npn13G2_le_900n.gds"
     result, _ = bjt.audit(gds, out=tmp_path / "out")
     assert result["status"] == "clean"
@@ -185,3 +187,30 @@ def test_deck_that_writes_no_report_does_not_pass_on_the_last_one(built, tmp_pat
     result, _ = bjt.audit(gds, out=tmp_path / "out")
     assert result["status"] == "not run"
     assert "wrote no report" in result["rules"]["BJT.WE"]["reason"]
+
+
+def test_batch_names_the_layout_that_fails_and_judges_the_others(built, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout\n")
+    good = built / "npn13G2_le_900n.gds"
+    first, second = bjt.layout_parts([garbled, good], [tmp_path / "garbled", tmp_path / "good"], None, 2)
+    assert str(garbled.resolve()) in first.deck_error
+    assert second.deck_error is None and second.kit_error is None
+    assert [device.cell for device in second.devices] == ["npn13G2_le_900n"]
+    assert len(second.devices[0].kit) == 1
+
+
+# COMMAND
+def test_command_on_a_layout_with_its_netlist(built, tmp_path):
+    line = [sys.executable, "-m", "pinch_check", "bjt", "--gds", str(built / "emitters_3.gds"), "--netlist",
+            str(CASES / "emitters_3_as_m.cir"), "--out", str(tmp_path / "out"), "--jobs", "2"]
+    result = subprocess.run(line, capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "BJT.COUNT npn13G2 gives the emitter count as m=3" in result.stdout
+
+
+def test_command_with_several_gds_takes_no_netlist(built, tmp_path):
+    line = [sys.executable, "-m", "pinch_check", "bjt", "--gds", str(built / "turned.gds"),
+            str(built / "mirrored.gds"), "--netlist", str(CASES / "turned.cir")]
+    result = subprocess.run(line, capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 2 and "go with one GDS" in result.stderr

@@ -4,7 +4,6 @@ import os
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -12,26 +11,27 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARIES = tomllib.loads((ROOT / "tests" / "cases" / "bjt" / "kit.toml").read_text())
 REFERENCE = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref")
-# Audits at once; each runs KLayout and the kit's LVS on one core.
-WORKERS = 4
+# Runs of the kit's LVS at a time, each on one core.
+JOBS = 4
 
 
-def audit(gds, out):
-    line = [sys.executable, "-m", "pinch_check", "bjt", "--gds", str(gds), "--out", str(out)]
-    result = subprocess.run(line, capture_output=True, text=True, cwd=ROOT)
-    report = out / "bjt.json"
-    return result, json.loads(report.read_text()) if report.is_file() else None
+def files(entry):
+    return sorted(glob.glob(str(REFERENCE / entry["gds"])))
 
 
 @pytest.fixture(scope="session")
 def audits(tmp_path_factory):
     out = tmp_path_factory.mktemp("bjt_kit")
-    jobs = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for library, entry in LIBRARIES.items():
-            files = sorted(glob.glob(str(REFERENCE / entry["gds"])))
-            jobs[library] = [pool.submit(audit, path, out / library / Path(path).stem) for path in files]
-    return {library: [job.result() for job in items] for library, items in jobs.items()}
+    paths = [path for entry in LIBRARIES.values() for path in files(entry)]
+    line = [sys.executable, "-m", "pinch_check", "bjt", "--gds", *paths, "--out", str(out), "--jobs", str(JOBS)]
+    result = subprocess.run(line, capture_output=True, text=True, cwd=ROOT)
+    runs = {}
+    for library, entry in LIBRARIES.items():
+        runs[library] = []
+        for path in files(entry):
+            report = out / Path(path).stem / "bjt.json"
+            runs[library].append((result, json.loads(report.read_text()) if report.is_file() else None))
+    return runs
 
 
 @pytest.mark.parametrize("library", sorted(LIBRARIES))
@@ -42,7 +42,7 @@ def test_kit_library_audit_gives_the_listed_devices(library, audits):
     cells, findings = {}, []
     for result, data in runs:
         assert data is not None, result.stdout + result.stderr
-        assert data["status"] == "clean" and result.returncode == 0, result.stdout
+        assert data["status"] == "clean" and result.returncode == 0, result.stdout + result.stderr
         cells.update(data["cells"])
         findings += data["findings"]
     assert len(cells) == entry["top_cells"]

@@ -276,14 +276,29 @@ We have not run the deck in KLayout's GUI on this machine. Its GUI path judges t
 
 - The kit's LVS runs in flat mode with --no_simplify against an empty schematic of the cell's name, one run per top cell holding an npn, each in its own folder under `--out`. The audit reads the devices it extracted from its `.lvsdb`, expanding any device that the kit's combiner merged.
 - Netlists may be in the LVS form of BJT Devices (le, we, m), the AE and PE form, the simulation form of the kit's symbols (Nx and El in um, as `XQ1` calls), or the kit's extracted form. A scan first follows includes, skips control blocks and model libraries, and counts elements that are not bipolar as not judged. Each finding names the file, line and instance path.
+- With several GDS (`pinch-check bjt --gds A.gds B.gds ...`, without netlists) the deck runs once for all of them, as a batch list (`-rd batch=LIST`), and each GDS gets its own folder under `--out`. `--jobs N` runs N of the kit's LVS runs at a time, each on one thread; the default is one.
 - `pinch-check bjt` writes `bjt.json` and the deck's `bjt.lyrdb` under `build/pinch-check/bjt/<GDS or netlist name>` or `--out`, and exits 0 when every rule that its inputs allow ran clean, 1 on a finding or a rule that could not run (the deck or the kit's LVS failed), and 2 on bad input, with a message naming the file and line. A rule whose input was not given is not applicable and does not fail the run. The summary names a rule only where it has findings or did not run.
 
-We prove the audit on 59 cases in `tests/cases/bjt/cases.toml`: netlists of our own in the kit's syntax, and 27 layouts that `tests/cases/bjt/place.py` places from the kit's PCells at test time (`make` places them under `build/bjt`). Every limit has a device at it and just past it in both forms, and the cases hold a turned, a mirrored and a three-emitter device, two devices with one out of range in both orders, eight in parallel with and without one at le 0.91 um, the three netlist forms, m of 0, 1.5 and -1, model names in three cases, four spellings of 0.9 um, a subcircuit used twice, each user report of the kit's issue tracker, and missing, empty and garbled netlists. `tests/test_bjt_cases.py` runs them four at a time and holds each to its findings exactly. `tests/test_bjt.py` holds the table, the rounding at each limit, AE and PE against numbers worked by hand, BJT.COUNT in both orders, and every bad input.
+We prove the audit on 59 cases in `tests/cases/bjt/cases.toml`: netlists of our own in the kit's syntax, and 27 layouts that `tests/cases/bjt/place.py` places from the kit's PCells at test time (`make` places them under `build/bjt`). Every limit has a device at it and just past it in both forms, and the cases hold a turned, a mirrored and a three-emitter device, two devices with one out of range in both orders, eight in parallel with and without one at le 0.91 um, the three netlist forms, m of 0, 1.5 and -1, model names in three cases, four spellings of 0.9 um, a subcircuit used twice, each user report of the kit's issue tracker, and missing, empty and garbled netlists. `tests/test_bjt_cases.py` runs the deck once on all 27 layouts and the kit's LVS on them four at a time, judges each case on its layout's result, and holds each to its findings exactly. Two cases run through the command as well. `tests/test_bjt.py` holds the table, the rounding at each limit, AE and PE against numbers worked by hand, BJT.COUNT in both orders, and every bad input.
 
 - For each of the eleven legal PCell cases, our we, le and emitter count equal the kit's LVS extraction of the same GDS, device by device. The turned case is extracted by the kit with we and le exchanged, which is what BJT.TURN reports.
 - AE and PE solve to 0.07 by 0.9 um for AE 0.063 um2 and PE 1.94 um, and to 0.12 by 5 um for 0.6 um2 and 10.24 um, as worked by hand.
 - Five `[[fault]]` entries of `signoff` write a legal case again under `build/bjt` with one le outside the table (`tests/faults/npn_le.py`): npn13G2 at 0.91 um, npn13G2L at 0.99 and 2.51 um, npn13G2V at 0.99 and 5.01 um. Each is caught by BJT.LE, and says its finding, such as `BJT.LE npn13G2l le 2.510 um`.
-- On the kit's sg13g2_pr the audit finds the three npn cells, clean, and none in sg13g2_stdcell, sg13g2_io or sg13g2_sram (`doc/kit_findings.rst`, `tests/test_bjt_kit.py`). What we measured of the kit's LVS and model cards is there too.
+- On the kit's sg13g2_pr the audit finds the three npn cells, clean, and none in sg13g2_stdcell, sg13g2_io or sg13g2_sram (`doc/kit_findings.rst`). `tests/test_bjt_kit.py` runs it on all 31 of the kit's GDS in one command. What we measured of the kit's LVS and model cards is in `doc/kit_findings.rst` too.
+
+We timed the audit and the kit's LVS at commit e371a71, in a clean clone, each run pinned to one core of the 8-core machine while other work ran on six other cores. The audit is `pinch-check bjt --gds GDS`, one GDS a run, and includes its own runs of the kit's LVS on the top cells that hold an npn. The kit's LVS is `run_lvs.py --net_only --run_mode=flat`, one run for each top cell, since it judges one top cell a run. Wall-clock seconds:
+
+| GDS | top cells | npn | audit | of which the kit's LVS | kit's LVS on every top cell | its largest memory |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_pr | 46 | 3 | 38.6 | 32.6 | 352.9 | 0.4 GB |
+| sg13g2_stdcell | 84 | 0 | 5.7 | 0 | 635.7 | 0.4 GB |
+| sg13g2_io | 1 | 0 | 5.7 | 0 | 94.7 | 1.1 GB |
+| RM_IHPSG13_2P_1024x32_c2_bm_bist, the largest sg13g2_sram macro | 1 | 0 | 5.2 | 0 | 1093.2 | 3.4 GB |
+| all 28 sg13g2_sram macros, one audit each | 28 | 0 | 133.4 | 0 | not run | |
+| npn13G2V_nx_5, the largest case | 1 | 1 | 11.4 | 7.3 | 7.6 | 0.4 GB |
+
+- Of each audit without an npn, about 3 s is KLayout's start. The batch mode pays it once: all 31 of the kit's GDS in one command took 15 s with three runs of the kit's LVS at a time, in a single run of the uncommitted code that followed e371a71 on the same machine.
+- Each run of the kit's LVS pays about 5 s even on a small cell, which is most of the sums for sg13g2_pr and sg13g2_stdcell. On the SRAM macro it spent 900 s extracting and the rest writing a 67 MB netlist.
 
 We have not run the deck in KLayout's GUI, for the reason given under the row deck.
 
