@@ -297,7 +297,7 @@ We timed the audit and the kit's LVS at commit e371a71, in a clean clone, each r
 | all 28 sg13g2_sram macros, one audit each | 28 | 0 | 133.4 | 0 | not run | |
 | npn13G2V_nx_5, the largest case | 1 | 1 | 11.4 | 7.3 | 7.6 | 0.4 GB |
 
-- Of each audit without an npn, about 3 s is KLayout's start. The batch mode pays it once: all 31 of the kit's GDS in one command took 15 s with three runs of the kit's LVS at a time, in a single run of the uncommitted code that followed e371a71 on the same machine.
+- Of each audit without an npn, about 3 s is KLayout's start. The batch mode pays it once: all 31 of the kit's GDS in one command took 12.3 s with three runs of the kit's LVS at a time, at commit d987be0 on the same machine, otherwise idle.
 - Each run of the kit's LVS pays about 5 s even on a small cell, which is most of the sums for sg13g2_pr and sg13g2_stdcell. On the SRAM macro it spent 900 s extracting and the rest writing a 67 MB netlist.
 
 We have not run the deck in KLayout's GUI, for the reason given under the row deck.
