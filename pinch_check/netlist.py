@@ -97,17 +97,17 @@ def logical_lines(path):
     except (OSError, UnicodeDecodeError) as error:
         raise InputError(f"{path}: cannot read the netlist ({error})") from None
     lines = []
-    for number_, raw in enumerate(text.splitlines(), 1):
+    for row, raw in enumerate(text.splitlines(), 1):
         stripped = raw.strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
             if not lines:
-                raise InputError(f"{path}:{number_}: continuation line with no line before it")
+                raise InputError(f"{path}:{row}: continuation line with no line before it")
             lines[-1][1] += " " + stripped[1:].strip()
             continue
-        lines.append([number_, stripped])
-    return [(Line(path, number_), text) for number_, text in lines]
+        lines.append([row, stripped])
+    return [(Line(path, row), text) for row, text in lines]
 
 
 def words(text):
@@ -115,10 +115,10 @@ def words(text):
     return re.sub(r"\s*=\s*", "=", text).split()
 
 
-def _include_path(words_, line):
-    if len(words_) < 2:
-        raise InputError(f"{line}: {words_[0]} names no file")
-    name = " ".join(words_[1:]).strip("'\"")
+def _include_path(tokens, line):
+    if len(tokens) < 2:
+        raise InputError(f"{line}: {tokens[0]} names no file")
+    name = " ".join(tokens[1:]).strip("'\"")
     return Path(os.path.expandvars(name)) if os.path.isabs(os.path.expandvars(name)) \
         else line.file.parent / os.path.expandvars(name)
 
