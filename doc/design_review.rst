@@ -868,3 +868,108 @@ case of ``tests/cases/bjt/cases.toml``.
      - minor
      - BJT.EMITTERS.
      - unequal_emitters
+
+Probe of the built audit
+------------------------
+
+After the audit was built, an independent probe with no part in it ran it
+from a clean clone at commit c8417f3 on netlists and layouts of its own, and
+ran the kit's LVS by hand where a finding rested on it. It found P1 to P13.
+Its inputs are scratch files and are not committed; each finding is a case
+of ``tests/cases/bjt/cases.toml`` or a test named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - id
+     - failing case
+     - severity
+     - what we did
+     - covered by
+   * - P1
+     - A top-level .param used inside a subcircuit, or a name the reader
+       cannot evaluate, reached the audit as text and crashed it.
+     - serious
+     - Top-level parameters are repeated in each subcircuit whose header
+       does not declare them; any value that is not a number is bad input.
+     - global_parameter, name_unknown,
+       ``test_netlist_gives_top_level_parameters_to_subcircuits``
+   * - P2
+     - A top cell named ``../..`` made the kit's run folder climb out of
+       ``--out``, and a second run deleted a folder outside it.
+     - serious
+     - The run folder's name is the cell's with every other character than
+       letters, digits, _ and - replaced, after a running number.
+     - ``test_cell_named_as_a_path_stays_inside_its_folder``
+   * - P3
+     - Nx=1e999 and we=0 crashed the audit.
+     - minor
+     - A count that is not finite is BJT.MULT; a size that is zero, negative
+       or not finite a finding of its rule.
+     - no_size, ``test_value_that_is_no_size_is_a_finding``
+   * - P4
+     - BJT.COUNT multiplied the devices below a call by its m, which the
+       kit's LVS does not take (checked in its database: one device of m=1).
+     - minor
+     - m other than 1 on a call is BJT.MULT, and BJT.COUNT reads the devices
+       below once.
+     - call_multiplier, call_m_layout
+   * - P5
+     - m=copies on a call, with .PARAM copies=2, was bad input.
+     - minor
+     - m on a call is judged as written, without evaluating it.
+     - call_parameter
+   * - P6
+     - After a subcircuit defined inside another, the outer one's elements
+       lost their line and a call's m=-1 passed.
+     - minor
+     - The scan keeps a stack of subcircuits.
+     - nested
+   * - P7
+     - Two elements of one name in a circuit: the finding named the wrong
+       line.
+     - minor
+     - An element named twice in one circuit is bad input.
+     - name_twice
+   * - P8
+     - An inline comment after $ was bad input; ngspice takes it.
+     - minor
+     - The scan removes inline comments after $ or ; on the lines it keeps.
+     - inline_comment
+   * - P9
+     - Lines after .end were read; ngspice stops there.
+     - minor
+     - The scan stops at .end.
+     - after_end
+   * - P10
+     - A Q element with El alone was reported as giving neither le nor El.
+     - minor
+     - Its own message: the kit's LVS reader takes le alone.
+     - el_on_q, ``test_el_on_a_q_element_says_the_reader_takes_le_alone``
+   * - P11
+     - A cell circuit called by a test bench left BJT.COUNT not run, with
+       the reason that there was no such circuit.
+     - minor
+     - BJT.COUNT takes any defined circuit of the cell's name and the
+       devices whose instance path passes through it.
+     - testbench
+   * - P12
+     - A GDS path with a space left BJT.DROP not run, because the kit's
+       runner splits its paths at spaces.
+     - minor
+     - Such a run goes to a temporary folder without spaces and is copied
+       back.
+     - ``test_paths_with_spaces_reach_the_kit_lvs``
+   * - P13
+     - The rule notes said BJT.MULT flags m on a call, which the code did not.
+     - minor
+     - The code now does, as P4 says.
+     - call_multiplier
+
+The probe also tried and found held: a three-level hierarchy with an array
+and devices turned and mirrored inside turned cells, rings that touch or
+overlap, an npn under NWell, a database unit of 0.5 nm, two top cells, a
+twelve-emitter npn13G2, CRLF line ends, tabs, comments between continuation
+lines, units such as 2.5um and 2.5e-6m, parameters on subcircuit headers and
+calls, and a circuit name in other case.

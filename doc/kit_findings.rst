@@ -99,6 +99,12 @@ case of ``tests/cases/bjt/cases.toml`` where it concerns the audit.
 - The kit's reader ignores AE and PE. A schematic device with only
   AE=0.063p PE=1.94u is read as we 0, le 0 and is a mismatch, although BJT
   Devices allows either form. The audit reports such a device as a note.
+- The kit's reader does not take m on a subcircuit call: ``X1 C B E sub!
+  leaf m=2`` over a leaf of one npn13G2 is read as one device of m=1, and
+  KLayout warns that M is not a known parameter of the circuit. ngspice
+  multiplies the leaf.
+- The kit's runner builds its command line as text and splits it at spaces,
+  so a GDS or run folder whose path holds a space cannot be run.
 - The kit's reader makes no device from the simulation form of the
   symbols (``XQ1 ... npn13G2l Nx=1 El=2.0``), and says nothing about it.
 - The kit's extracted netlist writes npn13G2l and npn13G2v devices with

@@ -192,7 +192,8 @@ Bipolar audit
        model or emitter count
    * - BJT.MULT
      - netlist
-     - m, NE or Nx that is not a positive integer, and m on a subcircuit call
+     - m, NE or Nx that is not a positive integer, and m other than 1 on a
+       subcircuit call
    * - BJT.AREA
      - netlist
      - AE or PE that disagree with we and le by more than 1 nm on each side,
@@ -245,11 +246,17 @@ How the audit measures
   skipped before the derivations, so a memory macro costs its read alone.
 - we is the short side of an emitter's box and le the long side, so a turned
   device is measured right, and its orientation is reported apart.
+- A size that is zero, negative or not finite is a finding of its rule, not
+  a figure.
 - For each top cell that holds a device, the kit's LVS runs in flat mode with
   --no_simplify against an empty schematic of the cell's name, in a folder of
   its own. We do not pass the user's netlist: the extraction does not depend
   on the schematic, and the kit's reader makes no device of the simulation
-  form. A kit device belongs to our device whose region holds the kit
+  form. The folder's name is made from the cell's with every character but
+  letters, digits, _ and - replaced, so no cell name reaches outside it. The
+  kit's runner splits its paths at spaces, so where the GDS or the folder has
+  one the run goes to a temporary folder and is copied back. A kit device
+  belongs to our device whose region holds the kit
   device's place. A device merged by the kit's combiner is expanded by its m
   and its combined places. A kit device in no region of ours, a database of
   another cell or a run that writes none leaves BJT.DROP not run.
@@ -260,14 +267,20 @@ How the audit measures
   subcircuits, parameters and Q and X elements, and counts the other elements
   as not judged. A line the reader would drop (a name that does not start
   with a letter) is bad input, but the kit's own extracted lines with a device
-  id for a name are read as Q elements where their model is an npn.
+  id for a name are read as Q elements where their model is an npn. The scan
+  stops at .end, takes inline comments after $ or ; as ngspice does, gives
+  every subcircuit the top-level parameters that its header does not declare
+  (SPICE makes them visible there, KLayout's reader does not), and takes an
+  element named twice in one circuit, or a value that the reader cannot
+  evaluate, as bad input.
 - Sizes of a Q element come from le and we, as the kit's LVS reader takes
   them. In the simulation form El, in um, comes before le, because the
   simulator takes El (HBT model library). Where only AE and PE are given, we
   and le are the rectangle's sides. npn13G2 without sizes takes its fixed
   size.
 - BJT.COUNT compares the layout's top cell with the netlist circuit of its
-  name, both flat, for each model, we and le. The kit's LVS reads a netlist
+  name, both flat, for each model, we and le, whether or not a test bench
+  calls that circuit. The kit's LVS reads a netlist
   device as m devices of Nx emitters and ignores NE. Where that reading
   differs from the layout but reading m, or NE, as the emitter count matches
   it, the device is flagged. A top cell holding an npn without a circuit of
@@ -278,8 +291,10 @@ Limits of the audit
 
 - An emitter that is not a rectangle is measured by its box.
 - KLayout's reader makes a circuit of its own for each parameter set of a
-  subcircuit, and the audit judges each at its own values. m on a call
-  multiplies the devices below it for BJT.COUNT.
+  subcircuit, and the audit judges each at its own values.
+- m on a subcircuit call is BJT.MULT whatever its value, because the kit's
+  LVS reader does not take it and the simulator does. BJT.COUNT reads the
+  devices below such a call once, as the kit's LVS does.
 - The audit does not judge whether the kit's LVS matched. BJT.COUNT names a
   cause of a mismatch that we measured, and where layout and netlist differ
   otherwise the audit says nothing.

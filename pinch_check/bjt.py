@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -312,13 +313,24 @@ def run_kit_lvs(gds, cell, folder):
     runner = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_LVS)
     if not runner.is_file():
         raise ReportError(f"{runner}: no kit LVS runner (is PDK_ROOT set?)")
-    schematic = folder / "empty.cir"
+    # The kit's runner splits its paths at spaces, so such a folder runs in a temporary one of its own.
+    work = folder.resolve()
+    if re.search(r"\s", str(work)) or re.search(r"\s", str(Path(gds).resolve())):
+        work = Path(tempfile.mkdtemp(prefix="pinch-kit-lvs-"))
+        if re.search(r"\s", str(work)):
+            raise ReportError(f"{work}: the temporary folder has a space, which the kit's LVS runner cannot take")
+    layout = work / "layout.gds"
+    layout.symlink_to(Path(gds).resolve())
+    schematic = work / "empty.cir"
     schematic.write_text(f".SUBCKT {cell}\n.ENDS {cell}\n")
     log = folder / "kit_lvs.log"
     started = time.time()
     with open(log, "w") as output:
-        result = subprocess.run(kit_lvs_command(Path(gds).resolve(), cell, folder.resolve(), schematic.resolve()),
-                                stdout=output, stderr=subprocess.STDOUT)
+        result = subprocess.run(kit_lvs_command(layout, cell, work, schematic), stdout=output,
+                                stderr=subprocess.STDOUT)
+    if work != folder.resolve():
+        shutil.copytree(work, folder, symlinks=True, dirs_exist_ok=True)
+        shutil.rmtree(work)
     databases = [path for path in folder.glob("*.lvsdb") if path.stat().st_mtime >= started - 1]
     if len(databases) != 1:
         raise ReportError(f"the kit's LVS on {cell} exited {result.returncode} and wrote "
@@ -398,6 +410,11 @@ class LayoutPart:
     kit_error: str = None
 
 
+def kit_folder(out, number, cell):
+    """A run folder under out/kit for a cell, whatever characters its name holds."""
+    return Path(out) / "kit" / f"{number}_{re.sub(r'[^A-Za-z0-9_-]', '_', cell)}"
+
+
 def kit_devices_of(gds, cell, folder):
     return read_kit_devices(run_kit_lvs(gds, cell, folder), cell)
 
@@ -436,8 +453,8 @@ def layout_parts(gdss, outs, top=None, jobs=1):
     tasks = [(index, cell) for index, part in enumerate(parts) if part.deck_error is None
              for cell in sorted({device.cell for device in part.devices})]
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        futures = [pool.submit(kit_devices_of, gdss[index], cell, Path(outs[index]) / "kit" / cell)
-                   for index, cell in tasks]
+        futures = [pool.submit(kit_devices_of, gdss[index], cell, kit_folder(outs[index], number, cell))
+                   for number, (index, cell) in enumerate(tasks)]
     for (index, cell), future in zip(tasks, futures):
         try:
             parts[index].kit_devices += future.result()
@@ -520,7 +537,7 @@ class Sized:
 
 
 def positive_integer(value):
-    return value > 0 and abs(value - round(value)) < 1e-9
+    return math.isfinite(value) and value > 0 and abs(value - round(value)) < 1e-9
 
 
 def netlist_sizes(device, model, place, findings):
@@ -533,6 +550,11 @@ def netlist_sizes(device, model, place, findings):
     area, perimeter = get("AE"), get("PE")
     we = we * 1e6 if we is not None else None
     le = le * 1e6 if le is not None else None
+    for rule, label, value in (("BJT.WE", "we", we), ("BJT.LE", "le", le), ("BJT.LE", "El", el),
+                               ("BJT.AREA", "AE", area), ("BJT.AREA", "PE", perimeter)):
+        if value is not None and not (math.isfinite(value) and value > 0):
+            findings.append(Finding(rule, NETLIST, place, f"{model.name} {label}={value:g} is no size"))
+            return None
     if el is not None and le is not None and nm(el) != nm(le):
         taken = "the simulator takes El" if device.form == "X" else "the kit's LVS reader takes le"
         findings.append(Finding("BJT.EL", NETLIST, place,
@@ -555,10 +577,13 @@ def netlist_sizes(device, model, place, findings):
         else:
             default = f"le {um(model.le_default)} ({model.source('le_default')})" if model.le_default \
                 else "le (HBT model library)"
-            reader = "; the kit's LVS reader reads le 0" if device.form == "Q" else ""
-            findings.append(Finding("BJT.DEFAULT", NETLIST, place,
-                                    f"{model.name} with neither le nor El: the simulator takes the model card's "
-                                    f"default {default}{reader}"))
+            if device.form == "Q" and el is not None:
+                what = f"{model.name} gives El but no le: the kit's LVS reader takes le alone and reads 0"
+            else:
+                reader = "; the kit's LVS reader reads le 0" if device.form == "Q" else ""
+                what = (f"{model.name} with neither le nor El: the simulator takes the model card's "
+                        f"default {default}{reader}")
+            findings.append(Finding("BJT.DEFAULT", NETLIST, place, what))
             return None
     return we, le
 
@@ -614,9 +639,11 @@ class Judged:
 def netlist_findings(netlists, table):
     findings, judged, not_judged = [], [], []
     for call in netlists.calls:
-        if not positive_integer(call.value):
+        if spice.number(call.text) != 1:
             findings.append(Finding("BJT.MULT", NETLIST, f"netlist {call.line} {call.path}",
-                                    f"m={call.value:g} on a subcircuit call is not a positive integer"))
+                                    f"m={call.text} on a subcircuit call: the kit's LVS reader takes no m on a "
+                                    f"call and reads the devices below it once, where the simulator multiplies "
+                                    f"them"))
     for device in netlists.devices:
         place = f"netlist {device.line} {device.path}"
         name = device.model.lower()
@@ -650,8 +677,7 @@ def netlist_findings(netlists, table):
         we, le = sizes
         findings += size_findings(model, we, le, place, NETLIST)
         if good:
-            judged.append(Judged(device, model, we, le, counts.get("M", 1) * device.multiplier, counts.get("NX"),
-                                 counts.get("NE")))
+            judged.append(Judged(device, model, we, le, counts.get("M", 1), counts.get("NX"), counts.get("NE")))
     return findings, judged, not_judged
 
 
@@ -675,7 +701,10 @@ def describe(counts):
 
 
 def count_findings(cells_with_devices, devices, judged, circuits):
-    """BJT.COUNT for each top cell holding an npn; return the findings and the cells not judged with why."""
+    """BJT.COUNT for each top cell holding an npn; return the findings and the cells not judged with why.
+
+    A netlist device counts for a cell where the circuit of the cell's name lies on its instance path.
+    """
     findings, not_run = [], []
     for cell in cells_with_devices:
         if cell.upper() not in circuits:
@@ -690,7 +719,7 @@ def count_findings(cells_with_devices, devices, judged, circuits):
             layout.setdefault(key, Counter())[len(device.emitters)] += 1
         groups = {}
         for item in judged:
-            if item.device.path.split("/", 1)[0].upper() != cell.upper():
+            if cell.upper() not in item.device.circuits:
                 continue
             key = (item.model.name.lower(), nm(item.we), nm(item.le))
             groups.setdefault(key, []).append(item)
@@ -781,7 +810,7 @@ def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE, layout=No
                 notes.append(f"netlist {item.device.line} {item.device.path}: AE and PE alone; the kit's LVS "
                              f"reader takes no AE or PE and reads we 0 and le 0")
         if gds is not None and rules["BJT.COUNT"]["status"] == "ran":
-            circuits = {path.upper() for path in read.tops}
+            circuits = read.defined
             holding = sorted({device.cell for device in devices})
             found, missing = count_findings(holding, devices, judged, circuits)
             findings += found

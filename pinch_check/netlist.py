@@ -13,6 +13,7 @@ NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:E[+-]?\d+)?)([A-Z]*)$")
 # Kept for the reader: the subcircuit structure, parameters, bipolar and subcircuit elements.
 KEPT_COMMANDS = (".SUBCKT", ".ENDS", ".PARAM", ".GLOBAL")
 INCLUDES = (".INCLUDE", ".INC")
+INLINE_COMMENT = re.compile(r"\s[$;](\s.*)?$")
 TOP = ".TOP"
 
 
@@ -34,6 +35,8 @@ class Source:
     calls: dict = field(default_factory=dict)
     defined: dict = field(default_factory=dict)
     names: dict = field(default_factory=dict)
+    headers: list = field(default_factory=list)
+    globals: list = field(default_factory=list)
     dropped: Counter = field(default_factory=Counter)
     unread: list = field(default_factory=list)
 
@@ -48,20 +51,20 @@ class Record:
 
 @dataclass
 class Device:
-    """A bipolar element of a netlist, once for each instance path."""
+    """A bipolar element of a netlist, once for each instance path, with the circuits on that path."""
     path: str
     model: str
     form: str
     parameters: dict
     line: Line
-    multiplier: int
+    circuits: tuple
 
 
 @dataclass
 class Call:
-    """A subcircuit call that carries m."""
+    """A subcircuit call that carries m, with its value as written."""
     path: str
-    value: float
+    text: str
     line: Line
 
 
@@ -69,7 +72,7 @@ class Call:
 class Netlists:
     devices: list
     calls: list
-    tops: list
+    defined: set
     undefined: Counter
     dropped: Counter
     unread: list
@@ -124,12 +127,12 @@ def _include_path(tokens, line):
 
 
 def scan(path, source, models, seen=()):
-    """Add a netlist and the files it includes to source."""
+    """Add a netlist and the files it includes to source; return False once .END ends the input."""
     path = Path(path)
     if path.resolve() in seen:
         raise InputError(f"{path}: included in itself")
     seen = (*seen, path.resolve())
-    circuit = TOP
+    circuits = []
     control = False
     kit = os.environ.get("PDK_ROOT")
     for line, text in logical_lines(path):
@@ -141,6 +144,8 @@ def scan(path, source, models, seen=()):
         if head == ".CONTROL":
             control = True
             continue
+        if head == ".END":
+            return False
         if head in INCLUDES:
             included = _include_path(tokens, line)
             if kit and str(included.resolve()).startswith(str(Path(kit).resolve()) + os.sep):
@@ -148,7 +153,8 @@ def scan(path, source, models, seen=()):
                 continue
             if not included.is_file():
                 raise InputError(f"{line}: included file {included} does not exist")
-            scan(included, source, models, seen)
+            if not scan(included, source, models, seen):
+                return False
             continue
         if head == ".LIB":
             if len(tokens) > 2:
@@ -158,18 +164,23 @@ def scan(path, source, models, seen=()):
             if head == ".SUBCKT":
                 if len(tokens) < 2:
                     raise InputError(f"{line}: .SUBCKT names no circuit")
-                circuit = tokens[1].upper()
-                if circuit in source.defined:
+                name = tokens[1].upper()
+                if name in source.defined:
                     raise InputError(f"{line}: subcircuit {tokens[1]} is defined again, "
-                                     f"first at {source.defined[circuit]}")
-                source.defined[circuit] = line
-                source.names[circuit] = tokens[1]
-            elif head == ".ENDS":
-                circuit = TOP
+                                     f"first at {source.defined[name]}")
+                source.defined[name] = line
+                source.names[name] = tokens[1]
+                source.headers.append(len(source.text))
+                circuits.append(name)
+            elif head == ".ENDS" and circuits:
+                circuits.pop()
+            elif head == ".PARAM" and not circuits:
+                source.globals.append((text, line))
             if head in KEPT_COMMANDS:
                 source.text.append(text)
                 source.origin.append(line)
             continue
+        circuit = circuits[-1] if circuits else TOP
         letter = head[0]
         if letter.isdigit():
             # The kit's LVS writes npn13G2l and npn13G2v with their device id for a name.
@@ -184,19 +195,56 @@ def scan(path, source, models, seen=()):
         if letter not in "QX":
             source.dropped[letter] += 1
             continue
+        # Inline comments as ngspice takes them; KLayout's reader does not.
+        text = INLINE_COMMENT.sub("", text)
+        tokens = words(text)
+        if (circuit, head) in source.elements:
+            raise InputError(f"{line}: element {tokens[0]} is named again in {source.names.get(circuit, circuit)}, "
+                             f"first at {source.elements[(circuit, head)][0]}")
         if letter == "X":
-            parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
-            multiplier = {key.upper(): value for key, value in parameters.items()}.get("M")
-            if multiplier is not None:
-                value = number(multiplier)
-                if value is None:
-                    raise InputError(f"{line}: m={multiplier} on a subcircuit call cannot be evaluated")
-                source.calls[(circuit, head)] = (line, value)
+            parameters = {key.upper(): value for key, value in
+                          (token.split("=", 1) for token in tokens[1:] if "=" in token)}
+            if "M" in parameters:
+                source.calls[(circuit, head)] = (line, parameters["M"])
         positional = [token for token in tokens if "=" not in token]
         source.elements[(circuit, head)] = (line, tokens[0] if letter != "Q" or head == tokens[0].upper()
                                             else "Q" + tokens[0], positional[-1])
         source.text.append(text)
         source.origin.append(line)
+    return True
+
+
+def with_globals(source):
+    """The cleaned text and origins, with the top-level parameters repeated in every subcircuit.
+
+    SPICE makes a top-level .param visible inside subcircuits, and KLayout's reader does not,
+    so each subcircuit gets a copy of those its own header does not declare.
+    """
+    text, origin = [], []
+    headers = set(source.headers)
+    for index, (row, where) in enumerate(zip(source.text, source.origin)):
+        text.append(row)
+        origin.append(where)
+        if index not in headers:
+            continue
+        declared = {token.split("=", 1)[0].upper() for token in words(row) if "=" in token}
+        for parameter, line in source.globals:
+            for name, value in assignments(parameter):
+                if name.upper() not in declared:
+                    text.append(f".param {name}={value}")
+                    origin.append(line)
+    return text, origin
+
+
+def assignments(parameter):
+    """Name and value of each assignment of a .param line; a value may hold spaces."""
+    pairs = []
+    for token in words(parameter)[1:]:
+        if "=" in token:
+            pairs.append(token.split("=", 1))
+        elif pairs:
+            pairs[-1][1] += " " + token
+    return pairs
 
 
 # READER
@@ -243,9 +291,10 @@ def read(paths, models, clean_path):
         scan(path, source, models)
         if len(source.elements) + len(source.defined) + sum(source.dropped.values()) == before:
             raise InputError(f"{path}: no subcircuit and no element; an empty netlist")
+    text, origin = with_globals(source)
     clean_path = Path(clean_path)
     clean_path.parent.mkdir(parents=True, exist_ok=True)
-    clean_path.write_text("* Netlists as read, cleaned by pinch-check\n" + "\n".join(source.text) + "\n")
+    clean_path.write_text("* Netlists as read, cleaned by pinch-check\n" + "\n".join(text) + "\n")
     delegate = _delegate_class()(models, set(source.defined))
     netlist = db.Netlist()
     try:
@@ -255,7 +304,7 @@ def read(paths, models, clean_path):
         match = re.search(r" in (\S+), line (\d+)", message)
         if match and Path(match.group(1)) == clean_path:
             index = int(match.group(2)) - 2
-            where = str(source.origin[index]) if 0 <= index < len(source.origin) else "?"
+            where = str(origin[index]) if 0 <= index < len(origin) else "?"
             message = message[:match.start()].removeprefix("RuntimeError: ")
             raise InputError(f"{where}: {message}") from None
         raise InputError(f"{', '.join(str(path) for path in paths)}: the reader failed ({message})") from None
@@ -271,15 +320,17 @@ def flatten(netlist, records, source):
     def origin(circuit, element):
         return source.elements.get((_base(circuit), element.upper()), (None, element, None))
 
-    def walk(circuit, path, multiplier, stack):
+    def walk(circuit, path, stack):
+        chain = tuple(_base(name) for name in stack)
         for record in by_circuit.get(circuit.name, []):
             line, name, model = origin(circuit.name, record.element)
             for key, value in record.parameters.items():
-                if value is None:
+                # The reader gives None, or the text, for a value it cannot evaluate.
+                if not isinstance(value, (int, float)) or isinstance(value, bool):
                     raise InputError(f"{line}: {name} {key.lower()}: the reader cannot evaluate it")
             model = model if model and model.upper() == record.model.upper() else record.model
             devices.append(Device(f"{path}/{name}" if path else name, model, record.element[0],
-                                  record.parameters, line, multiplier))
+                                  record.parameters, line, chain))
         for call in circuit.each_subcircuit():
             child = call.circuit_ref()
             line, name, _ = origin(circuit.name, "X" + call.name)
@@ -289,21 +340,16 @@ def flatten(netlist, records, source):
                 continue
             if child.name in stack:
                 raise InputError(f"{line}: subcircuit {child.name} calls itself")
-            factor = 1
             if (_base(circuit.name), name.upper()) in source.calls:
-                line, value = source.calls[(_base(circuit.name), name.upper())]
-                calls.append(Call(here, value, line))
-                if value > 0 and value == int(value):
-                    factor = int(value)
-            walk(child, here, multiplier * factor, (*stack, child.name))
+                line, text = source.calls[(_base(circuit.name), name.upper())]
+                calls.append(Call(here, text, line))
+            walk(child, here, (*stack, child.name))
 
-    tops = []
     for circuit in netlist.each_circuit():
         if next(circuit.each_ref(), None) is not None:
             continue
         if circuit.name != TOP and _base(circuit.name) not in source.defined:
             continue
-        tops.append(circuit.name)
-        walk(circuit, "" if circuit.name == TOP else source.names.get(_base(circuit.name), circuit.name), 1,
+        walk(circuit, "" if circuit.name == TOP else source.names.get(_base(circuit.name), circuit.name),
              (circuit.name,))
-    return Netlists(devices, calls, tops, undefined, source.dropped, source.unread)
+    return Netlists(devices, calls, set(source.defined), undefined, source.dropped, source.unread)

@@ -117,7 +117,7 @@ def test_area_and_perimeter_of_no_rectangle():
 
 # EMITTER COUNT
 def judged(path, m=1, nx=None, ne=None, we=0.07, le=0.9):
-    device = spice.Device(path, "npn13G2", "Q", {}, spice.Line(Path("a.cir"), 1), 1)
+    device = spice.Device(path, "npn13G2", "Q", {}, spice.Line(Path("a.cir"), 1), ("CELL",))
     return bjt.Judged(device, NPN13G2, we, le, m, nx, ne)
 
 
@@ -232,7 +232,8 @@ def test_spice_numbers(text, value):
     ("$Q1 a b c d npn13G2\n", "does not start with a letter"),
     (".subckt a\n.ends\n.subckt A\n.ends\n", "defined again"),
     (".include absent.cir\n", "does not exist"),
-    (".subckt a\nX1 b cell m={k}\n.ends\n", "cannot be evaluated"),
+    (".subckt a\nQ1 c b e s npn13G2 le=length\n.ends\n", "cannot evaluate"),
+    (".subckt a\nQ1 c b e s npn13G2\nQ1 c b e s npn13G2\n.ends\n", "named again"),
     ("* nothing\n", "empty netlist"),
 ])
 def test_netlist_that_cannot_be_read_whole_is_bad_input(tmp_path, text, message):
@@ -252,13 +253,45 @@ def test_netlist_that_includes_itself_is_bad_input(tmp_path):
         spice.read([tmp_path / "n.cir"], set(TABLE), tmp_path / "clean.cir")
 
 
-def test_netlist_keeps_names_paths_and_multipliers(tmp_path):
+def test_netlist_keeps_names_paths_and_calls(tmp_path):
     text = (".subckt cell c b e s\nQ1 c b e s npn13G2 le=900n we=70n m=2\n.ends\n"
             ".subckt Top\nXa c b e s cell m=3\nXb c b e s cell\n.ends\n")
     read = spice.read([write(tmp_path / "n.cir", text)], set(TABLE), tmp_path / "clean.cir")
-    assert sorted((device.path, device.multiplier) for device in read.devices) == [("Top/Xa/Q1", 3), ("Top/Xb/Q1", 1)]
+    assert sorted((device.path, device.circuits) for device in read.devices) == [
+        ("Top/Xa/Q1", ("TOP", "CELL")), ("Top/Xb/Q1", ("TOP", "CELL"))]
     assert read.devices[0].parameters["M"] == 2.0
-    assert [call.path for call in read.calls] == ["Top/Xa"]
+    assert [(call.path, call.text, call.line.number) for call in read.calls] == [("Top/Xa", "3", 5)]
+
+
+def test_netlist_gives_top_level_parameters_to_subcircuits(tmp_path):
+    text = (".param length=2.6u width=70n\n.subckt cell c b e s width=0.12u\n"
+            "Q1 c b e s npn13G2l le={length} we={width}\n.ends\n")
+    read = spice.read([write(tmp_path / "n.cir", text)], set(TABLE), tmp_path / "clean.cir")
+    (device,) = read.devices
+    assert math.isclose(device.parameters["LE"], 2.6e-6)
+    assert math.isclose(device.parameters["WE"], 0.12e-6)
+
+
+def test_netlist_stops_at_end_and_takes_inline_comments(tmp_path):
+    text = "Q1 c b e s npn13G2l le=2.0u we=70n $ in range\n.end\nQ2 c b e s npn13G2l le=2.6u we=70n\n"
+    read = spice.read([write(tmp_path / "n.cir", text)], set(TABLE), tmp_path / "clean.cir")
+    assert [device.path for device in read.devices] == ["Q1"]
+
+
+def test_value_that_is_no_size_is_a_finding():
+    device = spice.Device("Q1", "npn13G2l", "Q", {"WE": 0.0, "AE": 0.175e-12}, spice.Line(Path("a.cir"), 1), ())
+    findings = []
+    assert bjt.netlist_sizes(device, NPN13G2L, "here", findings) is None
+    assert [finding.rule for finding in findings] == ["BJT.WE"]
+    assert not bjt.positive_integer(float("inf")) and not bjt.positive_integer(float("nan"))
+
+
+def test_el_on_a_q_element_says_the_reader_takes_le_alone():
+    device = spice.Device("Q1", "npn13G2l", "Q", {"EL": 2.0}, spice.Line(Path("a.cir"), 1), ())
+    findings = []
+    assert bjt.netlist_sizes(device, NPN13G2L, "here", findings) is None
+    assert [finding.rule for finding in findings] == ["BJT.DEFAULT"]
+    assert "gives El but no le" in findings[0].text
 
 
 # COMMAND

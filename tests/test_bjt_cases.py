@@ -214,3 +214,32 @@ def test_command_with_several_gds_takes_no_netlist(built, tmp_path):
             str(built / "mirrored.gds"), "--netlist", str(CASES / "turned.cir")]
     result = subprocess.run(line, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 2 and "go with one GDS" in result.stderr
+
+
+# NAMES AND PATHS
+def test_cell_named_as_a_path_stays_inside_its_folder(built, tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(built / "npn13G2_le_900n.gds"))
+    layout.top_cell().name = "../.."
+    gds = tmp_path / "climb.gds"
+    layout.write(str(gds))
+    canary = tmp_path / "canary"
+    canary.write_text("kept\n")
+    out = tmp_path / "a" / "b"
+    for _ in range(2):
+        (part,) = bjt.layout_parts([gds], [out], None, 1)
+    assert canary.is_file()
+    assert part.kit_error is None and len(part.devices[0].kit) == 1
+    assert [path.name for path in (out / "kit").iterdir()] == ["0______"]
+
+
+def test_paths_with_spaces_reach_the_kit_lvs(built, tmp_path):
+    folder = tmp_path / "with space"
+    folder.mkdir()
+    gds = folder / "npn case.gds"
+    gds.write_bytes((built / "npn13G2_le_900n.gds").read_bytes())
+    (part,) = bjt.layout_parts([gds], [folder / "out put"], None, 1)
+    assert part.deck_error is None and part.kit_error is None
+    assert len(part.devices[0].kit) == 1

@@ -188,9 +188,40 @@ netlist_findings = { "BJT.MODEL" = 3 }
 netlist = ["length_twice.cir"]
 netlist_findings = { "BJT.EL" = 2, "BJT.LE" = 1 }
 
+# m on a call, which the kit's LVS reader does not take, whatever its value.
 ["call_multiplier"]
 netlist = ["call_multiplier.cir"]
-netlist_findings = { "BJT.MULT" = 2 }
+netlist_findings = { "BJT.MULT" = 3 }
+
+["call_parameter"]
+netlist = ["call_parameter.cir"]
+netlist_findings = { "BJT.MULT" = 1 }
+
+# m=-1 on the call and le 2.6 um, after a subcircuit defined inside another.
+["nested"]
+netlist = ["nested.cir"]
+netlist_findings = { "BJT.MULT" = 1, "BJT.LE" = 1 }
+
+["global_parameter"]
+netlist = ["global_parameter.cir"]
+netlist_findings = { "BJT.LE" = 1 }
+
+# Nx of 1e999 and we of 0.
+["no_size"]
+netlist = ["no_size.cir"]
+netlist_findings = { "BJT.MULT" = 1, "BJT.WE" = 1 }
+
+["inline_comment"]
+netlist = ["inline_comment.cir"]
+netlist_findings = { "BJT.LE" = 1 }
+
+# The 2.6 um device lies after .end, which ngspice does not read.
+["after_end"]
+netlist = ["after_end.cir"]
+
+["el_on_q"]
+netlist = ["el_on_q.cir"]
+netlist_findings = { "BJT.DEFAULT" = 1 }
 
 ["emitter_limits"]
 netlist = ["emitter_limits.cir"]
@@ -239,6 +270,18 @@ layout = { "BJT.REGION" = 1 }
 gds = "npn13G2_le_900n"
 netlist = ["one_line.cir"]
 not_run = ["BJT.COUNT"]
+
+# The cell is called by a test bench; BJT.COUNT judges it all the same.
+["testbench"]
+gds = "emitters_3"
+netlist = ["testbench.cir"]
+both = { "BJT.COUNT" = 1 }
+
+# m on the call: the kit's LVS reads one device of one emitter.
+["call_m_layout"]
+gds = "report_nx2_m2"
+netlist = ["call_m_layout.cir"]
+netlist_findings = { "BJT.MULT" = 1 }
 
 # USER REPORTS
 # The symbol's m=@Nx against a layout of four emitters; the kit extracts the
@@ -292,4 +335,12 @@ exit = 2
 ["same_circuit_twice"]
 gds = "npn13G2_le_900n"
 netlist = ["npn13G2_le_900n.cir", "same_circuit_twice.cir"]
+exit = 2
+
+["name_unknown"]
+netlist = ["name_unknown.cir"]
+exit = 2
+
+["name_twice"]
+netlist = ["name_twice.cir"]
 exit = 2

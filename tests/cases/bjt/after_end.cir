@@ -1,0 +1,5 @@
+.SUBCKT after_end
+Q1 C B E sub! npn13G2l le=2.0u we=70n
+.ENDS
+.end
+Q2 C B E sub! npn13G2l le=2.6u we=70n
