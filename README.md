@@ -269,7 +269,7 @@ We have not run the deck in KLayout's GUI on this machine. Its GUI path judges t
 | BJT.NX | layout, netlist | more emitters than the model card's valid numbers |
 | BJT.DROP | layout | an npn that the kit's LVS did not extract |
 | BJT.EMITTERS, BJT.REGION | layout | emitters of two sizes in one device; an emitter window outside every device region |
-| BJT.MULT | netlist | m, NE or Nx that is not a positive integer |
+| BJT.MULT | netlist | m, NE or Nx that is not a positive integer, and m other than 1 on a subcircuit call, which the kit's LVS reader does not take |
 | BJT.AREA | netlist | AE or PE that disagree with we and le |
 | BJT.EL, BJT.DEFAULT | netlist | El and le that differ; npn13G2l or npn13G2v with no length, which simulates at the model card's 2.5 um |
 | BJT.COUNT | both | the layout's emitter count given in the netlist as m or NE, which the kit's LVS reports as a mismatch |
