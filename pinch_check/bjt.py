@@ -14,7 +14,7 @@ from pathlib import Path
 
 from pinch_check import netlist as spice
 from pinch_check.library import InputError, read_toml
-from pinch_check.rows_deck import ReportError, load_database, read_gds
+from pinch_check.rows_deck import ReportError, load_database, read_gds, run_logged
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "decks" / "bjt.lvs"
@@ -261,16 +261,8 @@ def deck_line(gds=None, report=None, top=None, batch=None):
 
 
 def run_deck(line, log):
-    """Run the deck with its output in the log; return its exit status and the log's lines."""
-    if not DECK.is_file():
-        raise ReportError(f"{DECK}: no bipolar deck")
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(line, stdout=output, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise ReportError("klayout is not on PATH") from None
-    lines = [row.strip() for row in Path(log).read_text(errors="replace").splitlines() if row.strip()]
-    return result.returncode, lines
+    """Run the bipolar deck with its output in the log; return its exit status and the log's lines."""
+    return run_logged(line, log, DECK, "bipolar deck")
 
 
 def deck_result(gds, report, returncode, lines, log):

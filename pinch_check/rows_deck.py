@@ -152,10 +152,11 @@ def batch_list(pairs):
 
 
 # DECK RUN
-def _deck(line, log):
-    """Run the deck with its output in the log; return its exit status and the log's lines."""
-    if not DECK.is_file():
-        raise ReportError(f"{DECK}: no row deck")
+def run_logged(line, log, deck=None, name="row deck"):
+    """Run a deck, the row deck by default, with its output in the log; return its exit status and the log's lines."""
+    deck = DECK if deck is None else deck
+    if not Path(deck).is_file():
+        raise ReportError(f"{deck}: no {name}")
     try:
         with open(log, "w") as output:
             result = subprocess.run(line, stdout=output, stderr=subprocess.STDOUT)
@@ -175,7 +176,7 @@ def _failure(returncode, lines, log):
 def run_deck(line, report, log):
     """Run the deck; raise ReportError unless it ends cleanly and leaves its report."""
     report = Path(report)
-    returncode, lines = _deck(line, log)
+    returncode, lines = run_logged(line, log)
     if returncode != 0:
         raise _failure(returncode, lines, log)
     if not report.is_file():
@@ -419,7 +420,7 @@ def run_batch(gdss, library, lefs=(), top=None, out=None, limits_path=LIMITS):
         folder.mkdir(parents=True, exist_ok=True)
     batch.write_text(listing)
     try:
-        returncode, lines = _deck(line, log)
+        returncode, lines = run_logged(line, log)
         failure = None
     except ReportError as error:
         failure = str(error)
