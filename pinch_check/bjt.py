@@ -750,8 +750,9 @@ def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE, layout=No
     out = Path(out) if out is not None else Path("build", "pinch-check", "bjt", name)
     if out.exists() and not out.is_dir():
         raise InputError(f"{out}: not a folder")
-    # Clear the last run's results, so that a failed run leaves none to be read.
-    for stale in ("bjt.json", "bjt.lyrdb", "netlists.cir"):
+    # Clear the last run's results, so that a failed run leaves none to be read; the deck's report is
+    # cleared where the deck runs.
+    for stale in ("bjt.json", "netlists.cir"):
         (out / stale).unlink(missing_ok=True)
     table = load_table(table_path)
     if gds is not None and layout is None:

@@ -207,6 +207,7 @@ def test_command_on_a_layout_with_its_netlist(built, tmp_path):
     result = subprocess.run(line, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1, result.stdout + result.stderr
     assert "BJT.COUNT npn13G2 gives the emitter count as m=3" in result.stdout
+    assert (tmp_path / "out" / "bjt.lyrdb").is_file()
 
 
 def test_command_with_several_gds_takes_no_netlist(built, tmp_path):

@@ -30,6 +30,7 @@ def audits(tmp_path_factory):
         runs[library] = []
         for path in files(entry):
             report = out / Path(path).stem / "bjt.json"
+            assert (report.parent / "bjt.lyrdb").is_file(), path
             runs[library].append((result, json.loads(report.read_text()) if report.is_file() else None))
     return runs
 
