@@ -20,8 +20,8 @@ SIDES = {"layout": "layout", "netlist_findings": "netlist", "both": "both"}
 KEYS = {"gds", "netlist", "exit", "not_run", "miss", *SIDES}
 RULES = ("BJT.MODEL", "BJT.WE", "BJT.LE", "BJT.TURN", "BJT.NX", "BJT.EMITTERS", "BJT.REGION", "BJT.DROP",
          "BJT.MULT", "BJT.AREA", "BJT.EL", "BJT.DEFAULT", "BJT.COUNT")
-# Runs of the kit's LVS at a time, each on one core.
-JOBS = 4
+# Runs of the kit's LVS at a time, one a core the tests may use.
+JOBS = max(2, len(os.sched_getaffinity(0)))
 
 
 def load_place():
@@ -177,27 +177,21 @@ def test_audit_without_its_deck_does_not_pass(built, tmp_path, monkeypatch):
     assert "no bipolar deck" in result["rules"]["BJT.LE"]["reason"]
 
 
-def test_deck_that_writes_no_report_does_not_pass_on_the_last_one(built, tmp_path, monkeypatch):
-    gds = built / "npn13G2_le_900n.gds"
+def test_deck_that_writes_no_report_does_not_pass_on_the_last_one(tmp_path, monkeypatch):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.create_cell("empty")
+    gds = tmp_path / "empty.gds"
+    layout.write(str(gds))
     result, _ = bjt.audit(gds, out=tmp_path / "out")
-    assert result["status"] == "clean"
+    assert result["status"] == "clean" and result["cells"] == {"empty": 0}
     silent = tmp_path / "silent.lvs"
     silent.write_text('puts "no report"\n')
     monkeypatch.setattr(bjt, "DECK", silent)
     result, _ = bjt.audit(gds, out=tmp_path / "out")
     assert result["status"] == "not run"
     assert "wrote no report" in result["rules"]["BJT.WE"]["reason"]
-
-
-def test_batch_names_the_layout_that_fails_and_judges_the_others(built, tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_text("not a layout\n")
-    good = built / "npn13G2_le_900n.gds"
-    first, second = bjt.layout_parts([garbled, good], [tmp_path / "garbled", tmp_path / "good"], None, 2)
-    assert str(garbled.resolve()) in first.deck_error
-    assert second.deck_error is None and second.kit_error is None
-    assert [device.cell for device in second.devices] == ["npn13G2_le_900n"]
-    assert len(second.devices[0].kit) == 1
 
 
 # COMMAND
@@ -217,30 +211,45 @@ def test_command_with_several_gds_takes_no_netlist(built, tmp_path):
     assert result.returncode == 2 and "go with one GDS" in result.stderr
 
 
-# NAMES AND PATHS
-def test_cell_named_as_a_path_stays_inside_its_folder(built, tmp_path):
+# BATCH, NAMES AND PATHS
+@pytest.fixture(scope="session")
+def awkward(built, tmp_path_factory):
+    """A garbled GDS, a cell named ../.. and a GDS in a folder with a space, in one batch run twice."""
     import klayout.db as db
 
+    folder = tmp_path_factory.mktemp("awkward")
+    garbled = folder / "garbled.gds"
+    garbled.write_text("not a layout\n")
     layout = db.Layout()
     layout.read(str(built / "npn13G2_le_900n.gds"))
     layout.top_cell().name = "../.."
-    gds = tmp_path / "climb.gds"
-    layout.write(str(gds))
-    canary = tmp_path / "canary"
+    climb = folder / "climb.gds"
+    layout.write(str(climb))
+    (folder / "with space").mkdir()
+    spaced = folder / "with space" / "npn case.gds"
+    spaced.write_bytes((built / "npn13G2_le_900n.gds").read_bytes())
+    canary = folder / "canary"
     canary.write_text("kept\n")
-    out = tmp_path / "a" / "b"
+    outs = [folder / "a" / "garbled", folder / "a" / "b", folder / "with space" / "out put"]
     for _ in range(2):
-        (part,) = bjt.layout_parts([gds], [out], None, 1)
-    assert canary.is_file()
-    assert part.kit_error is None and len(part.devices[0].kit) == 1
-    assert [path.name for path in (out / "kit").iterdir()] == ["0______"]
+        parts = bjt.layout_parts([garbled, climb, spaced], outs, None, 2)
+    return folder, outs, parts
 
 
-def test_paths_with_spaces_reach_the_kit_lvs(built, tmp_path):
-    folder = tmp_path / "with space"
-    folder.mkdir()
-    gds = folder / "npn case.gds"
-    gds.write_bytes((built / "npn13G2_le_900n.gds").read_bytes())
-    (part,) = bjt.layout_parts([gds], [folder / "out put"], None, 1)
-    assert part.deck_error is None and part.kit_error is None
-    assert len(part.devices[0].kit) == 1
+def test_batch_names_the_layout_that_fails_and_judges_the_others(awkward):
+    folder, _, (garbled, climb, spaced) = awkward
+    assert str((folder / "garbled.gds").resolve()) in garbled.deck_error
+    assert climb.deck_error is None and spaced.deck_error is None
+
+
+def test_cell_named_as_a_path_stays_inside_its_folder(awkward):
+    folder, outs, (_, climb, _) = awkward
+    assert (folder / "canary").is_file()
+    assert climb.kit_error is None and len(climb.devices[0].kit) == 1
+    assert [path.name for path in (outs[1] / "kit").iterdir()] == ["0______"]
+
+
+def test_paths_with_spaces_reach_the_kit_lvs(awkward):
+    _, _, (_, _, spaced) = awkward
+    assert spaced.kit_error is None
+    assert len(spaced.devices[0].kit) == 1

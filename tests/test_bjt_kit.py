@@ -11,8 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARIES = tomllib.loads((ROOT / "tests" / "cases" / "bjt" / "kit.toml").read_text())
 REFERENCE = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref")
-# Runs of the kit's LVS at a time, each on one core.
-JOBS = 4
+# Runs of the kit's LVS at a time, one a core the tests may use.
+JOBS = max(2, len(os.sched_getaffinity(0)))
 
 
 def files(entry):

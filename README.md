@@ -279,7 +279,7 @@ We have not run the deck in KLayout's GUI on this machine. Its GUI path judges t
 - With several GDS (`pinch-check bjt --gds A.gds B.gds ...`, without netlists) the deck runs once for all of them, as a batch list (`-rd batch=LIST`), and each GDS gets its own folder under `--out`. `--jobs N` runs N of the kit's LVS runs at a time, each on one thread; the default is one.
 - `pinch-check bjt` writes `bjt.json` and the deck's `bjt.lyrdb` under `build/pinch-check/bjt/<GDS or netlist name>` or `--out`, and exits 0 when every rule that its inputs allow ran clean, 1 on a finding or a rule that could not run (the deck or the kit's LVS failed), and 2 on bad input, with a message naming the file and line. A rule whose input was not given is not applicable and does not fail the run. The summary names a rule only where it has findings or did not run.
 
-We prove the audit on 70 cases in `tests/cases/bjt/cases.toml`: netlists of our own in the kit's syntax, and 27 layouts that `tests/cases/bjt/place.py` places from the kit's PCells at test time (`make` places them under `build/bjt`). Every limit has a device at it and just past it in both forms, and the cases hold a turned, a mirrored and a three-emitter device, two devices with one out of range in both orders, eight in parallel with and without one at le 0.91 um, the three netlist forms, m of 0, 1.5 and -1, model names in three cases, four spellings of 0.9 um, a subcircuit used twice, each user report of the kit's issue tracker, and missing, empty and garbled netlists. `tests/test_bjt_cases.py` runs the deck once on all 27 layouts and the kit's LVS on them four at a time, judges each case on its layout's result, and holds each to its findings exactly. Two cases run through the command as well. `tests/test_bjt.py` holds the table, the rounding at each limit, AE and PE against numbers worked by hand, BJT.COUNT in both orders, and every bad input.
+We prove the audit on 70 cases in `tests/cases/bjt/cases.toml`: netlists of our own in the kit's syntax, and 27 layouts that `tests/cases/bjt/place.py` places from the kit's PCells at test time (`make` places them under `build/bjt`). Every limit has a device at it and just past it in both forms, and the cases hold a turned, a mirrored and a three-emitter device, two devices with one out of range in both orders, eight in parallel with and without one at le 0.91 um, the three netlist forms, m of 0, 1.5 and -1, model names in three cases, four spellings of 0.9 um, a subcircuit used twice, each user report of the kit's issue tracker, and missing, empty and garbled netlists. `tests/test_bjt_cases.py` runs the deck once on all 27 layouts and the kit's LVS on them as many at a time as the tests may use cores, judges each case on its layout's result, and holds each to its findings exactly. Two cases run through the command as well. `tests/test_bjt.py` holds the table, the rounding at each limit, AE and PE against numbers worked by hand, BJT.COUNT in both orders, and every bad input.
 
 - For each of the eleven legal PCell cases, our we, le and emitter count equal the kit's LVS extraction of the same GDS, device by device. The turned case is extracted by the kit with we and le exchanged, which is what BJT.TURN reports.
 - AE and PE solve to 0.07 by 0.9 um for AE 0.063 um2 and PE 1.94 um, and to 0.12 by 5 um for 0.6 um2 and 10.24 um, as worked by hand.
