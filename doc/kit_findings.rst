@@ -103,6 +103,13 @@ case of ``tests/cases/bjt/cases.toml`` where it concerns the audit.
   leaf m=2`` over a leaf of one npn13G2 is read as one device of m=1, and
   KLayout warns that M is not a known parameter of the circuit. ngspice
   multiplies the leaf.
+- The kit's PCell library writes each PCell module to a fixed name in the
+  temporary folder (``via_stack_code_pre.py`` and so on) and removes it once
+  loaded, so two processes that load the library at once can fail. One of
+  ``signoff``'s faults, built beside the others, failed so in the 8-core CI
+  run of commit c161607 (FileNotFoundError on
+  ``via_stack_code_pre.py``). ``tests/cases/bjt/place.py`` gives each
+  process a temporary folder of its own.
 - The kit's runner builds its command line as text and splits it at spaces,
   so a GDS or run folder whose path holds a space cannot be run.
 - The kit's reader makes no device from the simulation form of the

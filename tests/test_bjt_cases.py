@@ -71,6 +71,17 @@ def results(built, parts, tmp_path_factory):
     return {name: audit(name, entry, built, parts, out) for name, entry in TABLE.items()}
 
 
+# PLACEMENT
+def test_placements_at_once_do_not_race(tmp_path):
+    folders = [tmp_path / f"run_{index}" for index in range(8)]
+    runs = [subprocess.Popen(["klayout", "-b", "-r", str(PLACE), "-rd", f"out={folder}"], stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True) for folder in folders]
+    for run, folder in zip(runs, folders):
+        output = run.communicate()[0]
+        assert run.returncode == 0, output
+        assert len(list(folder.glob("*.gds"))) == len(PLACED.CASES)
+
+
 # TABLE
 def test_every_case_has_a_valid_entry():
     for name, entry in TABLE.items():

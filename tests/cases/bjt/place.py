@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from collections import namedtuple
 
 import pya
@@ -53,6 +56,10 @@ ORIENTATIONS = {"R0": pya.Trans.R0, "R90": pya.Trans.R90, "M90": pya.Trans.M90}
 
 def load_kit():
     """Register the kit's PCell library SG13_dev."""
+    # Give this process a temporary folder of its own: the library writes each PCell module to
+    # <temporary folder>/<module>_pre.py and removes it, so two processes loading it at once race.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pinch-pcells-")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     python = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
     sys.path[:0] = [python, os.path.join(python, "pycell4klayout-api", "source", "python")]
     import sg13g2_pycell_lib  # noqa: F401
