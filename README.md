@@ -324,40 +324,41 @@ In the CI runs of this landing, every check passes for all eleven cells at tt an
 
 ## Stage times
 
-We timed `bash .ci/run` of commit 5d29cd5 on clean clones with HOME empty, beside a copy of shared/, once on this machine's 8 cores and once under `taskset -c 0,1` for 2 cores, one after the other on an otherwise idle machine. The stage times are wall-clock seconds from the start of each run, read from the times of the files each stage writes, and the flow's stage times from its own log. `make -j` runs the block beside the characterisation, so the block's end decides when pytest starts.
+We timed `bash .ci/run` of commit 8153eee on clean clones with HOME empty, beside a copy of shared/, once on this machine's 8 cores and then under `taskset -c 0,1` for 2 cores, on an otherwise idle machine. The stage times are wall-clock seconds from the start of each run, read from the times of the files each stage writes, and the flow's stage times from its own log. `make -j` runs the block beside the characterisation, so the block's end decides when pytest starts.
 
 | stage | 8 cores | 2 cores |
 | --- | --- | --- |
-| venv with klayout, lclayout, liberty-parser and pytest from PyPI | 67 | 69 |
-| layout, LEF and extraction of the eleven cells | 7 | 15 |
-| characterisation, tt and ss, 108 ngspice processes, as the characteriser counts it | 19.6 | 72.6 |
-| Verilog from the typical Liberty | 2 | 1 |
-| routed block, `make block` from synthesis to the row-cell check | 368 | 686 |
-| of which the flow's detailed routing | 252 | 479 |
-| of which the flow's global routing | 30 | 89 |
-| pytest, 435 tests | 190.2 | 244.0 |
-| signoff run, whole, from pytest's end | about 42 | about 78 |
-| signoff routed (the kit's DRC and LVS of the block) | 28 | 64 |
-| whole CI | 676 | 1091 |
+| venv with klayout, lclayout, liberty-parser and pytest from PyPI | 62 | 51 |
+| layout, LEF and extraction of the eleven cells | 7 | 13 |
+| characterisation, tt and ss, 108 ngspice processes, as the characteriser counts it | 18.7 | 63.4 |
+| routed block, `make block` from synthesis to the row-cell check | 370 | 636 |
+| of which the flow's detailed routing | 260 | 454 |
+| of which the flow's global routing | 28 | 66 |
+| pytest, 594 tests | 301.3 | 675.6 |
+| signoff run, whole, from pytest's end | about 75 | about 190 |
+| signoff faults, eight of them, five with the bipolar audit | 48 | 92 |
+| whole CI | 819 | 1573 |
 
-Both runs ended in SIGNOFF PASS. `signoff` runs its checks side by side, so their times overlap and do not add up to the whole run. The detailed router spends most of its time on two or three spacing faults on Metal3 between VDD and the input pins on the east edge, which it clears after 25 iterations in the 8-core run. Its time moves from run to run on the same inputs: the previous landing's runs gave it 135 s and 289 s.
+Both runs ended in SIGNOFF PASS. `signoff` runs its checks side by side, so their times overlap and do not add up to the whole run. The detailed router spends most of its time on two or three spacing faults on Metal3 between VDD and the input pins on the east edge, and its time moves from run to run on the same inputs: the previous landing's runs gave it 252 s and 479 s.
 
-pytest took 154 s on 8 cores and 210 s on 2 in the previous landing's CI runs (commits 0b9a67a and 4a54533, 359 tests). The row cases now run in batches: `tests/test_rows_cases.py` alone took 56 and 70 s on 8 cores and 134 and 152 s on 2 before the batches, and 16 and 17 s and 22 and 27 s after, two runs each in frozen copies of commit f9bec1b with other work on the machine. The whole of pytest still grew, by 76 tests, of which about 40 each start KLayout for a deck or driver case of their own (the deck's batch mode, its limits and bad inputs), at about 3 s a start.
+pytest took 190 s on 8 cores and 244 s on 2 in the previous landing's CI runs (commit 5d29cd5, 435 tests). The bipolar audit's tests add 159: the 70 cases, the second tool, the kit's libraries and the bad inputs. Each layout case runs the kit's LVS once, at about 5 s of one core a run, and the tests run as many at once as they may use cores. The five le faults each run the audit twice in `signoff`, clean and planted.
+
+The 2-core pytest above is the slowest we saw: the same tests less one (the placement race) took 438 s on 2 cores at commit c161607, and the bipolar tests alone took 196 s on cores 0 and 1 in a run of their own after this CI, in its clone. We have not found what made the rest of pytest slower in this run.
 
 ## Budget of the finished library
 
-The finished library adds the connection deck, the bipolar audit, the readiness report, the spare flip-flop and the ff corner to what CI runs now. We count its 2-core cost from this landing's run where we can.
+The finished library adds the connection deck, the readiness report, the spare flip-flop and the ff corner to what CI runs now. We count its 2-core cost from this landing's run where we can.
 
 | stage | basis | 2 cores |
 | --- | --- | --- |
-| this landing's CI, the routed block and the row deck included | the 2-core run of commit 5d29cd5 | 18.2 min |
+| this landing's CI, with the routed block, the row deck and the bipolar audit | the 2-core run of commit 8153eee | 26.2 min |
 | spare flip-flop at tt, ss and ff (about 200 processes) | 1.3 s of one core for each of this landing's processes, five times that for the larger netlist and the searches, an estimate | 11 min |
 | ff corner of the other cells (54 processes) | this landing's rate | 0.7 min |
 | the flip-flop's arcs and spec rows in `signoff` | as the spare gate's at this landing's rate, three corners, an estimate | 2 min |
-| connection deck, bipolar audit and readiness report, with their cases | twice the row deck's share of pytest, about 2.3 min on 2 cores in this landing's run, an estimate | 4.5 min |
-| total | | about 36 min |
+| connection deck and readiness report, with their cases | the row deck's share of pytest, about 2.3 min on 2 cores at commit 5d29cd5, for the deck, and 1 min for the report, an estimate | 3.3 min |
+| total | | about 43 min |
 
-The flip-flop, its sign-off, the connection deck, the audit and the report are estimates, and the row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and are measured. The routed block's detailed routing is the largest single stage and moves the most from run to run.
+The flip-flop, its sign-off, the connection deck and the report are estimates, and the row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and are measured. The routed block's detailed routing is the largest single stage and moves the most from run to run.
 
 ## Layout of the repository
 
