@@ -43,7 +43,6 @@ DOCUMENT = "BJT Devices"
 PNP = "pnpmpa"
 # Lengths are judged on the nanometre.
 NM = 1e-3
-SUBSTRATE_TERMINALS = 4
 
 
 # TABLE
@@ -519,15 +518,6 @@ def drop_findings(device, model, place):
 
 
 # NETLIST RULES
-@dataclass
-class Sized:
-    """A netlist device's model entry, we and le, and how they were given."""
-    model: Model
-    we: float = None
-    le: float = None
-    given: str = ""
-
-
 def positive_integer(value):
     return math.isfinite(value) and value > 0 and abs(value - round(value)) < 1e-9
 
@@ -742,8 +732,9 @@ def status(rules):
     return "clean"
 
 
-def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE, layout=None):
-    """Run the audit, or judge a layout part already run; return the result, written to bjt.json under out."""
+def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE, layout=None, jobs=1):
+    """Run the audit, with jobs runs of the kit's LVS at a time, or judge a layout part already run;
+    return the result, written to bjt.json under out."""
     if gds is None and not netlists:
         raise InputError("give a GDS (--gds) or a netlist (--netlist), or both")
     name = Path(gds).stem if gds is not None else Path(netlists[0]).stem
@@ -777,7 +768,7 @@ def audit(gds=None, netlists=(), top=None, out=None, table_path=TABLE, layout=No
         rules[rule] = {"status": "not run", "count": 0, "reason": reason}
 
     if gds is not None:
-        part = layout if layout is not None else layout_parts([gds], [out], top)[0]
+        part = layout if layout is not None else layout_parts([gds], [out], top, jobs)[0]
         if part.deck_error is not None:
             for rule, sides in RULES.items():
                 if LAYOUT in sides or BOTH in sides:
@@ -850,19 +841,10 @@ def summary(result):
 
 def run(gds=None, netlists=(), top=None, out=None, table_path=TABLE, jobs=1):
     """Run the audit and print its summary; return the exit status."""
-    result, out = audit(gds, netlists, top, out, table_path, layout_jobs(gds, top, out, jobs))
+    result, out = audit(gds, netlists, top, out, table_path, jobs=jobs)
     print(summary(result))
     print(f"bjt: {result['status']} ({out / 'bjt.json'})")
     return 0 if result["status"] == "clean" else 1
-
-
-def layout_jobs(gds, top, out, jobs):
-    """The layout part of one GDS run with jobs kit runs at a time, or None to let the audit run it."""
-    if gds is None or jobs == 1:
-        return None
-    check_gds(gds, top)
-    out = Path(out) if out is not None else Path("build", "pinch-check", "bjt", Path(gds).stem)
-    return layout_parts([gds], [out], top, jobs)[0]
 
 
 def run_batch(gdss, out=None, table_path=TABLE, jobs=1):

@@ -7,7 +7,8 @@ from pinch_check.library import InputError, load_library
 
 
 def parser():
-    command = argparse.ArgumentParser(prog="pinch-check", description="Row rules and the bipolar audit of IHP SG13G2 cell libraries.")
+    command = argparse.ArgumentParser(prog="pinch-check",
+                                      description="Row rules and the bipolar audit of IHP SG13G2 cell libraries.")
     parts = command.add_subparsers(dest="command", required=True, metavar="COMMAND")
     rows = parts.add_parser("rows", help="run the row deck on a cell, a row or a block")
     rows.add_argument("gds", metavar="GDS", nargs="+", help="layouts to check, judged in one KLayout run")
