@@ -38,8 +38,8 @@ CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in toml
 LIB := $(CORNERS:%=build/lib/pinch_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv cells lef lib verilog views extract block rows decks bjt deck-scaling pytest signoff test clean
-all: cells lef lib verilog block rows decks bjt
+.PHONY: all venv cells lef lib verilog views extract block rows decks ties bjt deck-scaling pytest signoff test clean
+all: cells lef lib verilog block rows decks ties bjt
 
 # ENVIRONMENT
 venv: $(VENV)/installed
@@ -145,6 +145,14 @@ build/rows/done: $(GDS) tests/cases/rows/rows.py | $(VENV)/installed
 decks: build/decks/pinch_block/rows.json
 build/decks/pinch_block/rows.json: $(BLOCK) $(DECK_SOURCES) $(CELLS:%=lef/%.lef) | $(VENV)/installed
 	$(PY) -m pinch_check rows build/block/pinch_block.gds --out $(@D) || { rm -f $@; exit 1; }
+
+# CONNECTION DECK
+# The block is judged as routed and must be clean, with no net left not judged.
+TIES_SOURCES := decks/ties.lvs $(wildcard pinch_check/*.py) pinch_check/limits.toml pinch.toml
+
+ties: build/decks/pinch_block/ties.json
+build/decks/pinch_block/ties.json: $(BLOCK) $(TIES_SOURCES) $(CELLS:%=lef/%.lef) | $(VENV)/installed
+	$(PY) -m pinch_check ties build/block/pinch_block.gds --routed --out $(@D) || { rm -f $@; exit 1; }
 
 # BIPOLAR AUDIT
 # The npn cases are placed from the kit's PCells at build time; the le faults

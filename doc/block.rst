@@ -63,6 +63,14 @@ How each row cell enters
   clock. The clock port's diode comes from ``block/clock_diode.tcl`` after
   clock tree synthesis, because the tree builder moves every load of the
   clock net and stops on a dont_touch one.
+- Synthesis drives each bit of ``id`` from a tie cell through a buffer.
+  Global placement's remove_buffers would take the buffer out and leave the
+  tie on the output port, and buffer_ports does not buffer a constant net,
+  so the tie would drive no gate inside the block. The same step therefore
+  marks dont_touch every cell between a tie and an output port, with its
+  supply pins joined by hand, and would put a dont_touch sg13g2_buf_1 on a
+  port that a tie drove straight. The connection deck then finds every tie
+  output on a gate inside the block.
 - ``block/spread.tcl`` runs after global placement, which packs the spares
   into one patch and leaves each diode among its net's loads. It puts spare
   group i at the centre of its own quarter of the core, and each diode at

@@ -27,6 +27,10 @@ These parts exist now:
   its netlist reader (``pinch_check/bjt.py``, ``pinch_check/netlist.py``),
   the allowed table ``pinch_check/bjt.toml``, its cases ``tests/cases/bjt/``
   and its run on the kit's libraries
+- the connection deck ``decks/ties.lvs`` with ``pinch-check ties``
+  (``pinch_check/ties.py``), its cases ``tests/cases/ties/``, its run on the
+  kit's sg13g2_stdcell and on the routed block, whose constant outputs are
+  now buffered inside it
 - ``signoff run signoff/pinch_cells.toml`` passing whole, routed check
   included, with the faults stale_lef, stale_liberty and removed_tap and the
   five le faults of the audit
@@ -82,8 +86,10 @@ plan. The fixes are all in the plan, so no finding is left without one.
      - serious
      - TIE.a, ANT.b and ANT.c run on cells. TIE.b, TIE.c and ANT.a run only
        on rows and blocks.
-     - Pending row ``pinch:deck:ties``. Its tests are the bare library with
-       no finding and a row with a floating tie output with one.
+     - ``test_every_cell_alone_finds_nothing_and_runs_no_wiring_rule`` of
+       ``tests/test_ties_cases.py`` (our eleven cells, no finding), the
+       kit's 84 cells alone in ``tests/test_ties_kit.py``, and the case
+       tie_open (one TIE.c) of ``tests/cases/ties/findings.toml``.
    * - R4
      - With views written straight into the committed folders there is no
        built copy to compare with, so a stale committed view passes.
@@ -615,7 +621,9 @@ until their parts land.
      - serious
      - TIE.b, TIE.c and ANT.a run only on layouts given as routed, and are
        reported as not run elsewhere with the reason.
-     - ``pinch:deck:ties`` in ``signoff/pending``
+     - The case unwired_row (every cell of ours, no finding, the three rules
+       not run), ``test_kit_row_gives_the_listed_findings`` of
+       ``tests/test_ties_kit.py``, and the cell runs named under R3.
    * - T4
      - The block ties id[3:0] straight to output ports, so it can be
        neither clean nor honestly passed while a net on a pin is not
@@ -623,8 +631,10 @@ until their parts land.
      - serious
      - Not judged counts as not run; the block buffers its constant outputs
        so every tie reaches a gate; a tie on a pin is a test case.
-     - ``pinch:deck:ties`` and ``pinch:block:constant_outputs`` in
-       ``signoff/pending``
+     - ``make ties`` fails unless the block is clean with nothing not
+       judged, and ``test_routed_block_is_clean_with_every_tie_on_a_gate``
+       reads its result. The cases tie_on_pin, tie_on_pin_only and
+       diode_on_pin_only each give one net not judged.
    * - T5
      - The kit's LVS merges eight parallel npn13G2 into one device with
        m=8, so the audit would report seven as dropped.
@@ -973,3 +983,110 @@ overlap, an npn under NWell, a database unit of 0.5 nm, two top cells, a
 twelve-emitter npn13G2, CRLF line ends, tabs, comments between continuation
 lines, units such as 2.5um and 2.5e-6m, parameters on subcircuit headers and
 calls, and a circuit name in other case.
+
+
+Review of the connection deck's plan
+------------------------------------
+
+Before the deck was written, an independent review with no part in it was
+given the requirements and the plan. It built scratch models of the plan's
+derivations and flattening, ran scratch KLayout decks on our cells, the
+kit's cells and the routed block, compared each kit cell's extraction with
+the kit's CDL, and timed the kit's LVS. It found C1 to C8. Its files are
+scratch and are not committed. Where the last column names a case, it is a
+case of ``tests/cases/ties/findings.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - id
+     - failing case
+     - severity
+     - what we did
+     - covered by
+   * - C1
+     - The plan took the dantenna's anode from the substrate, a shape of the
+       top cell, so KLayout built every diode in the top circuit. No antenna
+       cell then held a dantenna: the block's twelve pinch_diode_1 and the
+       kit row's sg13g2_antennanp were all not judged, and the mended block
+       would exit 1.
+     - serious
+     - The anode is drawn from the Recog.diode marker inside the cell
+       (outside NWell for a dantenna on the substrate, inside it for one in
+       NWell) and joined to the substrate or NWell.
+     - ``make ties`` on the block, the kit row, and the case
+       antenna_cell_without_marker (the one antenna cell that is not judged)
+   * - C2
+     - The kit's LEF gives sg13g2_tiehi and sg13g2_tielo CLASS CORE, so the
+       kit's tie cells were never tie cells and an open sg13g2_tielo passed.
+     - serious
+     - ``pinch.toml`` names them as roles. A cell whose LEF gives outputs
+       and no input, in neither role, is not judged (kind tie role).
+     - kit_tie_open (one TIE.c), kit_ties_wired (clean), and
+       ``test_roles_from_the_library_toml_make_a_tie`` of
+       ``tests/test_ties.py`` (two tie role items without the roles)
+   * - C3
+     - KLayout joins the labels of one net with a comma, so a spare gate
+       copy with A strapped to VSS inside the cell had a net named A,VSS and
+       passed TIE.a when judged alone.
+     - serious
+     - Net names are split at commas before the supply names are looked
+       for.
+     - spare_input_on_vss_cell (four TIE.a)
+   * - C4
+     - Without the salicide joint between N+ or P+ diffusion and an abutting
+       tap, nine kit flip-flop and gate cells extract with sources on inner
+       nets where the CDL has a rail.
+     - minor
+     - Abutting N+ and P+ outside SalBlock are joined.
+     - ``test_every_kit_cell_has_the_devices_of_the_kit_cdl`` counts the
+       devices of every kit cell. The nets are compared with Magic's only
+       for our three cells (``test_extraction_matches_magic``); no test
+       compares a kit cell's nets with the CDL.
+   * - C5
+     - A second source in one LVS engine fails, so the plan's batch of
+       several layouts in one KLayout run could not work.
+     - minor
+     - Each layout of a batch gets an LVS engine of its own in one KLayout
+       process; an error names the layout and top cell and the rest are
+       still judged.
+     - ``test_batch_names_the_failing_layout_and_judges_the_rest``
+   * - C6
+     - The plan's connections left the ties and the cathode unconnected to
+       Cont, so KLayout stopped, or the substrate floated and ANT.b flagged
+       every antenna cell alone.
+     - minor
+     - All N+ and P+ diffusion connects to Cont; N+ in NWell joins NWell and
+       P+ outside it joins the substrate.
+     - the cell runs named under R3, and the kit's sg13g2_antennanp alone
+   * - C7
+     - The expected result of a diode under NWell was incomplete: its
+       cathode is an NWell tie.
+     - minor
+     - The case is judged alone, unwired, where it gives ANT.b and nothing
+       else.
+     - diode_in_nwell (one ANT.b)
+   * - C8
+     - The plan's buffers between the ties and the output ports were dont_touch,
+       which global_connect skips, so their supply pins would be left open.
+     - minor
+     - The block step joins VDD and VSS of each such cell by hand, as it
+       does for the spares and the port diodes.
+     - No test of ours reads these supply pins. signoff's routed check
+       passes on the block, and each buffer's rails abut its neighbours'.
+
+The review also tried and found held: every kit cell alone with the device
+counts of the kit's CDL and no finding, our cells against Magic's netlists,
+the diode extractor's area in um2 equal to the cathode's Activ, labels on the
+kit's cells and ours, labels in the top cell naming top nets and labels in
+child cells not doing so, the block's contents, and the deck's cost on the
+block against the kit's extraction.
+
+While building the cases we found one more fault of the same kind. KLayout
+leaves out every subcircuit of a circuit that has no pins, so a cell that
+touches nothing around it (a tie cell standing apart, or a cell copy wired
+to its own rail inside) was never reached from the top circuit, and its
+devices were not judged. Each occurrence of such a circuit is now found in
+the layout and numbered apart. The cases tie_apart (one TIE.c, marked where
+the cell stands) and spare_input_on_vss_cell cover it.

@@ -34,6 +34,31 @@ tie was 1.725 um in NWell and 1.640 um in the substrate in the run at commit
 95cfbde. Rails, labels, abutment and the NWell and pSD of the kit's fill and
 decap cells hold.
 
+Connection deck
+---------------
+
+We run ``pinch-check ties`` on every cell of sg13g2_stdcell alone (84 top
+cells of the kit's GDS) and on the kit row of the row deck's case kit_row,
+with the roles of ``pinch.toml``, not as routed. ``tests/test_ties_kit.py``
+runs it in ``make test`` and holds it to ``tests/cases/ties/kit.toml``. In
+the run of ``tests/test_ties_kit.py`` at commit COMMIT the deck found
+nothing, and left nothing not judged, on any cell alone or on the kit row.
+TIE.b, TIE.c and ANT.a are not run there, as on any unwired layout.
+
+- The kit's LEF gives sg13g2_tiehi and sg13g2_tielo CLASS CORE, not TIEHIGH
+  and TIELOW, so a library of kit cells must name them as tie roles. Without
+  them the deck lists both as not judged, since their LEF gives an output
+  and no input.
+- sg13g2_decap_4 and sg13g2_decap_8 hold the only kit gates on a rail, with
+  source and drain on the other rail, so TIE.a passes them as MOS
+  capacitors.
+- sg13g2_antennanp holds a dantenna of 0.6084 um2 on the substrate at VSS,
+  and a dpantenna, which no rule judges.
+- The device count of every kit cell, gate fingers and m expanded, equals
+  the kit's CDL. The review of the deck's plan found that nine flip-flop and
+  clock-gate cells reach their rails only through N+ or P+ butted to a tap
+  (``doc/design_review.rst``, C4), which the deck joins as the salicide does.
+
 Bipolar audit
 -------------
 

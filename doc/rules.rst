@@ -2,13 +2,14 @@ Rule notes
 ==========
 
 These are the rules of the decks and the report. The row deck
-(``decks/rows.drc``) and the bipolar audit (``decks/bjt.lvs`` and
-``pinch_check/bjt.py``) are built. The connection deck and the readiness
-report are not, and each of their rules is a row of ``signoff/pending`` until
-its part and its tests land. The limits are the specification's, taken from
-the SG13G2 Layout Rules, the kit's LEF and BJT Devices (section 4.3 of the
+(``decks/rows.drc``), the connection deck (``decks/ties.lvs``) and the
+bipolar audit (``decks/bjt.lvs`` and ``pinch_check/bjt.py``) are built. The
+readiness report is not, and its rules are rows of ``signoff/pending`` until
+it and its tests land. The limits are the specification's, taken from the
+SG13G2 Layout Rules, the kit's LEF and BJT Devices (section 4.3 of the
 SG13G2 KLayout LVS documentation). ``pinch_check/limits.toml`` holds the row
-deck's once, and ``pinch_check/bjt.toml`` the allowed npn table.
+and connection decks' once, and ``pinch_check/bjt.toml`` the allowed npn
+table.
 
 Row deck
 --------
@@ -299,6 +300,92 @@ Limits of the audit
   cause of a mismatch that we measured, and where layout and netlist differ
   otherwise the audit says nothing.
 
+Connection deck
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 26
+
+   * - rule
+     - what is flagged
+     - runs on
+   * - TIE.a
+     - a MOS gate on a supply net whose source and drain are on different
+       nets; a MOS capacitor, source and drain on one net, is not flagged
+     - every layout
+   * - TIE.b
+     - a tie cell output that reaches a MOS source or drain outside that tie
+       cell, or a supply net
+     - layouts given as routed
+   * - TIE.c
+     - a tie cell output that reaches no MOS gate outside that tie cell
+     - layouts given as routed
+   * - ANT.a
+     - a dantenna whose cathode net reaches no MOS gate
+     - layouts given as routed
+   * - ANT.b
+     - a dantenna whose anode is not the substrate, or whose substrate
+       carries no VSS label
+     - every layout
+   * - ANT.c
+     - a dantenna under 0.16 um2 (SG13G2 Layout Rules, section 7.1, Ant.g);
+       0.16 um2 itself is clean
+     - every layout
+
+How the connection deck extracts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layers are those of the kit's layer table: Activ, GatPoly, Cont, nSD.block,
+pSD, SalBlock, NWell, ThickGateOx, Recog.diode, Metal1 to TopMetal2 with
+their fill, and Via1 to TopVia2. Labels on the pin and text purposes of each
+metal name its nets.
+
+- P+ is Activ under pSD, N+ is the rest of Activ outside nSD.block. A gate is
+  GatPoly on Activ. sg13_lv_nmos and sg13_lv_pmos are extracted outside
+  ThickGateOx, sg13_hv_nmos and sg13_hv_pmos under it, each with source,
+  gate and drain and no bulk.
+- N+ in NWell joins the NWell, P+ outside it joins the substrate (the
+  layout's extent outside NWell). N+ and P+ that abut outside SalBlock are
+  joined, as the salicide joins a source butted to a tap.
+- A dantenna is N+ under Recog.diode. Its anode is drawn from the marker
+  inside the cell and joined to the substrate, so that KLayout extracts the
+  diode in the cell that holds it. Under NWell the same diode is extracted
+  with NWell as its anode, and ANT.b flags it. P+ under Recog.diode in NWell
+  is a dpantenna, which is counted and not judged.
+- The extracted netlist stays hierarchical. The deck numbers every net of
+  every cell occurrence and merges the nets joined through pins, so each
+  flat net knows every name it carries and each device the tie or antenna
+  cell above it. KLayout leaves out the occurrences of a cell that has no
+  pins, and the deck finds those in the layout and numbers them apart.
+- A supply net carries a VDD or VSS label anywhere, also where KLayout has
+  joined two labels of one net with a comma. A top-level pin is a net named
+  by a label in the top cell itself, other than VDD and VSS.
+- The outputs of a tie cell are its own labelled nets other than VDD and
+  VSS. Its own devices do not count for TIE.b and TIE.c.
+
+What the deck leaves not judged
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each of these is an item of the category not judged, and the driver counts
+it as a check not run (exit 1), never as a pass:
+
+- a tie output with no TIE.b finding, or a dantenna cathode with no gate,
+  that leaves through a top-level pin, whose loads lie outside the GDS
+- a tie cell without a label other than VDD and VSS
+- an antenna cell holding no dantenna that the deck recognises, for
+  instance one drawn without Recog.diode
+- a cell whose LEF gives output pins and no input pin, which no role names
+  a tie
+
+Limits of the connection deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Supply names are VDD and VSS, matched whole and in that case.
+- A MOS without a bulk terminal cannot show a gate tied to its own well.
+- The deck does not judge a dpantenna, a diode outside Recog.diode, or
+  which pin of a cell is an input or an output beyond the tie cells' labels.
+
 Cell roles
 ----------
 
@@ -309,7 +396,9 @@ and from a role list in the library's TOML for cells whose LEF says less.
 Where a rule needs roles and neither source gives any, the report says the
 rule was not run, with that reason. It never reports such a rule as passed.
 The row deck does this for ROW.ABUT.c, taking CORE SPACER and the TOML's
-fill and decap lists. The connection deck is not built yet.
+fill and decap lists. The connection deck does it for TIE.b and TIE.c,
+taking CORE TIEHIGH, CORE TIELOW and the tie_high and tie_low lists, and for
+ANT.a, taking CORE ANTENNACELL and the antenna list.
 
 Readiness report
 ----------------

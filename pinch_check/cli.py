@@ -2,13 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from pinch_check import bjt, rows_deck
+from pinch_check import bjt, rows_deck, ties
 from pinch_check.library import InputError, load_library
 
 
 def parser():
     command = argparse.ArgumentParser(prog="pinch-check",
-                                      description="Row rules and the bipolar audit of IHP SG13G2 cell libraries.")
+                                      description="Row rules, connection rules and the bipolar audit of IHP SG13G2 cell libraries.")
     parts = command.add_subparsers(dest="command", required=True, metavar="COMMAND")
     rows = parts.add_parser("rows", help="run the row deck on a cell, a row or a block")
     rows.add_argument("gds", metavar="GDS", nargs="+", help="layouts to check, judged in one KLayout run")
@@ -22,6 +22,20 @@ def parser():
                            "the folder that holds one folder a GDS (default: build/pinch-check/rows)")
     rows.add_argument("--limits", metavar="TOML", default=rows_deck.LIMITS, type=Path,
                       help="limits file (default: the package's limits.toml)")
+    connection = parts.add_parser("ties", help="run the connection deck on a cell, a row or a block")
+    connection.add_argument("gds", metavar="GDS", nargs="+", help="layouts to check, judged in one KLayout run")
+    connection.add_argument("--library", metavar="TOML", default="pinch.toml",
+                            help="library description (default: pinch.toml in the working folder)")
+    connection.add_argument("--lef", metavar="FILE", nargs="+", action="extend", default=[],
+                            help="LEF files beside the library's")
+    connection.add_argument("--top", metavar="CELL", help="top cell, where the one GDS has several")
+    connection.add_argument("--routed", action="store_true",
+                            help="the layouts are wired (a block or a wired row), so TIE.b, TIE.c and ANT.a run")
+    connection.add_argument("--out", metavar="DIR",
+                            help="output folder (default: build/pinch-check/ties/<GDS stem>); with several GDS, "
+                                 "the folder that holds one folder a GDS (default: build/pinch-check/ties)")
+    connection.add_argument("--limits", metavar="TOML", default=rows_deck.LIMITS, type=Path,
+                            help="limits file (default: the package's limits.toml)")
     audit = parts.add_parser("bjt", help="audit the npn devices of a layout, netlists or both")
     audit.add_argument("--gds", metavar="GDS", nargs="+", default=[],
                        help="layouts whose npn devices are judged, every top cell; several run the deck once")
@@ -57,6 +71,10 @@ def main(argv=None):
     try:
         library = load_library(arguments.library)
         options = (library, arguments.lef, arguments.top, arguments.out, arguments.limits)
+        if arguments.command == "ties":
+            if len(arguments.gds) == 1:
+                return ties.run(arguments.gds[0], *options, routed=arguments.routed)
+            return ties.run_batch(arguments.gds, *options, routed=arguments.routed)
         if len(arguments.gds) == 1:
             return rows_deck.run(arguments.gds[0], *options)
         return rows_deck.run_batch(arguments.gds, *options)

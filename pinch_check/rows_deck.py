@@ -30,28 +30,40 @@ class ReportError(Exception):
 
 
 # INPUTS
-def load_limits(path=LIMITS):
-    """Limits of the row deck as -rd values, from the one table [rows]."""
+# Each deck reads its own table of the limits file.
+LIMIT_TABLES = ("rows", "ties")
+
+
+def load_limit_table(path, table, names):
+    """One table of the limits file as -rd values, each with its value and source."""
     path = Path(path)
     data = read_toml(path, "limits file")
-    if set(data) != {"rows"} or not isinstance(data["rows"], dict):
-        raise InputError(f"{path}: the limits file must hold the one table [rows]")
-    table = data["rows"]
-    unknown = sorted(table.keys() - set(LIMIT_NAMES))
+    unknown = sorted(set(data) - set(LIMIT_TABLES))
+    if unknown:
+        raise InputError(f"{path}: unknown table [{unknown[0]}]")
+    entries = data.get(table)
+    if not isinstance(entries, dict):
+        raise InputError(f"{path}: no table [{table}]")
+    unknown = sorted(entries.keys() - set(names))
     if unknown:
         raise InputError(f"{path}: unknown limit {unknown[0]}")
     limits = {}
-    for name in LIMIT_NAMES:
-        if name not in table:
+    for name in names:
+        if name not in entries:
             raise InputError(f"{path}: limit {name} is missing")
-        entry = table[name]
+        entry = entries[name]
         value = entry.get("value") if isinstance(entry, dict) else None
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise InputError(f"{path}: limit {name} has no value that is a length in um")
+            raise InputError(f"{path}: limit {name} has no value that is a number of at least 0")
         if not isinstance(entry.get("source"), str) or not entry["source"]:
             raise InputError(f"{path}: limit {name} has no source")
         limits[name] = repr(value) if isinstance(value, float) else str(value)
     return limits
+
+
+def load_limits(path=LIMITS):
+    """Limits of the row deck as -rd values, from the table [rows]."""
+    return load_limit_table(path, "rows", LIMIT_NAMES)
 
 
 def read_gds(gds):
@@ -166,7 +178,7 @@ def run_logged(line, log, deck=None, name="row deck"):
     return result.returncode, lines
 
 
-def _failure(returncode, lines, log):
+def deck_failure(returncode, lines, log):
     # klayout's first ERROR line holds the message; a traceback follows it.
     errors = [text for text in lines if text.startswith("ERROR:")]
     reason = errors[0] if errors else lines[-1] if lines else "no output"
@@ -178,16 +190,16 @@ def run_deck(line, report, log):
     report = Path(report)
     returncode, lines = run_logged(line, log)
     if returncode != 0:
-        raise _failure(returncode, lines, log)
+        raise deck_failure(returncode, lines, log)
     if not report.is_file():
         raise ReportError(f"{report}: the deck wrote no report")
 
 
-def batch_report(gds, report, returncode, lines, log):
+def batch_report(gds, report, returncode, lines, log, layout_error=LAYOUT_ERROR):
     """Raise ReportError unless the batch judged gds, named as in its list, and left its report."""
     report = Path(report)
     # Search within lines, as stdout and stderr share the log and a line may hold both.
-    named = f"{LAYOUT_ERROR}{gds}: "
+    named = f"{layout_error}{gds}: "
     for text in lines:
         if named in text:
             raise ReportError(f"{text[text.index(named):]}; see {log}")
@@ -195,16 +207,16 @@ def batch_report(gds, report, returncode, lines, log):
         return
     if returncode != 0:
         # Leave out the other layouts' errors.
-        raise _failure(returncode, [text for text in lines if LAYOUT_ERROR not in text], log)
+        raise deck_failure(returncode, [text for text in lines if layout_error not in text], log)
     raise ReportError(f"{report}: the deck wrote no report; see {log}")
 
 
 # REPORT
-def _categories(parent, prefix=""):
+def categories(parent, prefix=""):
     for category in parent:
         path = prefix + category.name()
         yield path, category
-        yield from _categories(category.each_sub_category(), path + ".")
+        yield from categories(category.each_sub_category(), path + ".")
 
 
 def _figure(item, rule, database, path):
@@ -247,7 +259,7 @@ def read_report(path):
     database = load_database(path)
     found, reasons, figures = {}, {}, {}
     not_judged = None
-    for name, category in _categories(database.each_category()):
+    for name, category in categories(database.each_category()):
         if name in RULES:
             found[name] = category
         elif name.startswith(NOT_RUN + ".") and name[len(NOT_RUN) + 1:] in RULES:

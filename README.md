@@ -302,6 +302,35 @@ We timed the audit and the kit's LVS at commit e371a71, in a clean clone, each r
 
 We have not run the deck in KLayout's GUI, for the reason given under the row deck.
 
+## Connection deck
+
+`decks/ties.lvs` is a KLayout LVS script that extracts the MOS devices and antenna diodes of a cell, a row or a block with KLayout's device extractors and judges how they connect. `pinch-check ties GDS` runs it. `doc/rules.rst` gives the derivations and how each rule is measured.
+
+| rule | flags | runs on |
+| --- | --- | --- |
+| TIE.a | a MOS gate on VDD or VSS whose source and drain are on different nets (a MOS capacitor, source and drain on one net, is not flagged) | every layout |
+| TIE.b | a tie cell output that reaches a MOS source or drain outside the tie cell, or a supply | layouts given as routed |
+| TIE.c | a tie cell output that reaches no MOS gate outside the tie cell | layouts given as routed |
+| ANT.a | a dantenna whose cathode net reaches no MOS gate | layouts given as routed |
+| ANT.b | a dantenna whose anode is not the substrate at VSS | every layout |
+| ANT.c | a dantenna smaller than 0.16 um2 (SG13G2 Layout Rules, section 7.1, Ant.g) | every layout |
+
+- The netlist stays hierarchical, and the deck follows each net through every cell it passes, so a gate that reaches VSS through a Metal2 detour, or a tie cell inside a sub-cell, is judged. Supply nets are those that carry a VDD or VSS label anywhere.
+- Tie and antenna cells come from LEF CLASS CORE TIEHIGH, TIELOW and ANTENNACELL and from the `tie_high`, `tie_low` and `antenna` roles of the library TOML. The kit's LEF gives sg13g2_tiehi and sg13g2_tielo CLASS CORE, so `pinch.toml` names them. Without any tie cell TIE.b and TIE.c are not run, and without any antenna cell ANT.a is not run.
+- `--routed` says that the layout is wired. Without it TIE.b, TIE.c and ANT.a are not run, with that reason, because an unwired tie or diode in a cell or an abutted row is no fault.
+- What the deck cannot judge is listed as not judged, and counts as a check not run: a tie output or a dantenna cathode that leaves through a top-level pin with no fault found inside, a tie cell with no output label, an antenna cell holding no dantenna, and a cell whose LEF gives outputs and no input while no role names it a tie.
+- The limit comes from `pinch_check/limits.toml`, table `[ties]`, with its source. `pinch-check ties` writes `ties.json` (each rule's count or reason, what was not judged, the device counts and the least dantenna area), the deck's `ties.lyrdb` with a marker on each finding, and the extracted netlist `ties.cir`, under `build/pinch-check/ties/<GDS stem>` or `--out`. It exits 0 when every rule ran clean and nothing was left not judged, 1 on a finding, a rule not run or anything not judged, and 2 on bad input. Several GDS are judged in one KLayout run, each by an LVS engine of its own.
+
+The routed block is judged as routed by `make` (`make ties`), which fails unless it is clean with nothing not judged. Synthesis drove the four constant outputs id[3:0] from tie cells through buffers that global placement then removed, so each tie ended on an output port. The block's step after the floorplan (`block/spares.tcl`) now keeps those buffers as dont_touch, so each tie drives a gate inside the block.
+
+We prove the deck on 30 cases in `tests/cases/ties/findings.toml`, rows of our cells and the kit's that `tests/cases/ties/ties.py` writes from the built cells at test time and wires in Metal1 to Metal3: each rule just clean and with one finding, a tie to a drain, to VDD and open, a tie-hi shorted to a tie-lo, a gate to VSS straight and through a 60 um Metal2 detour, the kit's decap as a MOS capacitor, a tie in a sub-cell, a tie standing apart, ties and a diode on top-level pins, dantennas of 0.159 and 0.16 um2, two findings of one rule in both orders, and the kit's tie cells open and wired. `tests/test_ties_cases.py` runs them and every cell of ours alone in two KLayout runs and holds each to its findings exactly. `tests/test_ties.py` holds the report reader, the limits and every bad input: a missing, an empty and a garbled GDS exit 2.
+
+- The extracted devices of pinch_tiehi_1, pinch_diode_1 and pinch_spare_1 equal those of the netlists that `signoff extract` writes with Magic, device by device, in model, gate and source and drain nets.
+- pinch_diode_1 draws its cathode Activ 0.64 by 0.64 um, 0.4096 um2 by hand, and the deck's area is the same. The cases of 0.53 by 0.30 and 0.40 by 0.40 um give 0.159 and 0.16 um2.
+- On the kit's sg13g2_stdcell, every cell alone and the kit row find nothing, and each cell's device count equals the kit's CDL (`doc/kit_findings.rst`, `tests/test_ties_kit.py`).
+
+We have not run the deck in KLayout's GUI, for the reason given under the row deck.
+
 ## Sign-off
 
 `signoff/pinch_cells.toml` configures `signoff` for the library, and includes `signoff/pinch_cells.limits.toml`, copied unchanged from the project's lock. Benches of our own give the spec rows: `benches/tap.sp`, `benches/fill.sp`, `benches/decap4.sp`, `benches/diode.sp` and `benches/spare.sp`.
@@ -373,7 +402,7 @@ The flip-flop, its sign-off, the connection deck and the report are estimates, a
 | `verilog/` | committed Verilog models and the script that writes them |
 | `benches/` | ngspice decks for the spec rows |
 | `signoff/` | `signoff` configuration, locked limits, pending list |
-| `decks/` | the row deck and its scaling benchmark against the kit's main deck, and the bipolar deck |
-| `pinch_check/` | Python package: the `pinch-check` driver, the library and limit files it reads, the bipolar audit with its netlist reader and allowed table, and the block's row-cell check |
-| `tests/` | pytest, the test rows (`cases/rows/`), the npn cases (`cases/bjt/`) and the planted faults |
+| `decks/` | the row deck and its scaling benchmark against the kit's main deck, the connection deck and the bipolar deck |
+| `pinch_check/` | Python package: the `pinch-check` driver of the row and connection decks, the library and limit files it reads, the bipolar audit with its netlist reader and allowed table, and the block's row-cell check |
+| `tests/` | pytest, the test rows (`cases/rows/`), the connection deck's cases (`cases/ties/`), the npn cases (`cases/bjt/`) and the planted faults |
 | `doc/` | design review record, rule notes, the routed block and the findings on the kit's cells |
