@@ -60,23 +60,36 @@ def read_lef(path)
   raise "ties.lvs: #{path}: no such LEF file" unless File.file?(path)
   macros = {}
   macro = nil
+  macro_name = nil
   pin = nil
-  File.foreach(path) do |line|
+  properties = false
+  File.foreach(path).with_index(1) do |line, number|
     words = line.sub(/#.*/, "").split.map { |word| word.delete_suffix(";") }.reject(&:empty?)
     next if words.empty?
+    # Property definitions name object types such as MACRO.
+    if words[0] == "PROPERTYDEFINITIONS" || properties
+      properties = words[0, 2] != %w(END PROPERTYDEFINITIONS)
+      next
+    end
     case words[0]
     when "MACRO"
+      raise "ties.lvs: #{path}:#{number}: MACRO #{words[1]} inside MACRO #{macro_name}" if macro
       macro = Macro.new("", [], [])
+      macro_name = words[1]
       macros[words[1]] = macro
     when "CLASS"
       macro.cell_class = words[1..].join(" ") if macro && pin.nil?
     when "PIN"
+      raise "ties.lvs: #{path}:#{number}: PIN #{words[1]} inside PIN #{pin[:name]}" if pin
       pin = { name: words[1], direction: "INPUT", use: "SIGNAL" } if macro
     when "DIRECTION"
       pin[:direction] = words[1] if pin
     when "USE"
       pin[:use] = words[1] if pin
     when "END"
+      if pin && words[1] && words[1] != pin[:name]
+        raise "ties.lvs: #{path}:#{number}: END #{words[1]} inside PIN #{pin[:name]}"
+      end
       if pin && words[1] == pin[:name]
         if %w(SIGNAL CLOCK ANALOG).include?(pin[:use])
           (pin[:direction] == "OUTPUT" ? macro.outputs : macro.inputs) << pin[:name]
@@ -87,6 +100,7 @@ def read_lef(path)
       end
     end
   end
+  raise "ties.lvs: #{path}: MACRO #{macro_name} has no END" if macro
   macros
 end
 
@@ -217,19 +231,24 @@ def expand(flat, layout, circuit, trans, pin_nets, role, top)
   ids
 end
 
-# One occurrence of a circuit below the top, as a role cell where its name is one.
-def occur(flat, layout, circuit, trans, pin_nets, role)
+# One occurrence of a circuit, the top or one below it, as a role cell where
+# its name is one.
+def occur(flat, layout, circuit, trans, pin_nets, role, top = false)
   name = base_name(circuit)
   kind = TIE_CELLS[name] || (ANTENNA_CELLS.include?(name) ? "antenna" : nil) || (TIE_LIKE.include?(name) ? "tie like" : nil)
   if kind
     role = RoleOccurrence.new(kind, name, trans * layout.cell(circuit.cell_index).dbbox, [], [])
     flat.roles << role
   end
-  ids = expand(flat, layout, circuit, trans, pin_nets, role, false)
+  ids = expand(flat, layout, circuit, trans, pin_nets, role, top)
   return unless kind
-  # The outputs of a role cell are its own labelled nets other than the supplies.
+  # A role cell's outputs are the nets of its LEF's output pins, or else its
+  # own labelled nets other than the supplies.
+  macro = MACROS[name]
+  wanted = macro && !macro.outputs.empty? ? macro.outputs : nil
   circuit.each_net do |net|
-    role.outputs << ids[net.cluster_id] unless (net.name.to_s.split(",").map(&:strip) - SUPPLIES - [""]).empty?
+    names = net.name.to_s.split(",").map(&:strip) - SUPPLIES - [""]
+    role.outputs << ids[net.cluster_id] unless (wanted ? names & wanted : names).empty?
   end
 end
 
@@ -344,18 +363,35 @@ def judge(l2n, input_path)
   top_circuit = l2n.netlist.circuit_by_cell_index(l2n.internal_top_cell.cell_index)
   flat = FlatNets.new
   raise "ties.lvs: #{input_path}: no circuit for the top cell #{l2n.internal_top_cell.name}" unless top_circuit
-  expand(flat, layout, top_circuit, RBA::DCplxTrans.new, {}, nil, true)
+  occur(flat, layout, top_circuit, RBA::DCplxTrans.new, {}, nil, true)
   expand_pinless(flat, l2n, top_circuit)
 
   # NET PROPERTIES
+  # A MOS capacitor, source and drain on one net, is no load on its gate.
   gates = Hash.new { |hash, key| hash[key] = [] }
   diffusions = Hash.new { |hash, key| hash[key] = [] }
   mos = flat.devices.select { |occurrence| MOS_CLASSES.include?(occurrence.device.device_class.name) }
+  capacitor = lambda do |occurrence|
+    source_id, drain_id = occurrence.terminals["S"], occurrence.terminals["D"]
+    source_id && drain_id && flat.find(source_id) == flat.find(drain_id)
+  end
   mos.each do |occurrence|
-    gates[flat.find(occurrence.terminals["G"])] << occurrence if occurrence.terminals["G"]
+    gates[flat.find(occurrence.terminals["G"])] << occurrence if occurrence.terminals["G"] && !capacitor.call(occurrence)
     %w(S D).each { |terminal| diffusions[flat.find(occurrence.terminals[terminal])] << occurrence if occurrence.terminals[terminal] }
   end
   supply = lambda { |id| id && !(flat.names_of(id) & SUPPLIES).empty? }
+
+  # RULES NOT RUN ON THIS LAYOUT
+  reasons = NOT_RUN_REASONS.dup
+  reasons["TIE.a"] ||= "no MOS device in the layout" if mos.empty?
+  unless flat.names.any? { |names| !(names & SUPPLIES).empty? }
+    reason = "no net carries a #{SUPPLIES.join(' or ')} label; supply names are matched whole and in upper case"
+    %w(TIE.a TIE.b ANT.b).each { |rule| reasons[rule] ||= reason }
+  end
+  if flat.roles.none? { |role| role.role.start_with?("tie-") }
+    reason = "no tie cell in the layout; a tie cell is known by its cell name, so a flattened one is not seen"
+    %w(TIE.b TIE.c).each { |rule| reasons[rule] ||= reason }
+  end
   top_pin = lambda { |id| id && !(flat.top_names_of(id) - SUPPLIES).empty? }
   net_label = lambda do |id|
     names = id ? flat.names_of(id) : []
@@ -377,7 +413,7 @@ def judge(l2n, input_path)
   end
   not_run = rdb.create_category("not run")
   not_run.description = "rules not run on this layout"
-  NOT_RUN_REASONS.each do |rule, reason|
+  reasons.each do |rule, reason|
     sub = rdb.create_category(not_run, rule)
     sub.description = reason
   end
@@ -411,16 +447,15 @@ def judge(l2n, input_path)
 
   # TIE.a
   mos.each do |occurrence|
+    break if reasons.key?("TIE.a")
     gate_id = occurrence.terminals["G"]
-    next unless supply.call(gate_id)
-    source_id, drain_id = occurrence.terminals["S"], occurrence.terminals["D"]
-    next if source_id && drain_id && flat.find(source_id) == flat.find(drain_id)
+    next if !supply.call(gate_id) || capacitor.call(occurrence)
     add_item.call(category["TIE.a"], terminal_shapes.call(occurrence, "G"),
                   "#{occurrence.device.device_class.name} in #{occurrence.cell}, gate on #{net_label.call(gate_id)}")
   end
 
   # TIE CELLS
-  if ROUTED && !TIE_CELLS.empty?
+  unless reasons.key?("TIE.b") && reasons.key?("TIE.c")
     flat.roles.select { |role| role.role.start_with?("tie-") }.each do |tie|
       box = tie.box
       if tie.outputs.empty?
@@ -433,12 +468,12 @@ def judge(l2n, input_path)
         reaches_supply = supply.call(id)
         diffusion = diffusions[root].select(&foreign)
         gate = gates[root].select(&foreign)
-        if reaches_supply || !diffusion.empty?
+        if (reaches_supply || !diffusion.empty?) && !reasons.key?("TIE.b")
           what = reaches_supply ? "a supply" : "#{diffusion.size} source or drain terminals"
           add_item.call(category["TIE.b"], [box], "#{tie.name} output on #{net_label.call(id)} reaches #{what}")
         elsif top_pin.call(id)
           add_item.call(not_judged["pin"], [box], "#{tie.name} output on #{net_label.call(id)}")
-        elsif gate.empty?
+        elsif gate.empty? && !reasons.key?("TIE.c")
           add_item.call(category["TIE.c"], [box], "#{tie.name} output on #{net_label.call(id)} reaches no gate")
         end
       end
@@ -460,17 +495,19 @@ def judge(l2n, input_path)
     anode = occurrence.terminals["A"]
     shapes = terminal_shapes.call(occurrence, "C")
     where = "dantenna in #{occurrence.cell}"
-    if ROUTED && !ANTENNA_CELLS.empty? && gates[flat.find(cathode)].empty?
+    if !reasons.key?("ANT.a") && gates[flat.find(cathode)].empty?
       if top_pin.call(cathode)
         add_item.call(not_judged["pin"], shapes, "#{where}, cathode on #{net_label.call(cathode)}")
       else
         add_item.call(category["ANT.a"], shapes, "#{where}, cathode on #{net_label.call(cathode)} reaches no gate")
       end
     end
-    if occurrence.device.device_class.name == "dantenna_in_nwell"
-      add_item.call(category["ANT.b"], shapes, "#{where}, anode is NWell")
-    elsif !flat.names_of(anode).include?(GROUND)
-      add_item.call(category["ANT.b"], shapes, "#{where}, anode substrate on #{net_label.call(anode)}, not #{GROUND}")
+    unless reasons.key?("ANT.b")
+      if occurrence.device.device_class.name == "dantenna_in_nwell"
+        add_item.call(category["ANT.b"], shapes, "#{where}, anode is NWell")
+      elsif !flat.names_of(anode).include?(GROUND)
+        add_item.call(category["ANT.b"], shapes, "#{where}, anode substrate on #{net_label.call(anode)}, not #{GROUND}")
+      end
     end
     area = occurrence.device.parameter("A")
     least = area if least.nil? || area < least

@@ -119,9 +119,36 @@ def check_lef(lef):
         raise InputError(f"{lef}: cannot read the LEF file ({error})") from None
     if not re.search(r"^\s*MACRO\s+\S+", text, re.M):
         raise InputError(f"{lef}: no MACRO; not a cell LEF")
+    macro = pin = None
+    properties = False
     for number, line in enumerate(text.splitlines(), 1):
         if re.match(r"\s*RECT\b", line) and not RECT.match(line):
             raise InputError(f"{lef}:{number}: RECT without four coordinates")
+        words = line.split("#")[0].replace(";", " ").split()
+        # Property definitions name object types such as MACRO.
+        if words[:1] == ["PROPERTYDEFINITIONS"] or properties:
+            properties = words[:2] != ["END", "PROPERTYDEFINITIONS"]
+            continue
+        if len(words) < 2 or words[0] not in ("MACRO", "PIN", "END"):
+            continue
+        if words[0] == "MACRO":
+            if macro is not None:
+                raise InputError(f"{lef}:{number}: MACRO {words[1]} inside MACRO {macro}")
+            macro = words[1]
+        elif words[0] == "PIN" and macro is not None:
+            if pin is not None:
+                raise InputError(f"{lef}:{number}: PIN {words[1]} inside PIN {pin}")
+            pin = words[1]
+        elif words[0] == "END" and pin is not None:
+            if words[1] != pin:
+                raise InputError(f"{lef}:{number}: END {words[1]} inside PIN {pin}")
+            pin = None
+        elif words[0] == "END" and macro is not None:
+            if words[1] != macro:
+                raise InputError(f"{lef}:{number}: END {words[1]} inside MACRO {macro}")
+            macro = None
+    if macro is not None:
+        raise InputError(f"{lef}: MACRO {macro} has no END")
 
 
 def _settings(limits, lefs, spacers, top=None):
@@ -185,10 +212,10 @@ def deck_failure(returncode, lines, log):
     return ReportError(f"deck exited {returncode} ({reason}); see {log}")
 
 
-def run_deck(line, report, log):
-    """Run the deck; raise ReportError unless it ends cleanly and leaves its report."""
+def run_deck(line, report, log, deck=None, name="row deck"):
+    """Run a deck, the row deck by default; raise ReportError unless it ends cleanly and leaves its report."""
     report = Path(report)
-    returncode, lines = run_logged(line, log)
+    returncode, lines = run_logged(line, log, deck, name)
     if returncode != 0:
         raise deck_failure(returncode, lines, log)
     if not report.is_file():
@@ -333,9 +360,8 @@ def _distance(figure):
     return figure if figure == NO_TIE else f"{figure:.3f} um"
 
 
-def summary(result):
-    """Rules with findings and rules not run; a clean run names no rule."""
-    rules = result["rules"]
+def rule_lines(rules):
+    """How many rules ran, each rule with findings, and the rules not run under their reasons."""
     lines = [f"{sum(rule['ran'] for rule in rules.values())} of {len(rules)} rules ran"]
     reasons = {}
     for name, rule in rules.items():
@@ -344,7 +370,13 @@ def summary(result):
         if not rule["ran"]:
             reasons.setdefault(rule["reason"], []).append(name)
     for reason, names in reasons.items():
-        lines.append(f"not run, {'every rule' if len(names) == len(RULES) else ' '.join(names)}: {reason}")
+        lines.append(f"not run, {'every rule' if len(names) == len(rules) else ' '.join(names)}: {reason}")
+    return lines
+
+
+def summary(result):
+    """Rules with findings and rules not run; a clean run names no rule."""
+    lines = rule_lines(result["rules"])
     others = result["not_judged"]
     if others:
         lines.append(f"not judged, placed cells not one row high: "
@@ -359,15 +391,16 @@ LOG = "rows.log"
 BATCH = "rows.batch"
 
 
-def _clear(out):
+def clear_results(out, names=("rows.json", "rows.lyrdb")):
     """Remove the last run's results, so that a failed run leaves none to be read."""
     if out.exists() and not out.is_dir():
         raise InputError(f"{out}: not a folder")
-    for name in ("rows.json", "rows.lyrdb"):
+    for name in names:
         (out / name).unlink(missing_ok=True)
 
 
-def _lefs(library, lefs):
+def library_lefs(library, lefs):
+    """The library's LEF files and those given beside it, each checked."""
     lef_list = list(dict.fromkeys([*library.lef, *(Path(lef) for lef in lefs)]))
     for lef in lef_list:
         check_lef(lef)
@@ -385,10 +418,10 @@ def run(gds, library, lefs=(), top=None, out=None, limits_path=LIMITS):
     """Run the row deck on a GDS; return the exit status."""
     gds = Path(gds)
     out = Path(out) if out is not None else Path("build", "pinch-check", "rows", gds.stem)
-    _clear(out)
+    clear_results(out)
     limits = load_limits(limits_path)
     top_name = top_cell(gds, top, float(limits["row_height"]))
-    lef_list = _lefs(library, lefs)
+    lef_list = library_lefs(library, lefs)
     out.mkdir(parents=True, exist_ok=True)
     report = out / "rows.lyrdb"
     line = command(gds.resolve(), report.resolve(), limits, top, [lef.resolve() for lef in lef_list], library.spacers())
@@ -411,7 +444,7 @@ def run_batch(gdss, library, lefs=(), top=None, out=None, limits_path=LIMITS):
         raise InputError(f"{parent}: not a folder")
     outs = [parent / gds.stem for gds in gdss]
     for folder in outs:
-        _clear(folder)
+        clear_results(folder)
     if top is not None:
         raise InputError(f"--top {top}: a top cell can be named for one GDS only, and {len(gdss)} are given")
     # The batch's own files lie beside the result folders.
@@ -422,7 +455,7 @@ def run_batch(gdss, library, lefs=(), top=None, out=None, limits_path=LIMITS):
         taken[gds.stem] = gds
     limits = load_limits(limits_path)
     tops = [top_cell(gds, None, float(limits["row_height"])) for gds in gdss]
-    lef_list = _lefs(library, lefs)
+    lef_list = library_lefs(library, lefs)
     reports = [folder / "rows.lyrdb" for folder in outs]
     inputs = [gds.resolve() for gds in gdss]
     listing = batch_list(zip(inputs, [report.resolve() for report in reports]))

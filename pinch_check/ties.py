@@ -3,7 +3,7 @@ from pathlib import Path
 
 from pinch_check import rows_deck
 from pinch_check.library import InputError
-from pinch_check.rows_deck import ReportError, batch_list, batch_report, categories, check_lef, load_database
+from pinch_check.rows_deck import ReportError, batch_list, batch_report, categories, load_database
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "decks" / "ties.lvs"
@@ -154,16 +154,7 @@ def status(result):
 # SUMMARY
 def summary(result):
     """Rules with findings, rules not run and what was not judged; a clean run names no rule."""
-    rules = result["rules"]
-    lines = [f"{sum(rule['ran'] for rule in rules.values())} of {len(rules)} rules ran"]
-    reasons = {}
-    for name, rule in rules.items():
-        if rule["ran"] and rule["count"]:
-            lines.append(f"{name:<12}{rule['count']} found")
-        if not rule["ran"]:
-            reasons.setdefault(rule["reason"], []).append(name)
-    for reason, names in reasons.items():
-        lines.append(f"not run, {'every rule' if len(names) == len(RULES) else ' '.join(names)}: {reason}")
+    lines = rows_deck.rule_lines(result["rules"])
     for kind, entry in result["not_judged"].items():
         if entry["count"]:
             shown = "; ".join(entry["items"][:3]) + ("; ..." if entry["count"] > 3 else "")
@@ -176,21 +167,6 @@ def summary(result):
 
 
 # DRIVER
-def _clear(out):
-    """Remove the last run's results, so that a failed run leaves none to be read."""
-    if out.exists() and not out.is_dir():
-        raise InputError(f"{out}: not a folder")
-    for name in RESULTS:
-        (out / name).unlink(missing_ok=True)
-
-
-def _lefs(library, lefs):
-    lef_list = list(dict.fromkeys([*library.lef, *(Path(lef) for lef in lefs)]))
-    for lef in lef_list:
-        check_lef(lef)
-    return lef_list
-
-
 def _finish(gds, top_name, routed, result, out):
     result = {"gds": str(gds), "top": top_name, "routed": routed, **result}
     result["status"] = status(result)
@@ -202,20 +178,16 @@ def run(gds, library, lefs=(), top=None, out=None, limits_path=rows_deck.LIMITS,
     """Run the connection deck on one GDS; return the exit status."""
     gds = Path(gds)
     out = Path(out) if out is not None else Path("build", "pinch-check", "ties", gds.stem)
-    _clear(out)
+    rows_deck.clear_results(out, RESULTS)
     limits = load_limits(limits_path)
     top_name = rows_deck.top_cell(gds, top)
-    lef_list = _lefs(library, lefs)
+    lef_list = rows_deck.library_lefs(library, lefs)
     out.mkdir(parents=True, exist_ok=True)
     report, netlist = out / "ties.lyrdb", out / "ties.cir"
     line = command(gds.resolve(), report.resolve(), netlist.resolve(), limits, top,
                    [lef.resolve() for lef in lef_list], library_roles(library), routed)
     try:
-        returncode, lines = rows_deck.run_logged(line, out / LOG, DECK, "connection deck")
-        if returncode != 0:
-            raise rows_deck.deck_failure(returncode, lines, out / LOG)
-        if not report.is_file():
-            raise ReportError(f"{report}: the deck wrote no report")
+        rows_deck.run_deck(line, report, out / LOG, DECK, "connection deck")
         result = read_report(report)
     except ReportError as error:
         result = not_run(str(error))
@@ -237,10 +209,10 @@ def judge_many(jobs, library, lefs=(), parent=None, limits_path=rows_deck.LIMITS
         if key in taken:
             raise InputError(f"{gds}: its results would go to {folder}, as would those of {taken[key]}")
         taken[key] = gds
-        _clear(folder)
+        rows_deck.clear_results(folder, RESULTS)
     limits = load_limits(limits_path)
     tops = [rows_deck.top_cell(gds, top) for gds, top, _ in jobs]
-    lef_list = _lefs(library, lefs)
+    lef_list = rows_deck.library_lefs(library, lefs)
     listing = batch_list([(gds.resolve(), (folder / "ties.lyrdb").resolve(), top_name, (folder / "ties.cir").resolve())
                           for (gds, _, folder), top_name in zip(jobs, tops)])
     parent.mkdir(parents=True, exist_ok=True)

@@ -304,3 +304,63 @@ def test_several_gds_one_garbled(tmp_path, library, capsys):
     line = ["ties", str(CELLS / "pinch_diode_1.gds"), str(garbled), "--library", str(library)]
     assert main(line + ["--out", str(tmp_path / "out")]) == 2
     assert "garbled.gds: klayout cannot read it" in capsys.readouterr().err
+
+
+# THE TOP CELL AND WHAT IS NOT THERE
+def test_tie_cell_as_the_top_is_judged_and_its_output_is_a_pin(tmp_path, library):
+    out = tmp_path / "out"
+    line = ["ties", str(CELLS / "pinch_tiehi_1.gds"), "--routed", "--library", str(library), "--out", str(out)]
+    assert main(line) == 1
+    result = json.loads((out / "ties.json").read_text())
+    assert result["not_judged"]["pin"]["count"] == 1
+    assert not any(entry["count"] for entry in result["rules"].values())
+
+
+def test_antenna_cell_as_the_top_without_its_marker_is_not_judged(tmp_path, library):
+    layout = db.Layout()
+    layout.read(str(CELLS / "pinch_diode_1.gds"))
+    layout.clear_layer(layout.layer(99, 31))
+    path = tmp_path / "pinch_diode_1.gds"
+    layout.write(str(path))
+    out = tmp_path / "out"
+    assert main(["ties", str(path), "--library", str(library), "--out", str(out)]) == 1
+    assert json.loads((out / "ties.json").read_text())["not_judged"]["antenna cell"]["count"] == 1
+
+
+def test_a_tie_role_that_the_layout_does_not_hold_leaves_the_tie_rules_not_run(tmp_path):
+    cases = case_script()
+    gds = cases.build("tie_to_vdd", CELLS, tmp_path / "gds")
+    lef = Path(cases.ROWS.kit_gds()).parents[1] / "lef" / "sg13g2_stdcell.lef"
+    path = tmp_path / "other.toml"
+    path.write_text(f'name = "other"\n[library]\nlef = ["{lef}"]\n[roles]\ntie_high = ["nokit_tie"]\n')
+    out = tmp_path / "out"
+    assert main(["ties", str(gds), "--routed", "--library", str(path), "--out", str(out)]) == 1
+    rules = json.loads((out / "ties.json").read_text())["rules"]
+    assert "no tie cell in the layout" in rules["TIE.b"]["reason"] and "no tie cell in the layout" in rules["TIE.c"]["reason"]
+
+
+def test_layout_without_devices_is_not_clean(tmp_path, library):
+    layout = db.Layout()
+    top = layout.create_cell("nokit_empty")
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 440))
+    path = tmp_path / "empty_top.gds"
+    layout.write(str(path))
+    out = tmp_path / "out"
+    assert main(["ties", str(path), "--routed", "--library", str(library), "--out", str(out)]) == 1
+    result = json.loads((out / "ties.json").read_text())
+    assert result["rules"]["TIE.a"]["reason"] == "no MOS device in the layout"
+
+
+@pytest.mark.parametrize("change, message", [
+    (("END L_HI", "END L_HIX"), "END L_HIX inside PIN L_HI"),
+    (("END pinch_tiehi_1", ""), "END LIBRARY inside MACRO pinch_tiehi_1"),
+    (("END pinch_tiehi_1\nEND LIBRARY", ""), "MACRO pinch_tiehi_1 has no END"),
+])
+def test_garbled_lef_exits_2(tmp_path, change, message, capsys):
+    lef = tmp_path / "garbled.lef"
+    lef.write_text((ROOT / "lef" / "pinch_tiehi_1.lef").read_text().replace(*change))
+    path = tmp_path / "library.toml"
+    path.write_text(f'name = "test"\n[library]\nlef = ["{lef}"]\n')
+    line = ["ties", str(CELLS / "pinch_tiehi_1.gds"), "--library", str(path), "--out", str(tmp_path / "out")]
+    assert main(line) == 2
+    assert message in capsys.readouterr().err

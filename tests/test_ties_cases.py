@@ -78,7 +78,8 @@ def test_case(results, name):
     kinds = {kind: entry["count"] for kind, entry in result["not_judged"].items()}
     assert kinds == {kind: expected.get("not_judged", {}).get(kind, 0) for kind in ties.NOT_JUDGED_KINDS}
     ran = {rule for rule, entry in result["rules"].items() if entry["ran"]}
-    assert ran == (set(ties.RULES) if expected["routed"] else set(ties.RULES) - set(WIRING_RULES))
+    not_run = set(expected.get("not_run", [])) | (set() if expected["routed"] else set(WIRING_RULES))
+    assert ran == set(ties.RULES) - not_run
     least = expected.get("least_area")
     if least is None:
         assert result["least_diode_area_um2"] is None

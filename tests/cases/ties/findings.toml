@@ -1,8 +1,9 @@
 # Findings of the connection deck cases that tests/cases/ties/ties.py writes.
 # routed says whether the case is judged as wired; rules and kinds not named
-# find nothing. least_area is the least dantenna area in um2, where the case
-# holds a dantenna. A case that does not give its findings stays in with
-# miss = "reason" and is a listed miss.
+# find nothing. not_run names the rules that the case leaves not run beyond
+# TIE.b, TIE.c and ANT.a on an unwired case. least_area is the least dantenna
+# area in um2, where the case holds a dantenna. A case that does not give its
+# findings stays in with miss = "reason" and is a listed miss.
 
 # UNWIRED
 # TIE.b, TIE.c and ANT.a are not run; the cell rules run.
@@ -15,32 +16,39 @@ routed = false
 
 [diode_in_nwell]
 routed = false
+not_run = ["TIE.a"]
 findings = { "ANT.b" = 1 }
 least_area = 0.4096
 
+# The diode cells alone hold no MOS, so TIE.a does not run.
 # 0.53 by 0.30 um and 0.40 by 0.40 um, against Ant.g of 0.16 um2.
 [diode_area_past]
 routed = false
+not_run = ["TIE.a"]
 findings = { "ANT.c" = 1 }
 least_area = 0.159
 
 [diode_area_at]
 routed = false
+not_run = ["TIE.a"]
 least_area = 0.16
 
 # 0.159 and 0.100 um2 in both orders: the count and the least area hold.
 [two_small_diodes_larger_first]
 routed = false
+not_run = ["TIE.a"]
 findings = { "ANT.c" = 2 }
 least_area = 0.1
 
 [two_small_diodes_smaller_first]
 routed = false
+not_run = ["TIE.a"]
 findings = { "ANT.c" = 2 }
 least_area = 0.1
 
 [antenna_cell_without_marker]
 routed = false
+not_run = ["TIE.a"]
 not_judged = { "antenna cell" = 1 }
 
 # Input A to VSS inside the cell: the net carries both labels.
@@ -77,8 +85,10 @@ routed = true
 findings = { "TIE.b" = 2 }
 least_area = 0.4096
 
+# No tie cell in the row, so TIE.b and TIE.c have nothing to judge.
 [diode_on_gate]
 routed = true
+not_run = ["TIE.b", "TIE.c"]
 least_area = 0.4096
 
 [diode_open]
@@ -140,3 +150,29 @@ least_area = 0.4096
 
 [kit_ties_wired]
 routed = true
+
+# A flattened row holds no cell that is a tie cell.
+[flattened_tie_open]
+routed = true
+not_run = ["TIE.b", "TIE.c"]
+least_area = 0.4096
+
+# A gate of the kit's decap on the rail is no load for the diode.
+[diode_on_vss_with_decap]
+routed = true
+findings = { "ANT.a" = 1 }
+least_area = 0.4096
+
+[diode_on_vdd_with_decap]
+routed = true
+findings = { "ANT.a" = 1 }
+least_area = 0.4096
+
+# The tie's output is its LEF's output pin, not every label in it.
+[tie_inner_label]
+routed = true
+least_area = 0.4096
+
+[lower_case_supplies]
+routed = true
+not_run = ["TIE.a", "TIE.b", "ANT.b"]

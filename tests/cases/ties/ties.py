@@ -315,6 +315,50 @@ def tie_apart(row):
     row.place(TIEHI, db.Trans(db.Trans.R0, 0, 20000))
 
 
+def flattened_tie_open(row):
+    """tie_open with its hierarchy flattened, so no cell is a tie cell any more."""
+    tie_open(row)
+    row.top.flatten(-1, True)
+
+
+def diode_on_rail_with_decap(row, rail):
+    """The diode strapped to a rail, in a row that holds the kit's decap, whose gates lie on the rails."""
+    cells = base(row, KIT_DECAP)
+    wire_all(row, cells, diode=None)
+    row.drop(row.pin(cells[DIODE], "A"), rail)
+
+
+def diode_on_vss_with_decap(row):
+    diode_on_rail_with_decap(row, 0)
+
+
+def diode_on_vdd_with_decap(row):
+    diode_on_rail_with_decap(row, ROW_HEIGHT)
+
+
+def tie_inner_label(row):
+    """pinch_tiehi_1 drawn with a label on its inner node, wired as wired_clean."""
+    cell = row.copy(TIEHI, TIEHI)
+    labels = [text.trans.disp.to_p() for text in (shape.text for shape in cell.shapes(row.layer(METAL1_TEXT)).each())]
+    metal = db.Region(cell.shapes(row.layer(METAL1))).merged()
+    inner = [polygon for polygon in metal.each() if not any(polygon.inside(point) for point in labels)]
+    if not inner:
+        raise RowError(f"{TIEHI}: no Metal1 without a label")
+    box = inner[0].decompose_trapezoids()[0].bbox()
+    cell.shapes(row.layer(METAL1_TEXT)).insert(db.Text("hold", db.Trans(box.center())))
+    wire_all(row, base(row))
+
+
+def lower_case_supplies(row):
+    """gate_to_vss with every VDD and VSS label in lower case."""
+    gate_to_vss(row)
+    for cell in row.layout.each_cell():
+        shapes = cell.shapes(row.layer(METAL1_TEXT))
+        for shape in list(shapes.each()):
+            if shape.text_string in ("VDD", "VSS"):
+                shape.text_string = shape.text_string.lower()
+
+
 def diode_in_nwell(row):
     row.add(diode_copy(row, "case_diode_in_nwell", well=True))
 
@@ -365,6 +409,8 @@ CASES = {
         diode_on_gate, diode_open, gate_to_vss, gate_detour_vss, mos_capacitor, kit_decap_row,
         tie_in_subcell, tie_in_subcell_open, tie_on_pin, tie_on_pin_only, diode_on_pin_only,
         two_open_ties_high_first, two_open_ties_low_first, kit_tie_open, kit_ties_wired, tie_apart,
+        flattened_tie_open, diode_on_vss_with_decap, diode_on_vdd_with_decap, tie_inner_label,
+        lower_case_supplies,
         diode_in_nwell, diode_area_past, diode_area_at, two_small_diodes_larger_first,
         two_small_diodes_smaller_first, antenna_cell_without_marker, spare_input_on_vss_cell,
     )

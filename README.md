@@ -2,16 +2,16 @@
 
 pinch-check is a set of KLayout decks and a Python driver that tell a shuttle participant whether an IHP SG13G2 cell library is ready to submit. The decks check the row rules that the kit's decks leave open (tap reach, tie and antenna-diode connection, fill and decap abutment, rails, pins on Metal1), audit npn13G2, npn13G2L and npn13G2V parameters on the LVS side, and write one readiness report that names every check run and not run.
 
-We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg13g2_stdcell. The library now holds its eleven central cells with their LEF, their Liberty at tt and ss from our own ngspice runs, and Verilog models written from that Liberty, and a block of our own that the OpenROAD flow places and routes with every one of those cells. `signoff run signoff/pinch_cells.toml` ends in SIGNOFF PASS. The row deck is built and runs on test rows of our cells, on the routed block and on a row of the kit's cells. The bipolar audit is built and runs on its npn cases and on the kit's libraries. The connection deck and the readiness report are not built yet, and `signoff/pending` lists them.
+We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg13g2_stdcell. The library now holds its eleven central cells with their LEF, their Liberty at tt and ss from our own ngspice runs, and Verilog models written from that Liberty, and a block of our own that the OpenROAD flow places and routes with every one of those cells. `signoff run signoff/pinch_cells.toml` ends in SIGNOFF PASS. The row deck is built and runs on test rows of our cells, on the routed block and on a row of the kit's cells. The connection deck is built and runs on its cases, on every cell of ours and of the kit's, on the kit's row and on the routed block. The bipolar audit is built and runs on its npn cases and on the kit's libraries. The readiness report is not built yet, and `signoff/pending` lists it.
 
 ## Set-up
 
 | command | does |
 | --- | --- |
-| `make` | builds the library and its routed block: every cell's GDS, LEF and extracted netlist, the Liberty of each corner under `build/lib`, the Verilog models under `build/verilog`, pinch_block under `build/block`, the row deck's test rows under `build/rows`, the npn cases of the bipolar audit under `build/bjt`, and runs the row deck on the block |
+| `make` | builds the library and its routed block: every cell's GDS, LEF and extracted netlist, the Liberty of each corner under `build/lib`, the Verilog models under `build/verilog`, pinch_block under `build/block`, the row deck's test rows under `build/rows`, the npn cases of the bipolar audit under `build/bjt`, and runs the row deck and the connection deck on the block |
 | `make test` | rebuilds every cell and view and the routed block (beside the characterisation under `make -j`), runs pytest, then `signoff run signoff/pinch_cells.toml` |
 
-`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed. `make extract` writes the extracted netlists under `build/extracted`, `make block` runs the flow alone, and `make deck-scaling` times the row deck against the kit's DRC on the block arrayed up to 8 by 8. `.venv/bin/pinch-check rows GDS [GDS ...]` runs the row deck on any cell, row or block, and `.venv/bin/pinch-check bjt [--gds GDS] [--netlist FILE ...]` the bipolar audit on a layout, netlists or both.
+`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which are committed. `make extract` writes the extracted netlists under `build/extracted`, `make block` runs the flow alone, and `make deck-scaling` times the row deck against the kit's DRC on the block arrayed up to 8 by 8. `.venv/bin/pinch-check rows GDS [GDS ...]` runs the row deck on any cell, row or block, `.venv/bin/pinch-check ties GDS [GDS ...] [--routed]` the connection deck, and `.venv/bin/pinch-check bjt [--gds GDS] [--netlist FILE ...]` the bipolar audit on a layout, netlists or both.
 
 ## What it needs
 
@@ -19,7 +19,7 @@ We prove the decks on row cells of our own, drawn for 3.78 um rows that abut sg1
 | --- | --- |
 | `signoff` | the machine's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | the IHP kit | `$PDK_ROOT/ihp-sg13g2` |
-| Magic, KLayout, ngspice, netgen, OpenROAD, Yosys | the machine image, on PATH; the row deck runs in its `klayout` (0.30.8) |
+| Magic, KLayout, ngspice, netgen, OpenROAD, Yosys | the machine image, on PATH; the decks run in its `klayout` (0.30.8) |
 | OpenROAD flow scripts, platform ihp-sg13g2 | `$FLOW_HOME` (default `/opt/orfs/flow`) |
 | klayout 0.29.12, lclayout 0.0.18, liberty-parser 0.0.29, pytest | PyPI, installed by `make` into `.venv` from `pyproject.toml` |
 | make, python3-venv, time | Debian, installed by `.ci/run` (the flow times its stages with GNU time) |
