@@ -1090,3 +1090,84 @@ to its own rail inside) was never reached from the top circuit, and its
 devices were not judged. Each occurrence of such a circuit is now found in
 the layout and numbered apart. The cases tie_apart (one TIE.c, marked where
 the cell stands) and spare_input_on_vss_cell cover it.
+
+
+Probe of the built connection deck
+----------------------------------
+
+After the deck was built, an independent probe with no part in it ran it on
+inputs of its own: rows turned and mirrored, arrays, deep and pinless
+hierarchies, labels on other layers and in other case, diodes split and
+under NWell, flattened layouts, libraries with other roles, the block with
+its ties cut or shorted, and bad inputs. It found G1 to G7. Its inputs are
+scratch files and are not committed; each finding is now a case or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - id
+     - failing case
+     - severity
+     - what we did
+     - covered by
+   * - G1
+     - The top cell was never taken as a tie or antenna cell, so
+       pinch_tiehi_1 alone passed as routed, and pinch_diode_1 alone without
+       its marker passed.
+     - serious
+     - The top cell takes its role by its name as any other cell does.
+     - ``test_tie_cell_as_the_top_is_judged_and_its_output_is_a_pin`` and
+       ``test_antenna_cell_as_the_top_without_its_marker_is_not_judged`` of
+       ``tests/test_ties.py``
+   * - G2
+     - TIE.b and TIE.c ran clean on a layout that held no tie cell they
+       knew, such as a flattened row or a library whose tie role names a
+       cell that is not placed.
+     - serious
+     - With no tie cell in the layout both are not run, with that reason.
+     - flattened_tie_open, and
+       ``test_a_tie_role_that_the_layout_does_not_hold_leaves_the_tie_rules_not_run``
+   * - G3
+     - A gate of the kit's decap on a rail counted as a load, so a diode
+       strapped to that rail passed ANT.a.
+     - serious
+     - A MOS capacitor is no load for ANT.a or TIE.c.
+     - diode_on_vss_with_decap and diode_on_vdd_with_decap (one ANT.a each)
+   * - G4
+     - Every label of a tie cell was taken as an output, so a label on its
+       inner node gave a false TIE.c.
+     - serious
+     - A tie cell's outputs are its LEF's output pins, and its labels only
+       where no LEF gives the cell.
+     - tie_inner_label (clean)
+   * - G5
+     - A routed layout with no device passed clean.
+     - minor
+     - TIE.a is not run on a layout without a MOS device.
+     - ``test_layout_without_devices_is_not_clean``, and the diode cases
+       alone, which name TIE.a as not run
+   * - G6
+     - A LEF whose pin ended with another name passed, and the next macro's
+       class was lost.
+     - minor
+     - The driver refuses a LEF whose MACRO or PIN blocks do not close by
+       their names (exit 2), and so does the deck.
+     - ``test_garbled_lef_exits_2``
+   * - G7
+     - With the supply labels in lower case, the tie cells' rails were
+       taken as outputs and the gate on VSS passed.
+     - minor
+     - Where no net carries VDD or VSS, TIE.a, TIE.b and ANT.b are not run,
+       with the supply names in the reason.
+     - lower_case_supplies
+
+The probe also tried and found held: rows mirrored, turned by 180 and by 90
+degrees, arrays of tie cells, a tie four wrappers deep and behind a
+wrapper's pin, pinless wrappers nested and arrayed, two tie-hi shorted, a
+route up the whole via stack, a sub-cell label named like a pin, labels on
+Metal2 and on pin purposes, names with commas and of 400 characters, diodes
+of 0.16 um2 drawn tall, wide, as an L and split between two cells, a diode
+half under NWell, the block as built, with a tie strapped to VSS and with a
+tie's via removed, two top cells, and missing, empty, random and truncated
+GDS files.

@@ -41,9 +41,11 @@ We run ``pinch-check ties`` on every cell of sg13g2_stdcell alone (84 top
 cells of the kit's GDS) and on the kit row of the row deck's case kit_row,
 with the roles of ``pinch.toml``, not as routed. ``tests/test_ties_kit.py``
 runs it in ``make test`` and holds it to ``tests/cases/ties/kit.toml``. In
-the run of ``tests/test_ties_kit.py`` at commit COMMIT the deck found
+the run of ``tests/test_ties_kit.py`` at commit 75e75a7 the deck found
 nothing, and left nothing not judged, on any cell alone or on the kit row.
-TIE.b, TIE.c and ANT.a are not run there, as on any unwired layout.
+TIE.b, TIE.c and ANT.a are not run there, as on any unwired layout, and
+TIE.a is not run on the four fill cells and sg13g2_antennanp, which hold no
+MOS device.
 
 - The kit's LEF gives sg13g2_tiehi and sg13g2_tielo CLASS CORE, not TIEHIGH
   and TIELOW, so a library of kit cells must name them as tie roles. Without

@@ -361,8 +361,23 @@ metal name its nets.
 - A supply net carries a VDD or VSS label anywhere, also where KLayout has
   joined two labels of one net with a comma. A top-level pin is a net named
   by a label in the top cell itself, other than VDD and VSS.
-- The outputs of a tie cell are its own labelled nets other than VDD and
-  VSS. Its own devices do not count for TIE.b and TIE.c.
+- The outputs of a tie cell are the nets of its LEF's output pins, or,
+  where no LEF gives the cell, its own labelled nets other than VDD and VSS.
+  Its own devices do not count for TIE.b and TIE.c, and a MOS capacitor's
+  gate is no load for TIE.c or ANT.a. The top cell takes its role by its
+  name as any other cell does.
+
+Rules not run
+~~~~~~~~~~~~~
+
+A rule not run is reported with its reason and never as a pass:
+
+- TIE.b, TIE.c and ANT.a on a layout not given as routed
+- TIE.b and TIE.c when no LEF class or role names a tie cell, or when the
+  layout holds no cell of those names, as in a flattened row
+- ANT.a when no LEF class or role names an antenna cell
+- TIE.a on a layout without a MOS device
+- TIE.a, TIE.b and ANT.b when no net carries a VDD or VSS label
 
 What the deck leaves not judged
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -316,18 +316,32 @@ We have not run the deck in KLayout's GUI, for the reason given under the row de
 | ANT.c | a dantenna smaller than 0.16 um2 (SG13G2 Layout Rules, section 7.1, Ant.g) | every layout |
 
 - The netlist stays hierarchical, and the deck follows each net through every cell it passes, so a gate that reaches VSS through a Metal2 detour, or a tie cell inside a sub-cell, is judged. Supply nets are those that carry a VDD or VSS label anywhere.
-- Tie and antenna cells come from LEF CLASS CORE TIEHIGH, TIELOW and ANTENNACELL and from the `tie_high`, `tie_low` and `antenna` roles of the library TOML. The kit's LEF gives sg13g2_tiehi and sg13g2_tielo CLASS CORE, so `pinch.toml` names them. Without any tie cell TIE.b and TIE.c are not run, and without any antenna cell ANT.a is not run.
+- Tie and antenna cells come from LEF CLASS CORE TIEHIGH, TIELOW and ANTENNACELL and from the `tie_high`, `tie_low` and `antenna` roles of the library TOML, by cell name. The kit's LEF gives sg13g2_tiehi and sg13g2_tielo CLASS CORE, so `pinch.toml` names them. A tie cell's outputs are its LEF's output pins. Without any tie cell named, or placed, TIE.b and TIE.c are not run, and without any antenna cell named ANT.a is not run. TIE.a is not run on a layout without a MOS device, and TIE.a, TIE.b and ANT.b where no net carries a VDD or VSS label.
 - `--routed` says that the layout is wired. Without it TIE.b, TIE.c and ANT.a are not run, with that reason, because an unwired tie or diode in a cell or an abutted row is no fault.
 - What the deck cannot judge is listed as not judged, and counts as a check not run: a tie output or a dantenna cathode that leaves through a top-level pin with no fault found inside, a tie cell with no output label, an antenna cell holding no dantenna, and a cell whose LEF gives outputs and no input while no role names it a tie.
 - The limit comes from `pinch_check/limits.toml`, table `[ties]`, with its source. `pinch-check ties` writes `ties.json` (each rule's count or reason, what was not judged, the device counts and the least dantenna area), the deck's `ties.lyrdb` with a marker on each finding, and the extracted netlist `ties.cir`, under `build/pinch-check/ties/<GDS stem>` or `--out`. It exits 0 when every rule ran clean and nothing was left not judged, 1 on a finding, a rule not run or anything not judged, and 2 on bad input. Several GDS are judged in one KLayout run, each by an LVS engine of its own.
 
 The routed block is judged as routed by `make` (`make ties`), which fails unless it is clean with nothing not judged. Synthesis drove the four constant outputs id[3:0] from tie cells through buffers that global placement then removed, so each tie ended on an output port. The block's step after the floorplan (`block/spares.tcl`) now keeps those buffers as dont_touch, so each tie drives a gate inside the block.
 
-We prove the deck on 30 cases in `tests/cases/ties/findings.toml`, rows of our cells and the kit's that `tests/cases/ties/ties.py` writes from the built cells at test time and wires in Metal1 to Metal3: each rule just clean and with one finding, a tie to a drain, to VDD and open, a tie-hi shorted to a tie-lo, a gate to VSS straight and through a 60 um Metal2 detour, the kit's decap as a MOS capacitor, a tie in a sub-cell, a tie standing apart, ties and a diode on top-level pins, dantennas of 0.159 and 0.16 um2, two findings of one rule in both orders, and the kit's tie cells open and wired. `tests/test_ties_cases.py` runs them and every cell of ours alone in two KLayout runs and holds each to its findings exactly. `tests/test_ties.py` holds the report reader, the limits and every bad input: a missing, an empty and a garbled GDS exit 2.
+We prove the deck on 35 cases in `tests/cases/ties/findings.toml`, rows of our cells and the kit's that `tests/cases/ties/ties.py` writes from the built cells at test time and wires in Metal1 to Metal3: each rule just clean and with one finding, a tie to a drain, to VDD and open, a tie-hi shorted to a tie-lo, a gate to VSS straight and through a 60 um Metal2 detour, the kit's decap as a MOS capacitor, a tie in a sub-cell, a tie standing apart, ties and a diode on top-level pins, dantennas of 0.159 and 0.16 um2, two findings of one rule in both orders, the kit's tie cells open and wired, a diode strapped to a rail beside the kit's decap, a label on a tie's inner node, a flattened row and supply labels in lower case. `tests/test_ties_cases.py` runs them and every cell of ours alone in two KLayout runs and holds each to its findings exactly. `tests/test_ties.py` holds the report reader, the limits and every bad input: a missing, an empty and a garbled GDS exit 2.
 
 - The extracted devices of pinch_tiehi_1, pinch_diode_1 and pinch_spare_1 equal those of the netlists that `signoff extract` writes with Magic, device by device, in model, gate and source and drain nets.
 - pinch_diode_1 draws its cathode Activ 0.64 by 0.64 um, 0.4096 um2 by hand, and the deck's area is the same. The cases of 0.53 by 0.30 and 0.40 by 0.40 um give 0.159 and 0.16 um2.
 - On the kit's sg13g2_stdcell, every cell alone and the kit row find nothing, and each cell's device count equals the kit's CDL (`doc/kit_findings.rst`, `tests/test_ties_kit.py`).
+
+### Cost against the kit's LVS
+
+We timed `pinch-check ties GDS --routed` against the kit's LVS, `run_lvs.py --net_only --run_mode=flat` (extraction alone, as there is no schematic to compare), on the routed block and on the block arrayed 2 by 2, 4 by 4 and 8 by 8 (`decks/scaling.py` writes the arrays), at commit 45e9822. Each run was pinned to core 2 of the 8-core machine, the deck and the kit's LVS one after the other for each size, while a CI run used cores 0 and 1. Wall-clock seconds, two runs each (one at 8 by 8):
+
+| layout | area | connection deck | kit's LVS |
+| --- | --- | --- | --- |
+| pinch_block | 0.021 mm2 | 5.1, 4.2 | 8.2, 8.8 |
+| 2 by 2 | 0.099 mm2 | 6.3, 7.0 | 21.8, 20.7 |
+| 4 by 4 | 0.424 mm2 | 17.6, 14.4 | 71.2, 67.2 |
+| 8 by 8 | 1.755 mm2 | 59.8 | 278.7 |
+
+- Both grow about as the area. Through these points the deck costs about 32 s per mm2 and the kit's LVS about 156 s per mm2, a fifth of it, and the deck is the cheaper at every size.
+- Three more runs on the block alone, each on core 6, gave 3.9 to 5.1 s for the deck and 9.3 to 11.5 s for the kit's LVS. About 3 s of each deck run is KLayout's start.
 
 We have not run the deck in KLayout's GUI, for the reason given under the row deck.
 
