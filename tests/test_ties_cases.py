@@ -175,6 +175,12 @@ def rename(device, mapping):
     return model, mapping.get(gate, gate), mapping.get(rest, rest)
 
 
+def canonical(devices):
+    """Devices as sorted tuples, source and drain in name order."""
+    return sorted((model, gate, tuple(sorted(rest)) if isinstance(rest, frozenset) else rest)
+                  for model, gate, rest in devices)
+
+
 def inner_nets(devices, named):
     nets = set()
     for _, first, rest in devices:
@@ -191,10 +197,10 @@ def test_extraction_matches_magic(results, cell):
     named = {"A", "B", "C", "Y", "VDD", "VSS", "L_HI", "L_LO"}
     our_inner, magic_inner = inner_nets(ours, {name.upper() for name in named}), inner_nets(magic, named)
     assert len(our_inner) == len(magic_inner)
-    target = sorted(map(repr, magic))
+    target = canonical(magic)
     # KLayout's reader gives net names in upper case.
     ours = [rename(device, {name.upper(): name for name in named}) for device in ours]
-    assert any(sorted(map(repr, (rename(device, dict(zip(our_inner, order))) for device in ours))) == target
+    assert any(canonical(rename(device, dict(zip(our_inner, order))) for device in ours) == target
                for order in itertools.permutations(magic_inner))
 
 
