@@ -280,6 +280,18 @@ def load_database(path):
     return database
 
 
+def rule_results(found, reasons, rules):
+    """Each rule's count of findings, with its message where it ran and its reason where it did not."""
+    results = {}
+    for rule in rules:
+        count = found[rule].num_items()
+        if rule in reasons:
+            results[rule] = {"ran": False, "count": count, "reason": reasons[rule]}
+        else:
+            results[rule] = {"ran": True, "count": count, "message": found[rule].description}
+    return results
+
+
 def read_report(path):
     """Rules, row figures and worst figures of a row deck report."""
     path = Path(path)
@@ -308,13 +320,7 @@ def read_report(path):
         if len(names) != 1:
             raise ReportError(f"{path}: {NOT_JUDGED} item without its cell name")
         others[names[0]] = others.get(names[0], 0) + 1
-    rules = {}
-    for rule in RULES:
-        count = found[rule].num_items()
-        if rule in reasons:
-            rules[rule] = {"ran": False, "count": count, "reason": reasons[rule]}
-        else:
-            rules[rule] = {"ran": True, "count": count, "message": found[rule].description}
+    rules = rule_results(found, reasons, RULES)
     rows = {}
     for rule, key in FIGURE_KEYS.items():
         if rule not in figures:

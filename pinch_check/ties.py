@@ -97,13 +97,7 @@ def read_report(path):
     missing += [name for name, category in ((DEVICES, devices_category), (FIGURES, figures_category)) if category is None]
     if missing:
         raise ReportError(f"{path}: no category {', '.join(missing)}")
-    rules = {}
-    for rule in RULES:
-        count = found[rule].num_items()
-        if rule in reasons:
-            rules[rule] = {"ran": False, "count": count, "reason": reasons[rule]}
-        else:
-            rules[rule] = {"ran": True, "count": count, "message": found[rule].description}
+    rules = rows_deck.rule_results(found, reasons, RULES)
     not_judged = {}
     for kind in NOT_JUDGED_KINDS:
         items = []
