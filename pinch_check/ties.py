@@ -97,6 +97,10 @@ def read_report(path):
     missing += [name for name, category in ((DEVICES, devices_category), (FIGURES, figures_category)) if category is None]
     if missing:
         raise ReportError(f"{path}: no category {', '.join(missing)}")
+    for rule in RULES:
+        for item in database.each_item_per_category(found[rule].rdb_id()):
+            if not any(value.is_box() or value.is_polygon() for value in item.each_value()):
+                raise ReportError(f"{path}: {rule} item without a marker")
     rules = rows_deck.rule_results(found, reasons, RULES)
     not_judged = {}
     for kind in NOT_JUDGED_KINDS:

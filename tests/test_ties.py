@@ -116,6 +116,17 @@ def test_garbled_device_count_fails(tmp_path, devices):
         read_report(write_report(tmp_path / "ties.lyrdb", devices=devices))
 
 
+def test_finding_without_a_marker_fails(tmp_path):
+    path = write_report(tmp_path / "ties.lyrdb")
+    database = rdb.ReportDatabase("")
+    database.load(str(path))
+    (category,) = [category for category in database.each_category() if category.name() == "TIE.c"]
+    database.create_item(database.cell_by_qname("ROW").rdb_id(), category.rdb_id()).add_value("open tie")
+    database.save(str(path))
+    with pytest.raises(ReportError, match="TIE.c item without a marker"):
+        read_report(path)
+
+
 def test_not_judged_item_without_description_fails(tmp_path):
     with pytest.raises(ReportError, match="not judged.pin item without its description"):
         read_report(write_report(tmp_path / "ties.lyrdb", not_judged={"pin": [None]}))
