@@ -388,20 +388,23 @@ pytest took 190 s on 8 cores and 244 s on 2 in the previous landing's CI runs (c
 
 The 2-core pytest above is the slowest we saw: the same tests less one (the placement race) took 438 s on 2 cores at commit c161607, and the bipolar tests alone took 196 s on cores 0 and 1 in a run of their own after this CI, in its clone. We have not found what made the rest of pytest slower in this run.
 
+The connection deck's landing ran `bash .ci/run` twice under `taskset -c 0,1`, on clean clones with HOME empty, while other work used the other cores: commit 45e9822 took 831 s, with 679 tests in 368 s, and commit 88651a5 took 730 s, with 691 tests in 318 s. In the second the routed block was done 4.6 min after the venv, and the connection deck judged it in 4 s. Both ended in SIGNOFF PASS. They ran in half the time of the 2-core run above on the same stages and more tests; we have not found what made that run slower, so the budget below keeps it.
+
 ## Budget of the finished library
 
-The finished library adds the connection deck, the readiness report, the spare flip-flop and the ff corner to what CI runs now. We count its 2-core cost from this landing's run where we can.
+The finished library adds the readiness report, the spare flip-flop and the ff corner to what CI runs now. We count its 2-core cost from measured runs where we can, and from the slowest where runs disagree.
 
 | stage | basis | 2 cores |
 | --- | --- | --- |
-| this landing's CI, with the routed block, the row deck and the bipolar audit | the 2-core run of commit 8153eee | 26.2 min |
-| spare flip-flop at tt, ss and ff (about 200 processes) | 1.3 s of one core for each of this landing's processes, five times that for the larger netlist and the searches, an estimate | 11 min |
-| ff corner of the other cells (54 processes) | this landing's rate | 0.7 min |
-| the flip-flop's arcs and spec rows in `signoff` | as the spare gate's at this landing's rate, three corners, an estimate | 2 min |
-| connection deck and readiness report, with their cases | the row deck's share of pytest, about 2.3 min on 2 cores at commit 5d29cd5, for the deck, and 1 min for the report, an estimate | 3.3 min |
-| total | | about 43 min |
+| CI with the routed block, the row deck and the bipolar audit | the 2-core run of commit 8153eee, the slowest we saw | 26.2 min |
+| the connection deck's tests and its run on the block | 40 s for its 98 tests under `taskset -c 0,1` at commit cf06865 in a run of their own, and 4 s on the block | 0.7 min |
+| spare flip-flop at tt, ss and ff (about 200 processes) | 1.3 s of one core for each characterisation process of commit 8153eee, five times that for the larger netlist and the searches, an estimate | 11 min |
+| ff corner of the other cells (54 processes) | the rate of commit 8153eee | 0.7 min |
+| the flip-flop's arcs and spec rows in `signoff` | as the spare gate's at the rate of commit 8153eee, three corners, an estimate | 2 min |
+| readiness report, with its cases | an estimate | 1 min |
+| total | | about 42 min |
 
-The flip-flop, its sign-off, the connection deck and the report are estimates, and the row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and are measured. The routed block's detailed routing is the largest single stage and moves the most from run to run.
+The flip-flop, its sign-off and the report are estimates, and the row `pinch:budget:finished_library` in `signoff/pending` holds this budget until they exist and are measured. The routed block's detailed routing is the largest single stage and moves the most from run to run.
 
 ## Layout of the repository
 
