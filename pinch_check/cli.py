@@ -10,32 +10,22 @@ def parser():
     command = argparse.ArgumentParser(prog="pinch-check",
                                       description="Row rules, connection rules and the bipolar audit of IHP SG13G2 cell libraries.")
     parts = command.add_subparsers(dest="command", required=True, metavar="COMMAND")
-    rows = parts.add_parser("rows", help="run the row deck on a cell, a row or a block")
-    rows.add_argument("gds", metavar="GDS", nargs="+", help="layouts to check, judged in one KLayout run")
-    rows.add_argument("--library", metavar="TOML", default="pinch.toml",
-                      help="library description (default: pinch.toml in the working folder)")
-    rows.add_argument("--lef", metavar="FILE", nargs="+", action="extend", default=[],
-                      help="LEF files beside the library's")
-    rows.add_argument("--top", metavar="CELL", help="top cell, where the one GDS has several")
-    rows.add_argument("--out", metavar="DIR",
-                      help="output folder (default: build/pinch-check/rows/<GDS stem>); with several GDS, "
-                           "the folder that holds one folder a GDS (default: build/pinch-check/rows)")
-    rows.add_argument("--limits", metavar="TOML", default=rows_deck.LIMITS, type=Path,
-                      help="limits file (default: the package's limits.toml)")
-    connection = parts.add_parser("ties", help="run the connection deck on a cell, a row or a block")
-    connection.add_argument("gds", metavar="GDS", nargs="+", help="layouts to check, judged in one KLayout run")
-    connection.add_argument("--library", metavar="TOML", default="pinch.toml",
-                            help="library description (default: pinch.toml in the working folder)")
-    connection.add_argument("--lef", metavar="FILE", nargs="+", action="extend", default=[],
-                            help="LEF files beside the library's")
-    connection.add_argument("--top", metavar="CELL", help="top cell, where the one GDS has several")
-    connection.add_argument("--routed", action="store_true",
-                            help="the layouts are wired (a block or a wired row), so TIE.b, TIE.c and ANT.a run")
-    connection.add_argument("--out", metavar="DIR",
-                            help="output folder (default: build/pinch-check/ties/<GDS stem>); with several GDS, "
-                                 "the folder that holds one folder a GDS (default: build/pinch-check/ties)")
-    connection.add_argument("--limits", metavar="TOML", default=rows_deck.LIMITS, type=Path,
-                            help="limits file (default: the package's limits.toml)")
+    for name, deck in (("rows", "row deck"), ("ties", "connection deck")):
+        part = parts.add_parser(name, help=f"run the {deck} on a cell, a row or a block")
+        part.add_argument("gds", metavar="GDS", nargs="+", help="layouts to check, judged in one KLayout run")
+        part.add_argument("--library", metavar="TOML", default="pinch.toml",
+                          help="library description (default: pinch.toml in the working folder)")
+        part.add_argument("--lef", metavar="FILE", nargs="+", action="extend", default=[],
+                          help="LEF files beside the library's")
+        part.add_argument("--top", metavar="CELL", help="top cell, where the one GDS has several")
+        part.add_argument("--out", metavar="DIR",
+                          help=f"output folder (default: build/pinch-check/{name}/<GDS stem>); with several GDS, "
+                               f"the folder that holds one folder a GDS (default: build/pinch-check/{name})")
+        part.add_argument("--limits", metavar="TOML", default=rows_deck.LIMITS, type=Path,
+                          help="limits file (default: the package's limits.toml)")
+        if name == "ties":
+            part.add_argument("--routed", action="store_true",
+                              help="the layouts are wired (a block or a wired row), so TIE.b, TIE.c and ANT.a run")
     audit = parts.add_parser("bjt", help="audit the npn devices of a layout, netlists or both")
     audit.add_argument("--gds", metavar="GDS", nargs="+", default=[],
                        help="layouts whose npn devices are judged, every top cell; several run the deck once")

@@ -14,8 +14,8 @@ NOT_JUDGED = "not judged"
 NOT_JUDGED_KINDS = ("pin", "tie output", "antenna cell", "tie role")
 DEVICES = "devices"
 FIGURES = "figures"
-# Deck variable of each library role.
-ROLE_VARIABLES = {"tie_high": "tie_high", "tie_low": "tie_low", "antenna": "antenna"}
+# Library roles that the deck takes, each as a variable of its name.
+DECK_ROLES = ("tie_high", "tie_low", "antenna")
 LAYOUT_ERROR = "ERROR: ties.lvs: "
 LOG = "ties.log"
 BATCH = "ties.batch"
@@ -34,7 +34,7 @@ def _settings(limits, lefs, roles, routed):
         line += ["-rd", f"{name}={value}"]
     line += ["-rd", f"routed={1 if routed else 0}"]
     lists = {"lef": [str(lef) for lef in lefs]}
-    lists.update({ROLE_VARIABLES[role]: cells for role, cells in roles.items()})
+    lists.update(roles)
     for name, items in lists.items():
         # The deck takes lists comma-separated.
         for item in items:
@@ -61,7 +61,7 @@ def batch_command(batch, limits, lefs=(), roles=None, routed=False):
 
 def library_roles(library):
     """Tie and antenna cells that the library TOML names."""
-    return {role: list(library.roles.get(role, [])) for role in ROLE_VARIABLES}
+    return {role: list(library.roles.get(role, [])) for role in DECK_ROLES}
 
 
 # REPORT
