@@ -70,52 +70,32 @@ foreach bterm [$block getBTerms] {
 # remove_buffers at global placement would join the tie to the port, and
 # buffer_ports skips a constant net, so the tie would drive no gate inside
 # the block. Keep each cell between a tie and an output port as dont_touch,
-# and put a dont_touch buffer on a port that a tie drives straight.
+# with its supply pins joined here.
 set tie_masters [list [lindex $::env(TIEHI_CELL_AND_PORT) 0] [lindex $::env(TIELO_CELL_AND_PORT) 0]]
 
-proc pinch_tie_outputs { net masters } {
-  set found {}
+proc pinch_tie_driven { net masters } {
   foreach iterm [$net getITerms] {
     if { [[[$iterm getInst] getMaster] getName] in $masters } {
-      lappend found $iterm
+      return 1
     }
   }
-  return $found
+  return 0
 }
 
 foreach bterm [$block getBTerms] {
   if { [$bterm getIoType] != "OUTPUT" } {
     continue
   }
-  set net [$bterm getNet]
-  set ties [pinch_tie_outputs $net $tie_masters]
-  if { [llength $ties] == 0 } {
-    foreach iterm [$net getITerms] {
-      set inst [$iterm getInst]
-      foreach input [$inst getITerms] {
-        set input_net [$input getNet]
-        if { [$input isInputSignal] && $input_net != "NULL"
-             && [llength [pinch_tie_outputs $input_net $tie_masters]] > 0 } {
-          pinch_connect $inst VDD $vdd
-          pinch_connect $inst VSS $vss
-          set_dont_touch [get_cells [$inst getName]]
-          set_dont_touch [get_nets [$input_net getName]]
-        }
+  foreach iterm [[$bterm getNet] getITerms] {
+    set inst [$iterm getInst]
+    foreach input [$inst getITerms] {
+      set input_net [$input getNet]
+      if { [$input isInputSignal] && $input_net != "NULL" && [pinch_tie_driven $input_net $tie_masters] } {
+        pinch_connect $inst VDD $vdd
+        pinch_connect $inst VSS $vss
+        set_dont_touch [get_cells [$inst getName]]
+        set_dont_touch [get_nets [$input_net getName]]
       }
     }
-    continue
   }
-  set name [regsub -all {[][]} [$bterm getName] _]
-  set constant [odb::dbNet_create $block CONSTANT_$name]
-  foreach iterm $ties {
-    $iterm disconnect
-    $iterm connect $constant
-  }
-  set buffer [pinch_instance CONSTANT_BUFFER_$name sg13g2_buf_1]
-  pinch_connect $buffer A $constant
-  pinch_connect $buffer X $net
-  pinch_connect $buffer VDD $vdd
-  pinch_connect $buffer VSS $vss
-  set_dont_touch [get_cells [$buffer getName]]
-  set_dont_touch [get_nets [$constant getName]]
 }

@@ -68,9 +68,10 @@ How each row cell enters
   tie on the output port, and buffer_ports does not buffer a constant net,
   so the tie would drive no gate inside the block. The same step therefore
   marks dont_touch every cell between a tie and an output port, with its
-  supply pins joined by hand, and would put a dont_touch sg13g2_buf_1 on a
-  port that a tie drove straight. The connection deck then finds every tie
-  output on a gate inside the block.
+  supply pins joined by hand. The connection deck then finds every tie
+  output on a gate inside the block. A port that synthesis drove straight
+  from a tie would show there as a net not judged, and ``make ties`` would
+  fail.
 - ``block/spread.tcl`` runs after global placement, which packs the spares
   into one patch and leaves each diode among its net's loads. It puts spare
   group i at the centre of its own quarter of the core, and each diode at

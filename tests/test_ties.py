@@ -24,6 +24,17 @@ def case_script():
     return module
 
 
+def case_with_library(tmp_path, case, lefs, roles=""):
+    """A case's GDS, and a library TOML of the LEF globs, with the kit's LEF last, and the roles given."""
+    cases = case_script()
+    gds = cases.build(case, CELLS, tmp_path / "gds")
+    kit_lef = Path(cases.ROWS.kit_gds()).parents[1] / "lef" / "sg13g2_stdcell.lef"
+    path = tmp_path / "library.toml"
+    globs = ", ".join(f'"{lef}"' for lef in [*lefs, kit_lef])
+    path.write_text(f'name = "{case}"\n[library]\nlef = [{globs}]\n{roles}')
+    return gds, path
+
+
 # REPORT DATABASES
 def write_report(path, skip=(), not_run=None, counts=None, not_judged=None, devices=None, least=(0.4096,)):
     """A report laid out as the connection deck writes it."""
@@ -273,11 +284,7 @@ def test_without_roles_the_role_rules_are_not_run_even_when_routed(tmp_path):
 
 
 def test_roles_from_the_library_toml_make_a_tie(tmp_path):
-    cases = case_script()
-    gds = cases.build("kit_ties_wired", CELLS, tmp_path / "gds")
-    lef = Path(cases.ROWS.kit_gds()).parents[1] / "lef" / "sg13g2_stdcell.lef"
-    path = tmp_path / "lef_only.toml"
-    path.write_text(f'name = "lef only"\n[library]\nlef = ["{ROOT}/lef/*.lef", "{lef}"]\n')
+    gds, path = case_with_library(tmp_path, "kit_ties_wired", [f"{ROOT}/lef/*.lef"])
     out = tmp_path / "out"
     assert main(["ties", str(gds), "--routed", "--library", str(path), "--out", str(out)]) == 1
     result = json.loads((out / "ties.json").read_text())
@@ -339,11 +346,7 @@ def test_antenna_cell_as_the_top_without_its_marker_is_not_judged(tmp_path, libr
 
 
 def test_a_tie_role_that_the_layout_does_not_hold_leaves_the_tie_rules_not_run(tmp_path):
-    cases = case_script()
-    gds = cases.build("tie_to_vdd", CELLS, tmp_path / "gds")
-    lef = Path(cases.ROWS.kit_gds()).parents[1] / "lef" / "sg13g2_stdcell.lef"
-    path = tmp_path / "other.toml"
-    path.write_text(f'name = "other"\n[library]\nlef = ["{lef}"]\n[roles]\ntie_high = ["nokit_tie"]\n')
+    gds, path = case_with_library(tmp_path, "tie_to_vdd", [], '[roles]\ntie_high = ["nokit_tie"]\n')
     out = tmp_path / "out"
     assert main(["ties", str(gds), "--routed", "--library", str(path), "--out", str(out)]) == 1
     rules = json.loads((out / "ties.json").read_text())["rules"]
