@@ -24,7 +24,7 @@ set vdd [pinch_supply VDD POWER]
 set vss [pinch_supply VSS GROUND]
 
 # SPARE GATES
-# Each spare has its own tie-lo on A and B and tie-hi on C, so Y rests low.
+# Each spare has its own tie-lo on A and B and tie-hi on C, so Y rests high.
 for { set i 0 } { $i < $spare_count } { incr i } {
   set spare [pinch_instance SPARE_$i pinch_spare_1]
   set tielo [pinch_instance SPARE_TIELO_$i pinch_tielo_1]

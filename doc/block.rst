@@ -56,7 +56,7 @@ How each row cell enters
   LU.b (SG13G2 Layout Rules, section 7.2.2).
 - ``block/spares.tcl`` runs after the floorplan, past synthesis and
   dead-logic removal. It makes PINCH_SPARES (four) pinch_spare_1, each with
-  its own pinch_tielo_1 on A and B and pinch_tiehi_1 on C (so Y rests low),
+  its own pinch_tielo_1 on A and B and pinch_tiehi_1 on C (so Y rests high),
   and marks the cells and their nets dont_touch. global_connect skips
   dont_touch cells, so the step joins their supply pins itself.
 - The same step puts a dont_touch pinch_diode_1 on every input port but the

@@ -40,7 +40,7 @@ lclayout 0.0.18 fails in notch filling under klayout 0.30, so the venv pins klay
 
 No gate of our cells is tied to a rail. Each tie cell has two transistors in one gate column. In pinch_tiehi_1 a diode-connected NFET holds the output PFET's gate near VSS, and in pinch_tielo_1 a diode-connected PFET holds the output NFET's gate near VDD. Both tie cells are 5.44 um2 against the kit's 7.26 um2.
 
-pinch_spare_1 is the ten-transistor mirror form of the inverting majority in five gate columns, with 0.9 um NFETs and 1.18 um PFETs. It is 14.515 um2 against the 14.52 um2 goal. With C tied low through pinch_tielo_1 it is a NAND2, with C tied high through pinch_tiehi_1 a NOR2, and with its inputs joined an inverter.
+pinch_spare_1 is the ten-transistor mirror form of the inverting majority in five gate columns, with 0.9 um NFETs and 1.18 um PFETs. It is 14.515 um2 against the 14.52 um2 goal. With C tied low through pinch_tielo_1 it is a NAND2, with C tied high through pinch_tiehi_1 a NOR2, and with B tied low and C tied high an inverter of A. Its inputs joined also make an inverter, but one that the Liberty does not describe: its arcs switch one input at a time, and the joined inputs switch faster than any of them.
 
 We draw it with `cells/draw_spare.py` on Metal1 alone. lclayout drew it first, with B and Y on Metal2, and OpenROAD's router then found no access point on Y or C, because Y's Metal2 lay over C's pin. A scratch search of lclayout drawings, every order of the five gates under the committed technology file and seven variants that change only routing costs (96 runs, not committed), gave none with every pin reachable at the seven track offsets in R0 and MX.
 
@@ -79,7 +79,7 @@ Magic writes the LEF (`lef/write_lef.tcl`). Each pin is its Metal1.pin shape, an
 `characterise/` simulates the netlists that `signoff extract` writes (`build/extracted`), which are the netlists that `signoff` simulates again. `python -m characterise.run` writes `build/lib/pinch_CORNER.lib` for each corner of the locked limits.
 
 - The corners (process, supply, temperature, resistor and capacitor sections) come from `signoff/pinch_cells.limits.toml`, and each deck loads the kit's model sections as `signoff`'s own decks do.
-- The input edge is a straight ramp from rail to rail whose 20% to 80% time is the index slew, with the solver settings of `signoff`'s arc decks. Delays run from 50% to 50%, and slews from 20% to 80%.
+- The input edge is a straight ramp from rail to rail whose 20% to 80% time is the index slew, with the solver settings of `signoff`'s arc decks. Delays run from 50% to 50%, and slews from 20% to 80%. Each edge starts from the operating point with its input at the starting level. An edge that follows an earlier one finds charge left on the series nodes of pinch_spare_1, which the tables do not describe.
 - The tables are 7 by 7 on the index of the kit's Liberty of the same corner (`TIMING_DELAY_7x7ds1`), in ns and pF. Internal energy is in pJ and leakage in pW.
 - Each ngspice process takes one input, one side state and one input slew, and steps both edges through the seven loads. It runs in its own folder under `build/characterise` with one thread (`set num_threads=1` in its `.spiceinit`), and a pool runs as many processes at once as the process may use cores.
 - Every ngspice run is bounded by counts that ngspice enforces, not by seconds. Each deck carries `stop after 10000`, so a transient stops at 10,000 time points, where an edge of ours takes at most 315, and an operating point or an AC run is held to ngspice's own iteration limits. A stalled run fails and names its deck and what ngspice said, such as `ramp.sp: ngspice says '1 : condition met: stop after 10000', 'tran simulation interrupted'`. The bound changes no result: both Liberty files rebuilt with it are byte-identical to `lib/`.
@@ -123,13 +123,13 @@ Cox W L lies above the decap's simulated capacitance, which we take to be poly d
 
 ## The spare gate in its modes
 
-`benches/spare.sp` drives A with a 0.0966 ns ramp into 0.0234 pF, with B at its non-controlling level, in each mode and beside the kit's cells in the same deck (the kit cells as `signoff` extracts them). Our figures are from `signoff run` in the 8-core CI run of commit 1da18bb. The kit cells' figures are from the 8-core CI run of the previous landing, and a whole `signoff run` of the drawn cell gave them again unchanged.
+`benches/spare.sp` drives A with a 0.0966 ns ramp into 0.0234 pF, with B at its non-controlling level in the NAND2 and NOR2 modes and joined to A and C in the inverter mode, beside the kit's cells in the same deck (the kit cells as `signoff` extracts them). Our figures are from `signoff run` in the 8-core CI run of commit 1da18bb. The kit cells' figures are from the 8-core CI run of the previous landing, and a whole `signoff run` of the drawn cell gave them again unchanged.
 
 | mode | our rise / fall, tt (ps) | kit cell in the bench, tt | kit Liberty, tt | our rise / fall, ss | kit cell in the bench, ss | kit Liberty, ss |
 | --- | --- | --- | --- | --- | --- | --- |
 | NAND2, against sg13g2_nand2_1 | 216.8 / 147.7 | 118.3 / 151.3 | 129.5 / 165.6 | 326.0 / 223.9 | 163.9 / 227.2 | 175.3 / 240.9 |
 | NOR2, against sg13g2_nor2_1 | 214.7 / 149.0 | 192.8 / 106.9 | 204.0 / 123.2 | 324.2 / 224.8 | 289.2 / 150.2 | 301.2 / 170.0 |
-| inverter, against sg13g2_inv_1 | 122.5 / 96.9 | 115.4 / 103.0 | 127.4 / 117.8 | 171.0 / 132.0 | 159.5 / 143.9 | 172.2 / 162.2 |
+| inverter, inputs joined, against sg13g2_inv_1 | 122.5 / 96.9 | 115.4 / 103.0 | 127.4 / 117.8 | 171.0 / 132.0 | 159.5 / 143.9 | 172.2 / 162.2 |
 
 The kit's Liberty entries are at the same index point, but were made with another input waveform, which is why they differ from the kit cells in our bench. The spare gate's rise always runs through two PFETs in series, as the kit's nor2_1 does, so the NAND2 mode rises 83% slower than nand2_1 in the bench. Every mode's outputs stay within 0.06% of their rails. Our own rows hold the levels to 10% of a rail and the delays to 400 ps at both corners.
 
